@@ -1,0 +1,52 @@
+# ==============================================================================
+# Makefile : Mikap build, simulation and checks
+# ==============================================================================
+
+SIGNOFF ?= signoff
+CONFIG  := signoff/mikap.toml
+BUILD   := build
+
+RTL     := rtl/mikap_cal.sv
+VVP     := $(BUILD)/rtl/mikap_cal_cosim.vvp
+
+.PHONY: all rtl run check logic-reset logic-sequence clean
+
+all: rtl
+
+# ------------------------------------------------------------------------------
+# Logic
+# ------------------------------------------------------------------------------
+
+rtl: $(VVP)
+
+$(VVP): $(RTL) rtl/mikap_cal_cosim.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -o $@ $^
+
+logic-reset:
+	@bash tests/logic/run_reset.sh
+
+logic-sequence: $(BUILD)/logic/sequence_tb.vvp
+	vvp -n $< | tee $(BUILD)/logic/sequence_tb.log
+	@grep -q '^[0-9]* passed, 0 failed$$' $(BUILD)/logic/sequence_tb.log
+
+$(BUILD)/logic/sequence_tb.vvp: $(RTL) tests/logic/sequence_tb.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -o $@ $^
+
+# ------------------------------------------------------------------------------
+# Simulation
+# ------------------------------------------------------------------------------
+
+run: rtl
+	$(SIGNOFF) sim $(CONFIG) regulation --corner tt
+
+# ------------------------------------------------------------------------------
+# Checks
+# ------------------------------------------------------------------------------
+
+check: rtl logic-sequence
+	$(SIGNOFF) run $(CONFIG)
+
+clean:
+	rm -rf $(BUILD)

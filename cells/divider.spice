@@ -1,0 +1,89 @@
+* ==============================================================================
+* divider.spice : vpgm sense divider with overvoltage tap
+* ==============================================================================
+
+.subckt divider vpgm fb ovp gnd
+
+* ------------------------------------------------------------------------------
+* Unit string
+* ------------------------------------------------------------------------------
+
+* 35 equal units of about 17.1 kOhm (w=1 for matching, 0.3% sigma a unit).
+* fb sits 6 units up for 7.0/1.2 = 35/6, and ovp 4 units up. Each unit drops
+* at most 0.21 V at a 7.4 V peak, and every body is on gnd.
+xr1   vpgm  top1  gnd sky130_fd_pr__res_high_po w=1 l=51.5
+xr2   top1  top2  gnd sky130_fd_pr__res_high_po w=1 l=51.5
+xr3   top2  top3  gnd sky130_fd_pr__res_high_po w=1 l=51.5
+xr4   top3  top4  gnd sky130_fd_pr__res_high_po w=1 l=51.5
+xr5   top4  top5  gnd sky130_fd_pr__res_high_po w=1 l=51.5
+xr6   top5  top6  gnd sky130_fd_pr__res_high_po w=1 l=51.5
+xr7   top6  top7  gnd sky130_fd_pr__res_high_po w=1 l=51.5
+xr8   top7  top8  gnd sky130_fd_pr__res_high_po w=1 l=51.5
+xr9   top8  top9  gnd sky130_fd_pr__res_high_po w=1 l=51.5
+xr10  top9  top10 gnd sky130_fd_pr__res_high_po w=1 l=51.5
+xr11  top10 top11 gnd sky130_fd_pr__res_high_po w=1 l=51.5
+xr12  top11 top12 gnd sky130_fd_pr__res_high_po w=1 l=51.5
+xr13  top12 top13 gnd sky130_fd_pr__res_high_po w=1 l=51.5
+xr14  top13 top14 gnd sky130_fd_pr__res_high_po w=1 l=51.5
+xr15  top14 top15 gnd sky130_fd_pr__res_high_po w=1 l=51.5
+xr16  top15 top16 gnd sky130_fd_pr__res_high_po w=1 l=51.5
+xr17  top16 top17 gnd sky130_fd_pr__res_high_po w=1 l=51.5
+xr18  top17 top18 gnd sky130_fd_pr__res_high_po w=1 l=51.5
+xr19  top18 top19 gnd sky130_fd_pr__res_high_po w=1 l=51.5
+xr20  top19 top20 gnd sky130_fd_pr__res_high_po w=1 l=51.5
+xr21  top20 top21 gnd sky130_fd_pr__res_high_po w=1 l=51.5
+xr22  top21 top22 gnd sky130_fd_pr__res_high_po w=1 l=51.5
+xr23  top22 top23 gnd sky130_fd_pr__res_high_po w=1 l=51.5
+xr24  top23 top24 gnd sky130_fd_pr__res_high_po w=1 l=51.5
+xr25  top24 top25 gnd sky130_fd_pr__res_high_po w=1 l=51.5
+xr26  top25 top26 gnd sky130_fd_pr__res_high_po w=1 l=51.5
+xr27  top26 top27 gnd sky130_fd_pr__res_high_po w=1 l=51.5
+xr28  top27 top28 gnd sky130_fd_pr__res_high_po w=1 l=51.5
+xr29  top28 fb    gnd sky130_fd_pr__res_high_po w=1 l=51.5
+
+* fb leg
+xr30  fb    bot5  gnd sky130_fd_pr__res_high_po w=1 l=51.5
+xr31  bot5  ovp   gnd sky130_fd_pr__res_high_po w=1 l=51.5
+xr32  ovp   bot3  gnd sky130_fd_pr__res_high_po w=1 l=51.5
+xr33  bot3  bot2  gnd sky130_fd_pr__res_high_po w=1 l=51.5
+xr34  bot2  bot1  gnd sky130_fd_pr__res_high_po w=1 l=51.5
+xr35  bot1  gnd   gnd sky130_fd_pr__res_high_po w=1 l=51.5
+
+* ------------------------------------------------------------------------------
+* Estimated wire loads
+* ------------------------------------------------------------------------------
+
+cw_top1  top1   gnd 2f
+cw_top2  top2   gnd 2f
+cw_top3  top3   gnd 2f
+cw_top4  top4   gnd 2f
+cw_top5  top5   gnd 2f
+cw_top6  top6   gnd 2f
+cw_top7  top7   gnd 2f
+cw_top8  top8   gnd 2f
+cw_top9  top9   gnd 2f
+cw_top10 top10  gnd 2f
+cw_top11 top11  gnd 2f
+cw_top12 top12  gnd 2f
+cw_top13 top13  gnd 2f
+cw_top14 top14  gnd 2f
+cw_top15 top15  gnd 2f
+cw_top16 top16  gnd 2f
+cw_top17 top17  gnd 2f
+cw_top18 top18  gnd 2f
+cw_top19 top19  gnd 2f
+cw_top20 top20  gnd 2f
+cw_top21 top21  gnd 2f
+cw_top22 top22  gnd 2f
+cw_top23 top23  gnd 2f
+cw_top24 top24  gnd 2f
+cw_top25 top25  gnd 2f
+cw_top26 top26  gnd 2f
+cw_top27 top27  gnd 2f
+cw_top28 top28  gnd 2f
+cw_bot5  bot5   gnd 2f
+cw_bot3  bot3   gnd 2f
+cw_bot2  bot2   gnd 2f
+cw_bot1  bot1   gnd 2f
+
+.ends divider

@@ -1,0 +1,211 @@
+// =============================================================================
+// mikap_cal.sv : start-up calibration of the Mikap oscillator code
+// =============================================================================
+
+`timescale 1ns / 1ps
+
+module mikap_cal #(
+    parameter int PRECHECK_CYCLES  = 3,   // code 0 while reached is first seen low
+    parameter int RECHARGE_TIMEOUT = 40,  // cycles allowed to reach the trip point
+    parameter int HOLD_CYCLES      = 8,   // trial code applied, reached held clear
+    parameter int LOOK_CYCLES      = 5,   // trial code applied, reached free
+    parameter int LOCK_CYCLES      = 8,   // locked code applied with the replica on
+    parameter int CLEAR_SETTLE     = 2    // cycles for a clear to pass the synchroniser
+) (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       enable,
+    input  logic       reached,
+    output logic [3:0] code,
+    output logic       pump_en,
+    output logic       replica_en,
+    output logic       reached_clear,
+    output logic       ready,
+    output logic       cal_error
+);
+
+    // -------------------------------------------------------------------------
+    // Reached synchroniser
+    // -------------------------------------------------------------------------
+
+    logic reached_meta, reached_sync;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            reached_meta <= 1'b0;
+            reached_sync <= 1'b0;
+        end else begin
+            reached_meta <= reached;
+            reached_sync <= reached_meta;
+        end
+    end
+
+    // -------------------------------------------------------------------------
+    // Sequencer
+    // -------------------------------------------------------------------------
+
+    typedef enum logic [3:0] {
+        IDLE,
+        PRECHECK,
+        PRECHARGE,
+        RECHARGE,
+        HOLD,
+        LOOK,
+        LOCK_RECHARGE,
+        LOCK,
+        DONE,
+        FAILED
+    } state_t;
+
+    state_t     state;
+    logic [5:0] count;
+    logic [1:0] bit_index;
+    logic [3:0] result;
+    logic       enable_last;
+
+    wire [3:0] trial_code = result + (4'd1 << bit_index) - 4'd1;
+    wire       timed_out  = count >= 6'(RECHARGE_TIMEOUT);
+    wire       settled    = count >= 6'(CLEAR_SETTLE);
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state         <= IDLE;
+            count         <= '0;
+            bit_index     <= 2'd3;
+            result        <= '0;
+            enable_last   <= 1'b0;
+            code          <= '0;
+            pump_en       <= 1'b0;
+            replica_en    <= 1'b0;
+            reached_clear <= 1'b1;
+            ready         <= 1'b0;
+            cal_error     <= 1'b0;
+        end else begin
+            enable_last <= enable;
+            count       <= count + 6'd1;
+
+            if (!enable) begin
+                state         <= IDLE;
+                code          <= '0;
+                pump_en       <= 1'b0;
+                replica_en    <= 1'b0;
+                reached_clear <= 1'b1;
+                ready         <= 1'b0;
+                cal_error     <= 1'b0;
+            end else begin
+                case (state)
+
+                    // Start on the rising edge of enable only
+                    IDLE: begin
+                        if (!enable_last) begin
+                            state         <= PRECHECK;
+                            count         <= '0;
+                            bit_index     <= 2'd3;
+                            result        <= '0;
+                            code          <= '0;
+                            pump_en       <= 1'b1;
+                            replica_en    <= 1'b1;
+                            reached_clear <= 1'b1;
+                        end
+                    end
+
+                    // Code 0 keeps vpgm low while a stuck comparator is looked for
+                    PRECHECK: begin
+                        reached_clear <= 1'b0;
+                        if (count >= 6'(PRECHECK_CYCLES)) begin
+                            if (reached_sync) begin
+                                state <= FAILED;
+                            end else begin
+                                state <= PRECHARGE;
+                                code  <= 4'd15;
+                                count <= '0;
+                            end
+                        end
+                    end
+
+                    PRECHARGE: begin
+                        if (reached_sync) begin
+                            state         <= HOLD;
+                            code          <= trial_code;
+                            reached_clear <= 1'b1;
+                            count         <= '0;
+                        end else if (timed_out) begin
+                            state <= FAILED;
+                        end
+                    end
+
+                    // Code-15 recharge to the trip point ahead of every trial
+                    RECHARGE: begin
+                        reached_clear <= 1'b0;
+                        if (settled && reached_sync) begin
+                            state         <= HOLD;
+                            code          <= trial_code;
+                            reached_clear <= 1'b1;
+                            count         <= '0;
+                        end else if (timed_out) begin
+                            state <= FAILED;
+                        end
+                    end
+
+                    // The recharge overshoot decays while the latch is held clear
+                    HOLD: begin
+                        if (count >= 6'(HOLD_CYCLES - 1)) begin
+                            state         <= LOOK;
+                            reached_clear <= 1'b0;
+                            count         <= '0;
+                        end
+                    end
+
+                    // Only a crossing late in the window passes the trial
+                    LOOK: begin
+                        if (count >= 6'(LOOK_CYCLES - 1)) begin
+                            if (!reached_sync) result <= result + (4'd1 << bit_index);
+                            count         <= '0;
+                            code          <= 4'd15;
+                            reached_clear <= 1'b1;
+                            if (bit_index == 2'd0) begin
+                                state <= LOCK_RECHARGE;
+                            end else begin
+                                state     <= RECHARGE;
+                                bit_index <= bit_index - 2'd1;
+                            end
+                        end
+                    end
+
+                    LOCK_RECHARGE: begin
+                        reached_clear <= 1'b0;
+                        if (settled && reached_sync) begin
+                            state <= LOCK;
+                            code  <= result;
+                            count <= '0;
+                        end else if (timed_out) begin
+                            state <= FAILED;
+                        end
+                    end
+
+                    LOCK: begin
+                        if (count >= 6'(LOCK_CYCLES - 1)) begin
+                            state      <= DONE;
+                            replica_en <= 1'b0;
+                            ready      <= 1'b1;
+                        end
+                    end
+
+                    DONE: ;
+
+                    FAILED: begin
+                        code          <= '0;
+                        pump_en       <= 1'b0;
+                        replica_en    <= 1'b0;
+                        reached_clear <= 1'b1;
+                        cal_error     <= 1'b1;
+                    end
+
+                    default: state <= FAILED;
+
+                endcase
+            end
+        end
+    end
+
+endmodule
