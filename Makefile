@@ -38,8 +38,19 @@ $(BUILD)/logic/sequence_tb.vvp: $(RTL) tests/logic/sequence_tb.sv
 # Simulation
 # ------------------------------------------------------------------------------
 
-run: rtl
+RUN_DIR := $(BUILD)/signoff/mikap.sim.regulation/spec/regulation/tt
+VENV    := $(BUILD)/venv
+
+run: rtl $(VENV)/installed
 	$(SIGNOFF) sim $(CONFIG) regulation --corner tt
+	mkdir -p $(BUILD)/run
+	$(VENV)/bin/python scripts/plot_regulation.py \
+	    $(RUN_DIR)/regulation_waves.txt $(BUILD)/run/regulation_tt.png
+
+$(VENV)/installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q -r requirements.txt
+	touch $@
 
 # ------------------------------------------------------------------------------
 # Checks

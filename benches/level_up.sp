@@ -34,16 +34,18 @@ xdut  in out outb vlogic_dut vcc_dut 0 level_up
 * ------------------------------------------------------------------------------
 * Next stage
 * ------------------------------------------------------------------------------
-* Each output drives the gates of one transmission gate of osc_bias.
+* The heaviest load is code0 of osc_bias, whose leaf level of the tap
+* selector puts eight NMOS and eight PMOS gates of 2 um on each output. One
+* device of 16 um stands for each group.
 
-xload_n  0    out   0    0    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5
-+        ad=0.58 as=0.58 pd=4.58 ps=4.58
-xload_p  vcc  out   vcc  vcc  sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5
-+        ad=0.29 as=0.29 pd=2.58 ps=2.58
-xloadb_n 0    outb  0    0    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5
-+        ad=0.58 as=0.58 pd=4.58 ps=4.58
-xloadb_p vcc  outb  vcc  vcc  sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5
-+        ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload_n  0    out   0    0    sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5
++        ad=4.64 as=4.64 pd=32.58 ps=32.58
+xload_p  vcc  out   vcc  vcc  sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5
++        ad=4.64 as=4.64 pd=32.58 ps=32.58
+xloadb_n 0    outb  0    0    sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5
++        ad=4.64 as=4.64 pd=32.58 ps=32.58
+xloadb_p vcc  outb  vcc  vcc  sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5
++        ad=4.64 as=4.64 pd=32.58 ps=32.58
 cwire_out  out   0  10f
 cwire_outb outb  0  10f
 
@@ -60,12 +62,22 @@ let vhigh = v(vcc_src)[0]
 let vlow  = v(vlog_src)[0]
 let hvhigh = vhigh/2
 let hvlow  = vlow/2
+let t_in_rise  = -1
+let t_out_rise = -1
+let t_in_fall  = -1
+let t_out_fall = -1
 meas tran t_in_rise  when v(in)=$&hvlow  rise=1
 meas tran t_out_rise when v(out)=$&hvhigh rise=1
 meas tran t_in_fall  when v(in)=$&hvlow  fall=1
 meas tran t_out_fall when v(out)=$&hvhigh fall=1
-let delay_up   = (t_out_rise - t_in_rise)*1e9
-let delay_down = (t_out_fall - t_in_fall)*1e9
+let delay_up   = -1
+let delay_down = -1
+if (t_in_rise gt 0) & (t_out_rise gt t_in_rise) & (t_out_rise lt 300n)
+  let delay_up = (t_out_rise - t_in_rise)*1e9
+end
+if (t_in_fall gt 0) & (t_out_fall gt t_in_fall) & (t_out_fall lt 450n)
+  let delay_down = (t_out_fall - t_in_fall)*1e9
+end
 
 * ------------------------------------------------------------------------------
 * Static current
@@ -84,7 +96,12 @@ let i_static_off = abs(i_off)*1e9
 
 meas tran v_out_off  find v(out)  at=990n
 meas tran v_outb_off find v(outb) at=990n
-let off_ok = (v_out_off < 0.1*vhigh) & (v_outb_off > 0.9*vhigh)
+let vlimit_low  = 0.1*vhigh
+let vlimit_high = 0.9*vhigh
+let off_ok = 0
+if (v_out_off lt vlimit_low) & (v_outb_off gt vlimit_high)
+  let off_ok = 1
+end
 
 echo "delay_up_ns = $&delay_up"
 echo "delay_down_ns = $&delay_down"

@@ -87,8 +87,12 @@ bfuse vpgm 0 i = 100u / (1 + exp(-(v(ready) - 0.5*vlogic) / 0.02))
 
 .control
 set num_threads=1
-save vpgm ready cal_error enable vvcc#branch code0 code1 code2 code3 above reached
+save vpgm ready cal_error enable vlogic vvcc#branch code0 code1 code2 code3 above reached
+save v(vcc) v(xmikap.vin) v(xmikap.xoscillator.ref) v(xmikap.xoscillator.refb) v(xmikap.xpump.a1) v(xmikap.xpump.a2) v(xmikap.xpump.a3) v(xmikap.xpump.a4) v(xmikap.xpump.am3) v(xmikap.xpump.am4) v(xmikap.xpump.b1) v(xmikap.xpump.b2) v(xmikap.xpump.b3) v(xmikap.xpump.b4) v(xmikap.xpump.bm3) v(xmikap.xpump.bm4) v(xmikap.xpump.plate_a1) v(xmikap.xpump.plate_a2) v(xmikap.xpump.plate_a3) v(xmikap.xpump.plate_a4) v(xmikap.xpump.plate_b1) v(xmikap.xpump.plate_b2) v(xmikap.xpump.plate_b3) v(xmikap.xpump.plate_b4) v(xmikap.xregulator.fb) v(xmikap.xregulator.xdivider.top14)
 tran 0.5n 20u 0 0.5n
+
+* waveforms for the plot of make run, in the run folder
+wrdata regulation_waves.txt v(vpgm) v(ready) v(code0) v(code1) v(code2) v(code3) v(vlogic)
 
 meas tran t_en    when v(enable)=0.8 rise=1
 meas tran t_ready when v(ready)=0.8 rise=1
@@ -119,12 +123,78 @@ let ripple_mv  = (vpgm_max - vpgm_min) * 1000
 let ivcc_ma    = -ivcc_avg * 1000
 let last = length(time) - 1
 let code_locked = (v(code0)[last] gt 0.8) + 2*(v(code1)[last] gt 0.8) + 4*(v(code2)[last] gt 0.8) + 8*(v(code3)[last] gt 0.8)
+* Largest voltage across every MIM capacitor and pump diode over the whole
+* run. The control language has no two-argument max, so the running
+* maximum uses max(x, y) = (x + y + |x - y|)/2.
+
+let mim_max_v = 0
+let stress    = vecmax(abs(v(xmikap.xpump.a1) - v(xmikap.xpump.plate_a1)))
+let mim_max_v = 0.5*(mim_max_v + stress + abs(mim_max_v - stress))
+let stress    = vecmax(abs(v(xmikap.xpump.a2) - v(xmikap.xpump.plate_a2)))
+let mim_max_v = 0.5*(mim_max_v + stress + abs(mim_max_v - stress))
+let stress    = vecmax(abs(v(xmikap.xpump.am3) - v(xmikap.xpump.plate_a3)))
+let mim_max_v = 0.5*(mim_max_v + stress + abs(mim_max_v - stress))
+let stress    = vecmax(abs(v(xmikap.xpump.a3) - v(xmikap.xpump.am3)))
+let mim_max_v = 0.5*(mim_max_v + stress + abs(mim_max_v - stress))
+let stress    = vecmax(abs(v(xmikap.xpump.am4) - v(xmikap.xpump.plate_a4)))
+let mim_max_v = 0.5*(mim_max_v + stress + abs(mim_max_v - stress))
+let stress    = vecmax(abs(v(xmikap.xpump.a4) - v(xmikap.xpump.am4)))
+let mim_max_v = 0.5*(mim_max_v + stress + abs(mim_max_v - stress))
+let stress    = vecmax(abs(v(xmikap.xpump.b1) - v(xmikap.xpump.plate_b1)))
+let mim_max_v = 0.5*(mim_max_v + stress + abs(mim_max_v - stress))
+let stress    = vecmax(abs(v(xmikap.xpump.b2) - v(xmikap.xpump.plate_b2)))
+let mim_max_v = 0.5*(mim_max_v + stress + abs(mim_max_v - stress))
+let stress    = vecmax(abs(v(xmikap.xpump.bm3) - v(xmikap.xpump.plate_b3)))
+let mim_max_v = 0.5*(mim_max_v + stress + abs(mim_max_v - stress))
+let stress    = vecmax(abs(v(xmikap.xpump.b3) - v(xmikap.xpump.bm3)))
+let mim_max_v = 0.5*(mim_max_v + stress + abs(mim_max_v - stress))
+let stress    = vecmax(abs(v(xmikap.xpump.bm4) - v(xmikap.xpump.plate_b4)))
+let mim_max_v = 0.5*(mim_max_v + stress + abs(mim_max_v - stress))
+let stress    = vecmax(abs(v(xmikap.xpump.b4) - v(xmikap.xpump.bm4)))
+let mim_max_v = 0.5*(mim_max_v + stress + abs(mim_max_v - stress))
+let stress    = vecmax(abs(v(xmikap.vin) - 0))
+let mim_max_v = 0.5*(mim_max_v + stress + abs(mim_max_v - stress))
+let stress    = vecmax(abs(v(vpgm) - v(xmikap.xregulator.xdivider.top14)))
+let mim_max_v = 0.5*(mim_max_v + stress + abs(mim_max_v - stress))
+let stress    = vecmax(abs(v(xmikap.xregulator.xdivider.top14) - v(xmikap.xregulator.fb)))
+let mim_max_v = 0.5*(mim_max_v + stress + abs(mim_max_v - stress))
+let stress    = vecmax(abs(v(xmikap.xregulator.fb) - 0))
+let mim_max_v = 0.5*(mim_max_v + stress + abs(mim_max_v - stress))
+let stress    = vecmax(abs(v(xmikap.xoscillator.ref) - 0))
+let mim_max_v = 0.5*(mim_max_v + stress + abs(mim_max_v - stress))
+let stress    = vecmax(abs(v(vcc) - v(xmikap.xoscillator.refb)))
+let mim_max_v = 0.5*(mim_max_v + stress + abs(mim_max_v - stress))
+
+let diode_max_v = 0
+let stress      = vecmax(abs(v(xmikap.xpump.a1) - v(xmikap.vin)))
+let diode_max_v = 0.5*(diode_max_v + stress + abs(diode_max_v - stress))
+let stress      = vecmax(abs(v(xmikap.xpump.a2) - v(xmikap.xpump.a1)))
+let diode_max_v = 0.5*(diode_max_v + stress + abs(diode_max_v - stress))
+let stress      = vecmax(abs(v(xmikap.xpump.a3) - v(xmikap.xpump.a2)))
+let diode_max_v = 0.5*(diode_max_v + stress + abs(diode_max_v - stress))
+let stress      = vecmax(abs(v(xmikap.xpump.a4) - v(xmikap.xpump.a3)))
+let diode_max_v = 0.5*(diode_max_v + stress + abs(diode_max_v - stress))
+let stress      = vecmax(abs(v(vpgm) - v(xmikap.xpump.a4)))
+let diode_max_v = 0.5*(diode_max_v + stress + abs(diode_max_v - stress))
+let stress      = vecmax(abs(v(xmikap.xpump.b1) - v(xmikap.vin)))
+let diode_max_v = 0.5*(diode_max_v + stress + abs(diode_max_v - stress))
+let stress      = vecmax(abs(v(xmikap.xpump.b2) - v(xmikap.xpump.b1)))
+let diode_max_v = 0.5*(diode_max_v + stress + abs(diode_max_v - stress))
+let stress      = vecmax(abs(v(xmikap.xpump.b3) - v(xmikap.xpump.b2)))
+let diode_max_v = 0.5*(diode_max_v + stress + abs(diode_max_v - stress))
+let stress      = vecmax(abs(v(xmikap.xpump.b4) - v(xmikap.xpump.b3)))
+let diode_max_v = 0.5*(diode_max_v + stress + abs(diode_max_v - stress))
+let stress      = vecmax(abs(v(vpgm) - v(xmikap.xpump.b4)))
+let diode_max_v = 0.5*(diode_max_v + stress + abs(diode_max_v - stress))
+
 echo "t_ready_us = $&t_ready_us"
 echo "vpgm_avg_v = $&vpgm_avg_v"
 echo "ripple_mv = $&ripple_mv"
 echo "ivcc_ma = $&ivcc_ma"
 echo "code_locked = $&code_locked"
 echo "cal_error_v = $&error_max"
+echo "mim_max_v = $&mim_max_v"
+echo "diode_max_v = $&diode_max_v"
 .endc
 
 .end

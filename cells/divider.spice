@@ -50,6 +50,19 @@ xr34  bot2  bot1  gnd sky130_fd_pr__res_high_po w=1 l=51.5
 xr35  bot1  gnd   gnd sky130_fd_pr__res_high_po w=1 l=51.5
 
 * ------------------------------------------------------------------------------
+* Speed-up capacitors
+* ------------------------------------------------------------------------------
+
+* Each capacitor times its span of units is about 7.3 pF, so a step of vpgm
+* reaches fb through the capacitors, not through the string's RC. The top span
+* is split at top14 to keep each MIM within 3.5 V at the 8.2 V trip. xcvbot is
+* about 0.14 pF short of its share, which the comparator's input pair makes up.
+* Every bottom plate (c1, met3) is kept off fb.
+xcvtop   top14  vpgm   sky130_fd_pr__cap_mim_m3_1 w=16   l=16
+xcvmid   fb     top14  sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
+xcvbot   fb     gnd    sky130_fd_pr__cap_mim_m3_1 w=23   l=23
+
+* ------------------------------------------------------------------------------
 * Estimated wire loads
 * ------------------------------------------------------------------------------
 
@@ -66,7 +79,8 @@ cw_top10 top10  gnd 2f
 cw_top11 top11  gnd 2f
 cw_top12 top12  gnd 2f
 cw_top13 top13  gnd 2f
-cw_top14 top14  gnd 2f
+* top14 also carries the bottom plate of xcvmid
+cw_top14 top14  gnd 12f
 cw_top15 top15  gnd 2f
 cw_top16 top16  gnd 2f
 cw_top17 top17  gnd 2f

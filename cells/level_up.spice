@@ -33,21 +33,20 @@ xmload_b  nodeb  nodea vcc  vcc  sky130_fd_pr__pfet_g5v0d10v5 w=1    l=1
 * Off state without vlogic
 * ------------------------------------------------------------------------------
 * With vlogic at 0 V both pull-downs are off and the latch would keep any
-* state. The stack below lifts sense to about vcc - 2 Vtp when vlogic is
-* absent, which pulls nodeb low (out low, outb high). With vlogic present the
-* two diode drops leave the gated device below threshold, so only leakage
-* flows. Each stacked PMOS sits in its own well to keep body effect off sense.
+* state. The diode lifts sense to about vcc - Vtp when vlogic is absent,
+* which pulls nodeb low (out low, outb high). With vlogic present the diode
+* and the gated device share vcc - vlogic, so both sit below threshold.
+* One diode is used, not two, because at slow_cold three thresholds do not
+* fit in 3.0 V and sense then stays near 0.1 V.
 
-* long devices keep the subthreshold current in the nA range
-xmdrop_1  stack1  stack1  vcc     vcc     sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4
+* long devices hold the current with vlogic present to a few nA at fast_hot
+xmdrop    stack   stack   vcc     vcc     sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=12
 +         ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xmdrop_2  stack2  stack2  stack1  stack1  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4
-+         ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xmsense_p sense   vlogic  stack2  stack2  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4
+xmsense_p sense   vlogic  stack   stack   sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=12
 +         ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xmsense_n sense   vlogic  gnd     gnd     sky130_fd_pr__nfet_g5v0d10v5 w=1    l=0.5
 +         ad=0.29   as=0.29   pd=2.58   ps=2.58
-* as wide as the pull-down, since sense may reach only 1.2 V at slow_cold
+* as wide as the pull-down, since sense may reach only 1.8 V at slow_cold
 xmreset   nodeb   sense   gnd     gnd     sky130_fd_pr__nfet_g5v0d10v5 w=4    l=0.5
 +         ad=1.16   as=1.16   pd=8.58   ps=8.58
 
@@ -71,8 +70,7 @@ xmoutb_p  outb  nodeb  vcc  vcc  sky130_fd_pr__pfet_g5v0d10v5 w=2    l=0.5
 cw_inb     inb     gnd  2f
 cw_nodea   nodea   gnd  3f
 cw_nodeb   nodeb   gnd  3f
-cw_stack1  stack1  gnd  1f
-cw_stack2  stack2  gnd  1f
+cw_stack   stack   gnd  1f
 cw_sense   sense   gnd  2f
 
 .ends level_up

@@ -1,0 +1,207 @@
+* ==============================================================================
+* pump_core.spice : two-branch Dickson pump with its drivers
+* ==============================================================================
+
+.subckt pump_core clk_a clk_b vin vpgm vcc gnd
+
+* ------------------------------------------------------------------------------
+* Pre-drivers
+* ------------------------------------------------------------------------------
+* A taper of about 3 from each clock input to the two final drivers it feeds.
+
+* branch A, stages 1 and 3 from clk_a
+xmaodd1_n   a_odd1    clk_a     gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5 w=1.5  l=0.5
++           ad=0.435  as=0.435  pd=3.58   ps=3.58
+xmaodd1_p   a_odd1    clk_a     vcc  vcc  sky130_fd_pr__pfet_g5v0d10v5 w=4    l=0.5
++           ad=1.16   as=1.16   pd=8.58   ps=8.58
+xmaodd2_n   a_odd2    a_odd1    gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5 w=4.5  l=0.5
++           ad=1.305  as=1.305  pd=9.58   ps=9.58
+xmaodd2_p   a_odd2    a_odd1    vcc  vcc  sky130_fd_pr__pfet_g5v0d10v5 w=12   l=0.5
++           ad=3.48   as=3.48   pd=24.58  ps=24.58
+xmaodd3_n   a_odd3    a_odd2    gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5 w=12   l=0.5
++           ad=3.48   as=3.48   pd=24.58  ps=24.58
+xmaodd3_p   a_odd3    a_odd2    vcc  vcc  sky130_fd_pr__pfet_g5v0d10v5 w=32   l=0.5
++           ad=9.28   as=9.28   pd=64.58  ps=64.58
+
+* branch A, stages 2 and 4 from clk_b
+xmaeven1_n  a_even1   clk_b     gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5 w=1.5  l=0.5
++           ad=0.435  as=0.435  pd=3.58   ps=3.58
+xmaeven1_p  a_even1   clk_b     vcc  vcc  sky130_fd_pr__pfet_g5v0d10v5 w=4    l=0.5
++           ad=1.16   as=1.16   pd=8.58   ps=8.58
+xmaeven2_n  a_even2   a_even1   gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5 w=4.5  l=0.5
++           ad=1.305  as=1.305  pd=9.58   ps=9.58
+xmaeven2_p  a_even2   a_even1   vcc  vcc  sky130_fd_pr__pfet_g5v0d10v5 w=12   l=0.5
++           ad=3.48   as=3.48   pd=24.58  ps=24.58
+xmaeven3_n  a_even3   a_even2   gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5 w=12   l=0.5
++           ad=3.48   as=3.48   pd=24.58  ps=24.58
+xmaeven3_p  a_even3   a_even2   vcc  vcc  sky130_fd_pr__pfet_g5v0d10v5 w=32   l=0.5
++           ad=9.28   as=9.28   pd=64.58  ps=64.58
+
+* branch B, stages 1 and 3 from clk_b
+xmbodd1_n   b_odd1    clk_b     gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5 w=1.5  l=0.5
++           ad=0.435  as=0.435  pd=3.58   ps=3.58
+xmbodd1_p   b_odd1    clk_b     vcc  vcc  sky130_fd_pr__pfet_g5v0d10v5 w=4    l=0.5
++           ad=1.16   as=1.16   pd=8.58   ps=8.58
+xmbodd2_n   b_odd2    b_odd1    gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5 w=4.5  l=0.5
++           ad=1.305  as=1.305  pd=9.58   ps=9.58
+xmbodd2_p   b_odd2    b_odd1    vcc  vcc  sky130_fd_pr__pfet_g5v0d10v5 w=12   l=0.5
++           ad=3.48   as=3.48   pd=24.58  ps=24.58
+xmbodd3_n   b_odd3    b_odd2    gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5 w=12   l=0.5
++           ad=3.48   as=3.48   pd=24.58  ps=24.58
+xmbodd3_p   b_odd3    b_odd2    vcc  vcc  sky130_fd_pr__pfet_g5v0d10v5 w=32   l=0.5
++           ad=9.28   as=9.28   pd=64.58  ps=64.58
+
+* branch B, stages 2 and 4 from clk_a
+xmbeven1_n  b_even1   clk_a     gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5 w=1.5  l=0.5
++           ad=0.435  as=0.435  pd=3.58   ps=3.58
+xmbeven1_p  b_even1   clk_a     vcc  vcc  sky130_fd_pr__pfet_g5v0d10v5 w=4    l=0.5
++           ad=1.16   as=1.16   pd=8.58   ps=8.58
+xmbeven2_n  b_even2   b_even1   gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5 w=4.5  l=0.5
++           ad=1.305  as=1.305  pd=9.58   ps=9.58
+xmbeven2_p  b_even2   b_even1   vcc  vcc  sky130_fd_pr__pfet_g5v0d10v5 w=12   l=0.5
++           ad=3.48   as=3.48   pd=24.58  ps=24.58
+xmbeven3_n  b_even3   b_even2   gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5 w=12   l=0.5
++           ad=3.48   as=3.48   pd=24.58  ps=24.58
+xmbeven3_p  b_even3   b_even2   vcc  vcc  sky130_fd_pr__pfet_g5v0d10v5 w=32   l=0.5
++           ad=9.28   as=9.28   pd=64.58  ps=64.58
+
+* ------------------------------------------------------------------------------
+* Final drivers
+* ------------------------------------------------------------------------------
+
+* 2 pF load, rise and fall under 1.5 ns at slow_cold
+xmplate_a1n plate_a1  a_odd3    gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5 w=24   l=0.5
++           ad=6.96   as=6.96   pd=48.58  ps=48.58
+xmplate_a1p plate_a1  a_odd3    vcc  vcc  sky130_fd_pr__pfet_g5v0d10v5 w=60   l=0.5
++           ad=17.4   as=17.4   pd=120.58 ps=120.58
+xmplate_a2n plate_a2  a_even3   gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5 w=24   l=0.5
++           ad=6.96   as=6.96   pd=48.58  ps=48.58
+xmplate_a2p plate_a2  a_even3   vcc  vcc  sky130_fd_pr__pfet_g5v0d10v5 w=60   l=0.5
++           ad=17.4   as=17.4   pd=120.58 ps=120.58
+xmplate_a3n plate_a3  a_odd3    gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5 w=24   l=0.5
++           ad=6.96   as=6.96   pd=48.58  ps=48.58
+xmplate_a3p plate_a3  a_odd3    vcc  vcc  sky130_fd_pr__pfet_g5v0d10v5 w=60   l=0.5
++           ad=17.4   as=17.4   pd=120.58 ps=120.58
+xmplate_a4n plate_a4  a_even3   gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5 w=24   l=0.5
++           ad=6.96   as=6.96   pd=48.58  ps=48.58
+xmplate_a4p plate_a4  a_even3   vcc  vcc  sky130_fd_pr__pfet_g5v0d10v5 w=60   l=0.5
++           ad=17.4   as=17.4   pd=120.58 ps=120.58
+
+xmplate_b1n plate_b1  b_odd3    gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5 w=24   l=0.5
++           ad=6.96   as=6.96   pd=48.58  ps=48.58
+xmplate_b1p plate_b1  b_odd3    vcc  vcc  sky130_fd_pr__pfet_g5v0d10v5 w=60   l=0.5
++           ad=17.4   as=17.4   pd=120.58 ps=120.58
+xmplate_b2n plate_b2  b_even3   gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5 w=24   l=0.5
++           ad=6.96   as=6.96   pd=48.58  ps=48.58
+xmplate_b2p plate_b2  b_even3   vcc  vcc  sky130_fd_pr__pfet_g5v0d10v5 w=60   l=0.5
++           ad=17.4   as=17.4   pd=120.58 ps=120.58
+xmplate_b3n plate_b3  b_odd3    gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5 w=24   l=0.5
++           ad=6.96   as=6.96   pd=48.58  ps=48.58
+xmplate_b3p plate_b3  b_odd3    vcc  vcc  sky130_fd_pr__pfet_g5v0d10v5 w=60   l=0.5
++           ad=17.4   as=17.4   pd=120.58 ps=120.58
+xmplate_b4n plate_b4  b_even3   gnd  gnd  sky130_fd_pr__nfet_g5v0d10v5 w=24   l=0.5
++           ad=6.96   as=6.96   pd=48.58  ps=48.58
+xmplate_b4p plate_b4  b_even3   vcc  vcc  sky130_fd_pr__pfet_g5v0d10v5 w=60   l=0.5
++           ad=17.4   as=17.4   pd=120.58 ps=120.58
+
+* ------------------------------------------------------------------------------
+* Stage capacitors
+* ------------------------------------------------------------------------------
+* Unit cell of 1 pF (22.2 um square, within the 30 um generator limit). The
+* bottom plate (c1, met3) faces the driver. In stages 3 and 4 the upper
+* capacitor turns its bottom plate to the middle node, so the pump node sees
+* top plates only.
+
+xca1    a1     plate_a1  sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 m=2
+xca2    a2     plate_a2  sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 m=2
+xca3lo  am3    plate_a3  sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 m=4
+xca3hi  a3     am3       sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 m=4
+xca4lo  am4    plate_a4  sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 m=4
+xca4hi  a4     am4       sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 m=4
+
+xcb1    b1     plate_b1  sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 m=2
+xcb2    b2     plate_b2  sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 m=2
+xcb3lo  bm3    plate_b3  sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 m=4
+xcb3hi  b3     bm3       sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 m=4
+xcb4lo  bm4    plate_b4  sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 m=4
+xcb4hi  b4     bm4       sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 m=4
+
+* ------------------------------------------------------------------------------
+* Diodes
+* ------------------------------------------------------------------------------
+* Each diode has its own p-well, with its deep n-well and n-well ring tied to
+* the anode. A 5 um square of n+ drops about 0.69 V at 100 uA at slow_cold,
+* and keeps junction and well loads to a few percent of the stage.
+*
+* rs_int=0 on every diode: the kit's combined card sets a series resistance of
+* 981 pOhm, which adds an inner node of about 1e10 S and slows the transient
+* more than tenfold, so decks holding the pump stall. The kit passes the same
+* override to its own ESD diodes.
+
+xda0  vin  a1    sky130_fd_pr__diode_pw2nd_11v0 area=25 perim=20 rs_int=0
+xda1  a1   a2    sky130_fd_pr__diode_pw2nd_11v0 area=25 perim=20 rs_int=0
+xda2  a2   a3    sky130_fd_pr__diode_pw2nd_11v0 area=25 perim=20 rs_int=0
+xda3  a3   a4    sky130_fd_pr__diode_pw2nd_11v0 area=25 perim=20 rs_int=0
+xda4  a4   vpgm  sky130_fd_pr__diode_pw2nd_11v0 area=25 perim=20 rs_int=0
+
+xdb0  vin  b1    sky130_fd_pr__diode_pw2nd_11v0 area=25 perim=20 rs_int=0
+xdb1  b1   b2    sky130_fd_pr__diode_pw2nd_11v0 area=25 perim=20 rs_int=0
+xdb2  b2   b3    sky130_fd_pr__diode_pw2nd_11v0 area=25 perim=20 rs_int=0
+xdb3  b3   b4    sky130_fd_pr__diode_pw2nd_11v0 area=25 perim=20 rs_int=0
+xdb4  b4   vpgm  sky130_fd_pr__diode_pw2nd_11v0 area=25 perim=20 rs_int=0
+
+* ------------------------------------------------------------------------------
+* Estimated wire loads
+* ------------------------------------------------------------------------------
+
+cw_a_odd1    a_odd1    gnd  2f
+cw_a_odd2    a_odd2    gnd  4f
+cw_a_odd3    a_odd3    gnd  10f
+cw_a_even1   a_even1   gnd  2f
+cw_a_even2   a_even2   gnd  4f
+cw_a_even3   a_even3   gnd  10f
+cw_b_odd1    b_odd1    gnd  2f
+cw_b_odd2    b_odd2    gnd  4f
+cw_b_odd3    b_odd3    gnd  10f
+cw_b_even1   b_even1   gnd  2f
+cw_b_even2   b_even2   gnd  4f
+cw_b_even3   b_even3   gnd  10f
+
+cw_plate_a1  plate_a1  gnd  10f
+cw_plate_a2  plate_a2  gnd  10f
+cw_plate_a3  plate_a3  gnd  15f
+cw_plate_a4  plate_a4  gnd  15f
+cw_plate_b1  plate_b1  gnd  10f
+cw_plate_b2  plate_b2  gnd  10f
+cw_plate_b3  plate_b3  gnd  15f
+cw_plate_b4  plate_b4  gnd  15f
+
+cw_am3       am3       gnd  5f
+cw_am4       am4       gnd  5f
+cw_bm3       bm3       gnd  5f
+cw_bm4       bm4       gnd  5f
+
+cw_a1        a1        gnd  10f
+cw_a2        a2        gnd  10f
+cw_a3        a3        gnd  10f
+cw_a4        a4        gnd  10f
+cw_b1        b1        gnd  10f
+cw_b2        b2        gnd  10f
+cw_b3        b3        gnd  10f
+cw_b4        b4        gnd  10f
+
+* Deep n-well to substrate under each diode, 13 um square around the 5 um
+* diode. These go when the core is drawn, because Magic extracts the junction
+* as area capacitance and not as a device.
+xdw_a0  gnd  vin  sky130_fd_pr__model__parasitic__diode_ps2dn area=169 perim=52
+xdw_a1  gnd  a1   sky130_fd_pr__model__parasitic__diode_ps2dn area=169 perim=52
+xdw_a2  gnd  a2   sky130_fd_pr__model__parasitic__diode_ps2dn area=169 perim=52
+xdw_a3  gnd  a3   sky130_fd_pr__model__parasitic__diode_ps2dn area=169 perim=52
+xdw_a4  gnd  a4   sky130_fd_pr__model__parasitic__diode_ps2dn area=169 perim=52
+xdw_b0  gnd  vin  sky130_fd_pr__model__parasitic__diode_ps2dn area=169 perim=52
+xdw_b1  gnd  b1   sky130_fd_pr__model__parasitic__diode_ps2dn area=169 perim=52
+xdw_b2  gnd  b2   sky130_fd_pr__model__parasitic__diode_ps2dn area=169 perim=52
+xdw_b3  gnd  b3   sky130_fd_pr__model__parasitic__diode_ps2dn area=169 perim=52
+xdw_b4  gnd  b4   sky130_fd_pr__model__parasitic__diode_ps2dn area=169 perim=52
+
+.ends pump_core
