@@ -133,22 +133,22 @@ xcb4hi  b4     bm4       sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 m=4
 * the anode. A 5 um square of n+ drops about 0.69 V at 100 uA at slow_cold,
 * and keeps junction and well loads to a few percent of the stage.
 *
-* rs_int=0 on every diode: the kit's combined card sets a series resistance of
-* 981 pOhm, which adds an inner node of about 1e10 S and slows the transient
-* more than tenfold, so decks holding the pump stall. The kit passes the same
-* override to its own ESD diodes.
+* rs_int=981 on every diode, the series resistance of the kit's reference
+* card (981 Ohm um2, so 39 Ohm for 25 um2). The combined card's default of
+* 981e-12 leaves almost no series resistance, and the transient of any deck
+* holding the pump then stalls at its first edges.
 
-xda0  vin  a1    sky130_fd_pr__diode_pw2nd_11v0 area=25 perim=20 rs_int=0
-xda1  a1   a2    sky130_fd_pr__diode_pw2nd_11v0 area=25 perim=20 rs_int=0
-xda2  a2   a3    sky130_fd_pr__diode_pw2nd_11v0 area=25 perim=20 rs_int=0
-xda3  a3   a4    sky130_fd_pr__diode_pw2nd_11v0 area=25 perim=20 rs_int=0
-xda4  a4   vpgm  sky130_fd_pr__diode_pw2nd_11v0 area=25 perim=20 rs_int=0
+xda0  vin  a1    sky130_fd_pr__diode_pw2nd_11v0 area=25 perim=20 rs_int=981
+xda1  a1   a2    sky130_fd_pr__diode_pw2nd_11v0 area=25 perim=20 rs_int=981
+xda2  a2   a3    sky130_fd_pr__diode_pw2nd_11v0 area=25 perim=20 rs_int=981
+xda3  a3   a4    sky130_fd_pr__diode_pw2nd_11v0 area=25 perim=20 rs_int=981
+xda4  a4   vpgm  sky130_fd_pr__diode_pw2nd_11v0 area=25 perim=20 rs_int=981
 
-xdb0  vin  b1    sky130_fd_pr__diode_pw2nd_11v0 area=25 perim=20 rs_int=0
-xdb1  b1   b2    sky130_fd_pr__diode_pw2nd_11v0 area=25 perim=20 rs_int=0
-xdb2  b2   b3    sky130_fd_pr__diode_pw2nd_11v0 area=25 perim=20 rs_int=0
-xdb3  b3   b4    sky130_fd_pr__diode_pw2nd_11v0 area=25 perim=20 rs_int=0
-xdb4  b4   vpgm  sky130_fd_pr__diode_pw2nd_11v0 area=25 perim=20 rs_int=0
+xdb0  vin  b1    sky130_fd_pr__diode_pw2nd_11v0 area=25 perim=20 rs_int=981
+xdb1  b1   b2    sky130_fd_pr__diode_pw2nd_11v0 area=25 perim=20 rs_int=981
+xdb2  b2   b3    sky130_fd_pr__diode_pw2nd_11v0 area=25 perim=20 rs_int=981
+xdb3  b3   b4    sky130_fd_pr__diode_pw2nd_11v0 area=25 perim=20 rs_int=981
+xdb4  b4   vpgm  sky130_fd_pr__diode_pw2nd_11v0 area=25 perim=20 rs_int=981
 
 * ------------------------------------------------------------------------------
 * Estimated wire loads
@@ -191,17 +191,20 @@ cw_b3        b3        gnd  10f
 cw_b4        b4        gnd  10f
 
 * Deep n-well to substrate under each diode, 13 um square around the 5 um
-* diode. These go when the core is drawn, because Magic extracts the junction
-* as area capacitance and not as a device.
-xdw_a0  gnd  vin  sky130_fd_pr__model__parasitic__diode_ps2dn area=169 perim=52
-xdw_a1  gnd  a1   sky130_fd_pr__model__parasitic__diode_ps2dn area=169 perim=52
-xdw_a2  gnd  a2   sky130_fd_pr__model__parasitic__diode_ps2dn area=169 perim=52
-xdw_a3  gnd  a3   sky130_fd_pr__model__parasitic__diode_ps2dn area=169 perim=52
-xdw_a4  gnd  a4   sky130_fd_pr__model__parasitic__diode_ps2dn area=169 perim=52
-xdw_b0  gnd  vin  sky130_fd_pr__model__parasitic__diode_ps2dn area=169 perim=52
-xdw_b1  gnd  b1   sky130_fd_pr__model__parasitic__diode_ps2dn area=169 perim=52
-xdw_b2  gnd  b2   sky130_fd_pr__model__parasitic__diode_ps2dn area=169 perim=52
-xdw_b3  gnd  b3   sky130_fd_pr__model__parasitic__diode_ps2dn area=169 perim=52
-xdw_b4  gnd  b4   sky130_fd_pr__model__parasitic__diode_ps2dn area=169 perim=52
+* diode, at its zero-bias junction capacitance (0.077 fF/um2 at tt). It is
+* written as a capacitor, which is what Magic extracts from the drawn core,
+* and goes with the other loads then. The kit's ps2dn card carries a 900 pOhm
+* series resistance that stalls the transient once a pump node dips below
+* ground at start-up.
+cw_dnw_a0  vin  gnd  13f
+cw_dnw_a1  a1   gnd  13f
+cw_dnw_a2  a2   gnd  13f
+cw_dnw_a3  a3   gnd  13f
+cw_dnw_a4  a4   gnd  13f
+cw_dnw_b0  vin  gnd  13f
+cw_dnw_b1  b1   gnd  13f
+cw_dnw_b2  b2   gnd  13f
+cw_dnw_b3  b3   gnd  13f
+cw_dnw_b4  b4   gnd  13f
 
 .ends pump_core
