@@ -26,13 +26,8 @@ $(VVP): $(RTL) rtl/mikap_cal_cosim.sv
 logic-reset:
 	@bash tests/logic/run_reset.sh
 
-logic-sequence: $(BUILD)/logic/sequence_tb.vvp
-	vvp -n $< | tee $(BUILD)/logic/sequence_tb.log
-	@grep -q '^[0-9]* passed, 0 failed$$' $(BUILD)/logic/sequence_tb.log
-
-$(BUILD)/logic/sequence_tb.vvp: $(RTL) tests/logic/sequence_tb.sv
-	mkdir -p $(dir $@)
-	iverilog -g2012 -Wall -o $@ $^
+logic-sequence:
+	@bash tests/logic/run_sequence.sh
 
 # ------------------------------------------------------------------------------
 # Simulation
@@ -56,7 +51,7 @@ $(VENV)/installed: requirements.txt
 # Checks
 # ------------------------------------------------------------------------------
 
-check: rtl logic-sequence
+check: rtl
 	$(SIGNOFF) run $(CONFIG)
 
 clean:

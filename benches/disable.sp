@@ -52,6 +52,20 @@ xmikap code0 code1 code2 code3 pump_en replica_en reached_clear reached
 cvpgm vpgm 0 50p
 .ic v(vpgm)=7.0
 
+* Each stacked MIM pair carries the same charge on both capacitors, as from
+* power-up, since its middle node has no DC path. With vpgm above the trip
+* point the gated clock holds plate_a3 and plate_b4 at vcc and plate_a4 and
+* plate_b3 at ground, so the middle node starts halfway between its top node
+* and its plate. Left to the operating point it would start at ground, and
+* the pair would carry a split that no part ever has. The plates of stages 2
+* and 4 share one phase, and those of stage 3 the other.
+.ic v(xmikap.xpump.a2)={vdd} v(xmikap.xpump.am2)={0.5*vdd}
+.ic v(xmikap.xpump.b2)={vdd} v(xmikap.xpump.bm2)={vdd}
+.ic v(xmikap.xpump.a3)={vdd} v(xmikap.xpump.am3)={vdd}
+.ic v(xmikap.xpump.a4)={vdd} v(xmikap.xpump.am4)={0.5*vdd}
+.ic v(xmikap.xpump.b3)={vdd} v(xmikap.xpump.bm3)={0.5*vdd}
+.ic v(xmikap.xpump.b4)={vdd} v(xmikap.xpump.bm4)={vdd}
+
 * ------------------------------------------------------------------------------
 * Run and figures
 * ------------------------------------------------------------------------------
@@ -59,7 +73,7 @@ cvpgm vpgm 0 50p
 .control
 set num_threads=1
 save vpgm enable vvcc#branch
-save v(vcc) v(xmikap.vin) v(xmikap.xoscillator.ref) v(xmikap.xoscillator.refb) v(xmikap.xpump.a1) v(xmikap.xpump.a2) v(xmikap.xpump.a3) v(xmikap.xpump.a4) v(xmikap.xpump.am3) v(xmikap.xpump.am4) v(xmikap.xpump.b1) v(xmikap.xpump.b2) v(xmikap.xpump.b3) v(xmikap.xpump.b4) v(xmikap.xpump.bm3) v(xmikap.xpump.bm4) v(xmikap.xpump.plate_a1) v(xmikap.xpump.plate_a2) v(xmikap.xpump.plate_a3) v(xmikap.xpump.plate_a4) v(xmikap.xpump.plate_b1) v(xmikap.xpump.plate_b2) v(xmikap.xpump.plate_b3) v(xmikap.xpump.plate_b4) v(xmikap.xregulator.fb) v(xmikap.xregulator.xdivider.top14)
+save v(vcc) v(xmikap.vin) v(xmikap.xoscillator.ref) v(xmikap.xoscillator.refb) v(xmikap.xpump.a1) v(xmikap.xpump.a2) v(xmikap.xpump.a3) v(xmikap.xpump.a4) v(xmikap.xpump.am2) v(xmikap.xpump.am3) v(xmikap.xpump.am4) v(xmikap.xpump.b1) v(xmikap.xpump.b2) v(xmikap.xpump.b3) v(xmikap.xpump.b4) v(xmikap.xpump.bm2) v(xmikap.xpump.bm3) v(xmikap.xpump.bm4) v(xmikap.xpump.plate_a1) v(xmikap.xpump.plate_a2) v(xmikap.xpump.plate_a3) v(xmikap.xpump.plate_a4) v(xmikap.xpump.plate_b1) v(xmikap.xpump.plate_b2) v(xmikap.xpump.plate_b3) v(xmikap.xpump.plate_b4) v(xmikap.xregulator.fb) v(xmikap.xregulator.xdivider.top14)
 tran 0.5n 10u 0 2n
 
 meas tran t_fall       when v(enable)=0.8 fall=1
@@ -75,7 +89,9 @@ let ivcc_off_ua    = -ivcc_off * 1e6
 let mim_max_v = 0
 let stress    = vecmax(abs(v(xmikap.xpump.a1) - v(xmikap.xpump.plate_a1)))
 let mim_max_v = 0.5*(mim_max_v + stress + abs(mim_max_v - stress))
-let stress    = vecmax(abs(v(xmikap.xpump.a2) - v(xmikap.xpump.plate_a2)))
+let stress    = vecmax(abs(v(xmikap.xpump.am2) - v(xmikap.xpump.plate_a2)))
+let mim_max_v = 0.5*(mim_max_v + stress + abs(mim_max_v - stress))
+let stress    = vecmax(abs(v(xmikap.xpump.a2) - v(xmikap.xpump.am2)))
 let mim_max_v = 0.5*(mim_max_v + stress + abs(mim_max_v - stress))
 let stress    = vecmax(abs(v(xmikap.xpump.am3) - v(xmikap.xpump.plate_a3)))
 let mim_max_v = 0.5*(mim_max_v + stress + abs(mim_max_v - stress))
@@ -87,7 +103,9 @@ let stress    = vecmax(abs(v(xmikap.xpump.a4) - v(xmikap.xpump.am4)))
 let mim_max_v = 0.5*(mim_max_v + stress + abs(mim_max_v - stress))
 let stress    = vecmax(abs(v(xmikap.xpump.b1) - v(xmikap.xpump.plate_b1)))
 let mim_max_v = 0.5*(mim_max_v + stress + abs(mim_max_v - stress))
-let stress    = vecmax(abs(v(xmikap.xpump.b2) - v(xmikap.xpump.plate_b2)))
+let stress    = vecmax(abs(v(xmikap.xpump.bm2) - v(xmikap.xpump.plate_b2)))
+let mim_max_v = 0.5*(mim_max_v + stress + abs(mim_max_v - stress))
+let stress    = vecmax(abs(v(xmikap.xpump.b2) - v(xmikap.xpump.bm2)))
 let mim_max_v = 0.5*(mim_max_v + stress + abs(mim_max_v - stress))
 let stress    = vecmax(abs(v(xmikap.xpump.bm3) - v(xmikap.xpump.plate_b3)))
 let mim_max_v = 0.5*(mim_max_v + stress + abs(mim_max_v - stress))

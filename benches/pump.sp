@@ -48,8 +48,11 @@ iload     vpgm 0 {iload}
 .ic v(vpgm)=6.0
 
 * Each stacked pair starts split evenly, as from power-up, because the
-* operating point would leave its middle node at ground.
-.ic v(xpump.am3)=1.3 v(xpump.am4)=1.3 v(xpump.bm3)=1.3 v(xpump.bm4)=1.3
+* operating point would leave its middle node at ground. Both clocks start
+* low, so every plate is at ground at the start, and the top node of each
+* pair is set to twice its middle node.
+.ic v(xpump.a2)=2.6 v(xpump.a3)=2.6 v(xpump.a4)=2.6 v(xpump.b2)=2.6 v(xpump.b3)=2.6 v(xpump.b4)=2.6
+.ic v(xpump.am2)=1.3 v(xpump.am3)=1.3 v(xpump.am4)=1.3 v(xpump.bm2)=1.3 v(xpump.bm3)=1.3 v(xpump.bm4)=1.3
 
 * ------------------------------------------------------------------------------
 * Run and figures
@@ -58,8 +61,8 @@ iload     vpgm 0 {iload}
 .control
 set num_threads=1
 save vpgm vin vcc_source clk_a fclk_probe vvcc_meas#branch vclk_a#branch
-+    xpump.a1 xpump.a2 xpump.a3 xpump.a4 xpump.am3 xpump.am4
-+    xpump.b1 xpump.b2 xpump.b3 xpump.b4 xpump.bm3 xpump.bm4
++    xpump.a1 xpump.a2 xpump.a3 xpump.a4 xpump.am2 xpump.am3 xpump.am4
++    xpump.b1 xpump.b2 xpump.b3 xpump.b4 xpump.bm2 xpump.bm3 xpump.bm4
 +    xpump.plate_a1 xpump.plate_a2 xpump.plate_a3 xpump.plate_a4
 +    xpump.plate_b1 xpump.plate_b2 xpump.plate_b3 xpump.plate_b4
 tran 0.1n 5u 0 0.1n
@@ -108,20 +111,22 @@ let clk_input_ff = -q_clk / v(vcc_source)[0] * 1e15
 
 * stress over the whole run after the first cycles
 let window = time ge 100e-9
-let mim = vector(13)
+let mim = vector(15)
 let mim[0]  = vecmax(window * abs(v(xpump.a1)  - v(xpump.plate_a1)))
-let mim[1]  = vecmax(window * abs(v(xpump.a2)  - v(xpump.plate_a2)))
-let mim[2]  = vecmax(window * abs(v(xpump.am3) - v(xpump.plate_a3)))
-let mim[3]  = vecmax(window * abs(v(xpump.a3)  - v(xpump.am3)))
-let mim[4]  = vecmax(window * abs(v(xpump.am4) - v(xpump.plate_a4)))
-let mim[5]  = vecmax(window * abs(v(xpump.a4)  - v(xpump.am4)))
-let mim[6]  = vecmax(window * abs(v(xpump.b1)  - v(xpump.plate_b1)))
-let mim[7]  = vecmax(window * abs(v(xpump.b2)  - v(xpump.plate_b2)))
-let mim[8]  = vecmax(window * abs(v(xpump.bm3) - v(xpump.plate_b3)))
-let mim[9]  = vecmax(window * abs(v(xpump.b3)  - v(xpump.bm3)))
-let mim[10] = vecmax(window * abs(v(xpump.bm4) - v(xpump.plate_b4)))
-let mim[11] = vecmax(window * abs(v(xpump.b4)  - v(xpump.bm4)))
-let mim[12] = vecmax(window * abs(v(vin)))
+let mim[1]  = vecmax(window * abs(v(xpump.am2) - v(xpump.plate_a2)))
+let mim[2]  = vecmax(window * abs(v(xpump.a2)  - v(xpump.am2)))
+let mim[3]  = vecmax(window * abs(v(xpump.am3) - v(xpump.plate_a3)))
+let mim[4]  = vecmax(window * abs(v(xpump.a3)  - v(xpump.am3)))
+let mim[5]  = vecmax(window * abs(v(xpump.am4) - v(xpump.plate_a4)))
+let mim[6]  = vecmax(window * abs(v(xpump.a4)  - v(xpump.am4)))
+let mim[7]  = vecmax(window * abs(v(xpump.b1)  - v(xpump.plate_b1)))
+let mim[8]  = vecmax(window * abs(v(xpump.bm2) - v(xpump.plate_b2)))
+let mim[9]  = vecmax(window * abs(v(xpump.b2)  - v(xpump.bm2)))
+let mim[10] = vecmax(window * abs(v(xpump.bm3) - v(xpump.plate_b3)))
+let mim[11] = vecmax(window * abs(v(xpump.b3)  - v(xpump.bm3)))
+let mim[12] = vecmax(window * abs(v(xpump.bm4) - v(xpump.plate_b4)))
+let mim[13] = vecmax(window * abs(v(xpump.b4)  - v(xpump.bm4)))
+let mim[14] = vecmax(window * abs(v(vin)))
 let mim_max_v = vecmax(mim)
 
 let diode = vector(10)

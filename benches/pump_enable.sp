@@ -36,8 +36,11 @@ cvpgm     vpgm 0 50p
 .ic v(vpgm)=7.0
 
 * Each stacked pair starts split evenly, as from power-up, because the
-* operating point would leave its middle node at ground.
-.ic v(xpump.am3)=1.3 v(xpump.am4)=1.3 v(xpump.bm3)=1.3 v(xpump.bm4)=1.3
+* operating point would leave its middle node at ground. The bench's clocks
+* start low, so every plate is at ground at the start, and the top node of
+* each pair is set to twice its middle node.
+.ic v(xpump.a2)=2.6 v(xpump.a3)=2.6 v(xpump.a4)=2.6 v(xpump.b2)=2.6 v(xpump.b3)=2.6 v(xpump.b4)=2.6
+.ic v(xpump.am2)=1.3 v(xpump.am3)=1.3 v(xpump.am4)=1.3 v(xpump.bm2)=1.3 v(xpump.bm3)=1.3 v(xpump.bm4)=1.3
 
 * ------------------------------------------------------------------------------
 * Replica held at 7.0 V

@@ -88,7 +88,7 @@ bfuse vpgm 0 i = 100u / (1 + exp(-(v(ready) - 0.5*vlogic) / 0.02))
 .control
 set num_threads=1
 save vpgm ready cal_error enable vlogic vvcc#branch code0 code1 code2 code3 above reached
-save v(vcc) v(xmikap.vin) v(xmikap.xoscillator.ref) v(xmikap.xoscillator.refb) v(xmikap.xpump.a1) v(xmikap.xpump.a2) v(xmikap.xpump.a3) v(xmikap.xpump.a4) v(xmikap.xpump.am3) v(xmikap.xpump.am4) v(xmikap.xpump.b1) v(xmikap.xpump.b2) v(xmikap.xpump.b3) v(xmikap.xpump.b4) v(xmikap.xpump.bm3) v(xmikap.xpump.bm4) v(xmikap.xpump.plate_a1) v(xmikap.xpump.plate_a2) v(xmikap.xpump.plate_a3) v(xmikap.xpump.plate_a4) v(xmikap.xpump.plate_b1) v(xmikap.xpump.plate_b2) v(xmikap.xpump.plate_b3) v(xmikap.xpump.plate_b4) v(xmikap.xregulator.fb) v(xmikap.xregulator.xdivider.top14)
+save v(vcc) v(xmikap.vin) v(xmikap.xoscillator.ref) v(xmikap.xoscillator.refb) v(xmikap.xpump.a1) v(xmikap.xpump.a2) v(xmikap.xpump.a3) v(xmikap.xpump.a4) v(xmikap.xpump.am2) v(xmikap.xpump.am3) v(xmikap.xpump.am4) v(xmikap.xpump.b1) v(xmikap.xpump.b2) v(xmikap.xpump.b3) v(xmikap.xpump.b4) v(xmikap.xpump.bm2) v(xmikap.xpump.bm3) v(xmikap.xpump.bm4) v(xmikap.xpump.plate_a1) v(xmikap.xpump.plate_a2) v(xmikap.xpump.plate_a3) v(xmikap.xpump.plate_a4) v(xmikap.xpump.plate_b1) v(xmikap.xpump.plate_b2) v(xmikap.xpump.plate_b3) v(xmikap.xpump.plate_b4) v(xmikap.xregulator.fb) v(xmikap.xregulator.xdivider.top14)
 tran 0.5n 20u 0 0.5n
 
 * waveforms for the plot of make run, in the run folder
@@ -130,7 +130,9 @@ let code_locked = (v(code0)[last] gt 0.8) + 2*(v(code1)[last] gt 0.8) + 4*(v(cod
 let mim_max_v = 0
 let stress    = vecmax(abs(v(xmikap.xpump.a1) - v(xmikap.xpump.plate_a1)))
 let mim_max_v = 0.5*(mim_max_v + stress + abs(mim_max_v - stress))
-let stress    = vecmax(abs(v(xmikap.xpump.a2) - v(xmikap.xpump.plate_a2)))
+let stress    = vecmax(abs(v(xmikap.xpump.am2) - v(xmikap.xpump.plate_a2)))
+let mim_max_v = 0.5*(mim_max_v + stress + abs(mim_max_v - stress))
+let stress    = vecmax(abs(v(xmikap.xpump.a2) - v(xmikap.xpump.am2)))
 let mim_max_v = 0.5*(mim_max_v + stress + abs(mim_max_v - stress))
 let stress    = vecmax(abs(v(xmikap.xpump.am3) - v(xmikap.xpump.plate_a3)))
 let mim_max_v = 0.5*(mim_max_v + stress + abs(mim_max_v - stress))
@@ -142,7 +144,9 @@ let stress    = vecmax(abs(v(xmikap.xpump.a4) - v(xmikap.xpump.am4)))
 let mim_max_v = 0.5*(mim_max_v + stress + abs(mim_max_v - stress))
 let stress    = vecmax(abs(v(xmikap.xpump.b1) - v(xmikap.xpump.plate_b1)))
 let mim_max_v = 0.5*(mim_max_v + stress + abs(mim_max_v - stress))
-let stress    = vecmax(abs(v(xmikap.xpump.b2) - v(xmikap.xpump.plate_b2)))
+let stress    = vecmax(abs(v(xmikap.xpump.bm2) - v(xmikap.xpump.plate_b2)))
+let mim_max_v = 0.5*(mim_max_v + stress + abs(mim_max_v - stress))
+let stress    = vecmax(abs(v(xmikap.xpump.b2) - v(xmikap.xpump.bm2)))
 let mim_max_v = 0.5*(mim_max_v + stress + abs(mim_max_v - stress))
 let stress    = vecmax(abs(v(xmikap.xpump.bm3) - v(xmikap.xpump.plate_b3)))
 let mim_max_v = 0.5*(mim_max_v + stress + abs(mim_max_v - stress))

@@ -54,7 +54,10 @@ xmhysds  d1    above hdown vcc  sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.5 ad=0.2
 * About half the mirror's width at half its current, so it trips at balance
 xmgain   o2    out1  gnd   gnd  sky130_fd_pr__nfet_g5v0d10v5 w=10.5 l=3   ad=3.045  as=3.045  pd=21.58  ps=21.58
 xmgainl  o2    pbias vcc   vcc  sky130_fd_pr__pfet_g5v0d10v5 w=14   l=1   ad=4.06   as=4.06   pd=28.58  ps=28.58
-xmgainof o2    enb   gnd   gnd  sky130_fd_pr__nfet_g5v0d10v5 w=1    l=0.5 ad=0.29   as=0.29   pd=2.58   ps=2.58
+* o2 to vcc when disabled, the below state, so that the comparator starts
+* saying below while its bias comes up. Held at ground, it read above for
+* 107 ns after enable at slow_cold and set the reached latch.
+xmgainof o2    en    vcc   vcc  sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.5 ad=0.29   as=0.29   pd=2.58   ps=2.58
 
 * ------------------------------------------------------------------------------
 * Output gates

@@ -108,19 +108,23 @@ xmplate_b4p plate_b4  b_even3   vcc  vcc  sky130_fd_pr__pfet_g5v0d10v5 w=60   l=
 * Stage capacitors
 * ------------------------------------------------------------------------------
 * Unit cell of 1 pF (22.2 um square, within the 30 um generator limit). The
-* bottom plate (c1, met3) faces the driver. In stages 3 and 4 the upper
-* capacitor turns its bottom plate to the middle node, so the pump node sees
-* top plates only.
+* bottom plate (c1, met3) faces the driver. Stages 2, 3 and 4 are two
+* capacitors in series, so each carries half of its stage: a single stage-2
+* capacitor saw 5.05 V at fast_hot with vpgm at 7.0 V, over the 5.0 V rating.
+* The upper capacitor turns its bottom plate to the middle node, so the pump
+* node sees top plates only.
 
 xca1    a1     plate_a1  sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 m=2
-xca2    a2     plate_a2  sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 m=2
+xca2lo  am2    plate_a2  sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 m=4
+xca2hi  a2     am2       sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 m=4
 xca3lo  am3    plate_a3  sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 m=4
 xca3hi  a3     am3       sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 m=4
 xca4lo  am4    plate_a4  sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 m=4
 xca4hi  a4     am4       sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 m=4
 
 xcb1    b1     plate_b1  sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 m=2
-xcb2    b2     plate_b2  sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 m=2
+xcb2lo  bm2    plate_b2  sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 m=4
+xcb2hi  b2     bm2       sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 m=4
 xcb3lo  bm3    plate_b3  sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 m=4
 xcb3hi  b3     bm3       sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 m=4
 xcb4lo  bm4    plate_b4  sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 m=4
@@ -137,18 +141,23 @@ xcb4hi  b4     bm4       sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 m=4
 * card (981 Ohm um2, so 39 Ohm for 25 um2). The combined card's default of
 * 981e-12 leaves almost no series resistance, and the transient of any deck
 * holding the pump then stalls at its first edges.
+*
+* perim=0: each diode's 20 um sidewall is carried as the linear capacitor
+* cj_sw_* below, because the card's sidewall charge (grading 0.038) stalls
+* the transient when the logic first switches the code. The drawn diode keeps
+* its 20 um perimeter.
 
-xda0  vin  a1    sky130_fd_pr__diode_pw2nd_11v0 area=25 perim=20 rs_int=981
-xda1  a1   a2    sky130_fd_pr__diode_pw2nd_11v0 area=25 perim=20 rs_int=981
-xda2  a2   a3    sky130_fd_pr__diode_pw2nd_11v0 area=25 perim=20 rs_int=981
-xda3  a3   a4    sky130_fd_pr__diode_pw2nd_11v0 area=25 perim=20 rs_int=981
-xda4  a4   vpgm  sky130_fd_pr__diode_pw2nd_11v0 area=25 perim=20 rs_int=981
+xda0  vin  a1    sky130_fd_pr__diode_pw2nd_11v0 area=25 perim=0 rs_int=981
+xda1  a1   a2    sky130_fd_pr__diode_pw2nd_11v0 area=25 perim=0 rs_int=981
+xda2  a2   a3    sky130_fd_pr__diode_pw2nd_11v0 area=25 perim=0 rs_int=981
+xda3  a3   a4    sky130_fd_pr__diode_pw2nd_11v0 area=25 perim=0 rs_int=981
+xda4  a4   vpgm  sky130_fd_pr__diode_pw2nd_11v0 area=25 perim=0 rs_int=981
 
-xdb0  vin  b1    sky130_fd_pr__diode_pw2nd_11v0 area=25 perim=20 rs_int=981
-xdb1  b1   b2    sky130_fd_pr__diode_pw2nd_11v0 area=25 perim=20 rs_int=981
-xdb2  b2   b3    sky130_fd_pr__diode_pw2nd_11v0 area=25 perim=20 rs_int=981
-xdb3  b3   b4    sky130_fd_pr__diode_pw2nd_11v0 area=25 perim=20 rs_int=981
-xdb4  b4   vpgm  sky130_fd_pr__diode_pw2nd_11v0 area=25 perim=20 rs_int=981
+xdb0  vin  b1    sky130_fd_pr__diode_pw2nd_11v0 area=25 perim=0 rs_int=981
+xdb1  b1   b2    sky130_fd_pr__diode_pw2nd_11v0 area=25 perim=0 rs_int=981
+xdb2  b2   b3    sky130_fd_pr__diode_pw2nd_11v0 area=25 perim=0 rs_int=981
+xdb3  b3   b4    sky130_fd_pr__diode_pw2nd_11v0 area=25 perim=0 rs_int=981
+xdb4  b4   vpgm  sky130_fd_pr__diode_pw2nd_11v0 area=25 perim=0 rs_int=981
 
 * ------------------------------------------------------------------------------
 * Estimated wire loads
@@ -176,8 +185,10 @@ cw_plate_b2  plate_b2  gnd  10f
 cw_plate_b3  plate_b3  gnd  15f
 cw_plate_b4  plate_b4  gnd  15f
 
+cw_am2       am2       gnd  5f
 cw_am3       am3       gnd  5f
 cw_am4       am4       gnd  5f
+cw_bm2       bm2       gnd  5f
 cw_bm3       bm3       gnd  5f
 cw_bm4       bm4       gnd  5f
 
@@ -206,5 +217,18 @@ cw_dnw_b1  b1   gnd  13f
 cw_dnw_b2  b2   gnd  13f
 cw_dnw_b3  b3   gnd  13f
 cw_dnw_b4  b4   gnd  13f
+
+* Sidewall of each diode: 20 um of n+ to p-well perimeter at the card's
+* 0.085 fF/um, about 1.7 fF, written as a linear capacitor across the diode.
+cj_sw_a0  vin  a1    1.7f
+cj_sw_a1  a1   a2    1.7f
+cj_sw_a2  a2   a3    1.7f
+cj_sw_a3  a3   a4    1.7f
+cj_sw_a4  a4   vpgm  1.7f
+cj_sw_b0  vin  b1    1.7f
+cj_sw_b1  b1   b2    1.7f
+cj_sw_b2  b2   b3    1.7f
+cj_sw_b3  b3   b4    1.7f
+cj_sw_b4  b4   vpgm  1.7f
 
 .ends pump_core

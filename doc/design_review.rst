@@ -37,9 +37,14 @@ yet.
        diode_pw2nd_05v5.
      - serious
      - Stages 3 and 4 are two capacitors in series. The diodes are
-       diode_pw2nd_11v0. Stress is budgeted at the highest vpgm.
-     - rows mim_stress and diode_stress on the regulation, disable and pump
-       benches, at most 5.0 V and 11 V.
+       diode_pw2nd_11v0. Stress is budgeted at the highest vpgm. Stage 2 is
+       stacked as well, since the regulation bench showed its single
+       capacitor at 5.05 V at fast_hot (Mikap design notes, section 2.4).
+     - rows regulation_mim_stress, regulation_diode_stress,
+       disable_mim_stress and disable_diode_stress of the project's own, at
+       most 5.0 V and 11 V, at every corner; the pump bench prints the same
+       figures (runs/pump_slow_cold_code15.txt: 3.84 V and 4.52 V at
+       89 MHz).
    * - R3
      - A deep n-well tied to the cathode forward-biases the p-well to deep
        n-well junction on every cycle, the emitter of a vertical PNP, which
@@ -48,8 +53,11 @@ yet.
      - Each deep n-well and its n-well ring is tied to its own p-well (the
        anode). The deep n-well to substrate junction then loads the anode and
        sits among the estimated loads as a ps2dn diode of the drawn area.
-     - pump_core netlist, pump bench at slow_cold (runs/pump_slow_cold_code15.txt).
-       LVS of the drawn core is not built yet (pending).
+     - pump_core netlist (each anode carries its deep n-well to substrate
+       capacitance), pump bench at slow_cold
+       (runs/pump_slow_cold_code15.txt). The vertical PNP has no kit model,
+       so no run shows it; the tie is checked by LVS of the drawn core, which
+       is not built yet (pending).
    * - R4
      - Headroom at slow_cold. With MIM low, the divider current and a margin
        to the trip point, code 15 at 60 MHz settles at 6.65 to 6.92 V, below
@@ -57,8 +65,10 @@ yet.
      - serious
      - Budget at the MIM corner each extreme faces, with the divider current.
        f(15) at least 70 MHz at slow_cold with C = 3.56 pF.
-     - pump bench at slow_cold, 70 MHz and 152 uA (runs/pump_slow_cold_code15.txt).
-       The population rows are not built yet (pending).
+     - pump bench at slow_cold and 152 uA (runs/pump_slow_cold_code15.txt):
+       vpgm 8.96 V at 70 MHz and 9.44 V at 89 MHz, the oscillator bench's
+       code 15 at slow_cold, against the 7.0 V trip (schematic). The
+       population rows are not built yet (pending).
    * - R5
      - The comparator flag is high for only 0 to 55 ns a regulation cycle, so
        the 10 MHz synchroniser misses it and good parts raise cal_error.
@@ -83,8 +93,12 @@ yet.
        and an overvoltage gate on a second divider tap stops the clock without
        vref.
      - recorded runs runs/regulation_vref_open.txt and
-       runs/regulation_vref_zero.txt, Icarus sequence test (comparator stuck
-       high).
+       runs/regulation_vref_zero.txt (broken_loop bench at fast_hot,
+       schematic): with vref open, the overvoltage gate holds vpgm to a peak
+       of 8.28 V, under the 10.5 V drain rating, until cal_error
+       rises and pump_en falls; with vref at 0 V, ready never rises and
+       vpgm peaks at 0.92 V. Icarus sequence test (comparator stuck
+       high). A divider leg open is not run yet (pending).
    * - R8
      - A trial cannot tell codes apart, because the replica drains 50 pF at
        only 2.8 mV/us.
@@ -104,7 +118,7 @@ yet.
      - CI time was argued from a 67 us limit cycle, which is 67 ns.
      - minor
      - None to the plan. The first whole-circuit deck is timed.
-     - regulation bench time, recorded in section 3.
+     - regulation bench time, recorded in section 3: 6 minutes at tt.
    * - S1
      - A trial passes on a crossing left over from the code-15 recharge, so a
        code that cannot hold regulation is locked (4.8 V with ready high at
@@ -139,4 +153,9 @@ bench checks at that corner.
 3. CPU time
 ===========
 
-The time of one whole-circuit regulation deck is recorded here once it has run.
+One whole-circuit regulation deck (20 us of transient, the logic in d_cosim,
+one ngspice thread) took 6 min 2 s of wall time and 5 min 56 s of CPU time at
+tt on this machine, run as ``signoff sim signoff/mikap.toml regulation
+--corner tt`` with the schematic. The plan's 67 us limit cycle is in fact
+67 ns, and the deck takes about 18 s of CPU time for each microsecond
+simulated.

@@ -33,7 +33,47 @@ domain and vcc pass through level shifters.
 
 ## 2. Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (hand-written cells with
+estimated wire loads), none from the model or an extracted layout, and
+names the run that made it: `signoff sim signoff/mikap.toml BENCH --corner
+CORNER` on this revision. The corners are tt (3.3 V, 27 C), slow_cold (ss,
+3.0 V, -10 C, MIM low) and fast_hot (ff, 3.6 V, 90 C, MIM high). Rows of the
+specification that are not met or not built stand in signoff/pending.
+
+| Row | Limit | tt | slow_cold | fast_hot | Bench | Met |
+|---|---|---|---|---|---|---|
+| vpgm_average | 6.8 to 7.2 V | 6.984 V | 6.978 V | 6.977 V | regulation | yes |
+| ripple | at most 200 mV | 153.4 mV | 155.7 mV | 202.7 mV | regulation | no, at fast_hot |
+| ready_time | at most 15 us | 8.72 us | 9.12 us | 8.62 us | regulation | yes |
+| supply_current | at most 2.2 mA at tt | 0.809 mA | 0.855 mA | 0.797 mA | regulation | yes |
+| discharge_time | at most 5 us | 0.992 us | 1.004 us | 1.011 us | disable | yes |
+| off_current | at most 2 uA, fast_hot at 3.3 V | | | 0.020 uA | disable | yes |
+| comparator_offset | sigma at most 4 mV, 30 samples | 2.16 mV | 2.19 mV | 2.17 mV | comparator | yes |
+| logic_reset | no unknown output | 0 | | | logic_reset (Icarus) | yes |
+| sequence_* (the project's own, 7 cases) | no failed check | 0 in each | | | logic_sequence (Icarus) | yes |
+| ripple_stretch (goal) | at most 100 mV | 153.4 mV | 155.7 mV | 202.7 mV | regulation | no |
+| supply_current_stretch (goal) | at most 1.2 mA at tt | 0.809 mA | | | regulation | yes |
+
+The project's own rows hold the largest voltage across any MIM capacitor
+(5.0 V rating) and any pump diode (11 V) over each whole-circuit run:
+
+| Row | Limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| regulation_mim_stress | at most 5.0 V | 3.31 V | 3.05 V | 3.61 V |
+| regulation_diode_stress | at most 11 V | 4.58 V | 4.21 V | 4.89 V |
+| disable_mim_stress | at most 5.0 V | 3.31 V | 3.02 V | 3.62 V |
+| disable_diode_stress | at most 11 V | 4.28 V | 5.67 V | 4.22 V |
+
+The calibration locked code 4 at tt, 7 at slow_cold and 2 at fast_hot. One
+whole-circuit regulation deck of 20 us takes about 6 minutes of one core.
+
+![vpgm, ready and the code at tt](doc/regulation_tt.png)
+
+The figure is generated: `make run` simulates the regulation bench at tt and
+draws it with scripts/plot_regulation.py, and doc/regulation_tt.png is a copy
+of its output build/run/regulation_tt.png. Enable rises at 1 us; the code
+steps through the code-15 recharges and the trials 7, 3, 5 and 4, ready rises
+8.7 us after enable and the fuse load of 100 uA is applied from then on.
 
 ## 3. Use
 
@@ -48,7 +88,7 @@ The two commands below do all the set-up on a fresh machine.
 | Command | What it does |
 |---|---|
 | `make run` | builds the logic for d_cosim, simulates the whole circuit at tt, prints its figures and writes build/run/regulation_tt.png (vpgm, ready and the code) |
-| `make check` | builds the logic, runs the Icarus sequence test and `signoff run signoff/mikap.toml` (what `.ci/run` calls) |
+| `make check` | builds the logic for d_cosim and runs `signoff run signoff/mikap.toml`, which runs every bench, the Icarus reset and sequence tests and the planted faults (what `.ci/run` calls) |
 
 `.ci/run` installs the packages it uses and then calls `make check`.
 
@@ -66,6 +106,7 @@ The table lists where each part lives.
 | tests/logic/ | Icarus reset and sequence tests |
 | tests/faults/ | planted faults, each a deliberate test bug applied to a copy |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | datasheet, design review table and design notes |
-| runs/ | recorded runs outside CI |
+| doc/ | design review table, design notes and the figure of the results |
+| runs/ | recorded runs for the design review, outside CI, each with its command |
+| tests/cases/ | inputs that the project writes for its review runs |
 | scripts/ | the plot script of `make run` |
