@@ -144,3 +144,14 @@ the half period and one edge of waiting; here they add up. Ways out are a
 shorter comparator latency at small overdrive, a gate that restarts on the
 phase that feeds the output, or smaller packets. None is made yet, and the
 row stands on the pending list with this figure.
+
+4.3 Divider upper leg open (open)
+---------------------------------
+
+With the first unit of the divider's upper leg left out, the broken_loop
+bench at fast_hot showed vpgm at 12.6 V before the precharge timeout raised
+cal_error (runs/regulation_divider_open.txt, schematic). The overvoltage tap
+sits on the same string as fb, so an open upper leg takes both to ground and
+the overvoltage gate never sees vpgm. The cause is a shared sense path; the
+fix needs an overvoltage sense of its own on vpgm. It is not made yet, and the
+case stands on the pending list.

@@ -98,7 +98,10 @@ yet.
        of 8.28 V, under the 10.5 V drain rating, until cal_error
        rises and pump_en falls; with vref at 0 V, ready never rises and
        vpgm peaks at 0.92 V. Icarus sequence test (comparator stuck
-       high). A divider leg open is not run yet (pending).
+       high). With the divider's upper leg open
+       (runs/regulation_divider_open.txt) vpgm peaks at 12.6 V, over the
+       10.5 V drain rating, since the overvoltage tap shares that leg; that
+       case is still open (pending).
    * - R8
      - A trial cannot tell codes apart, because the replica drains 50 pF at
        only 2.8 mV/us.
