@@ -92,7 +92,11 @@ The two commands below do all the set-up on a fresh machine.
 
 `.ci/run` installs the packages it uses and then calls `make check`.
 
-CI_TIME
+On this machine (8 cores), `.ci/run` in a fresh clone with an empty HOME took
+7 min 52 s of wall time, 471 s of it in `make check`. Its last line was
+SIGNOFF OPEN: the project is not signed off, and every item that failed
+stands in signoff/pending (the ripple row at fast_hot, and the rows whose
+benches are not built yet).
 
 ## 4. Files
 
