@@ -13,8 +13,12 @@ xmsupply    vin   enb  vcc  vcc  sky130_fd_pr__pfet_g5v0d10v5 w=40   l=0.5
 +           ad=11.6   as=11.6   pd=80.58  ps=80.58
 
 * Local decoupling of vin. It delivers the charge of each input diode's edge
-* (about 1 pC), which the switch then restores within a half period.
-xcvin       vin   gnd  sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 m=4
+* (about 1 pC), which the switch then restores within a half period. Four
+* 1 pF units, each its own instance so that each draws its own mismatch.
+xcvin_1     vin   gnd  sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcvin_2     vin   gnd  sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcvin_3     vin   gnd  sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcvin_4     vin   gnd  sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
 * ------------------------------------------------------------------------------
 * Discharge

@@ -107,28 +107,67 @@ xmplate_b4p plate_b4  b_even3   vcc  vcc  sky130_fd_pr__pfet_g5v0d10v5 w=60   l=
 * ------------------------------------------------------------------------------
 * Stage capacitors
 * ------------------------------------------------------------------------------
-* Unit cell of 1 pF (22.2 um square, within the 30 um generator limit). The
+* Unit cell of 1 pF (22.2 um square, within the 30 um generator limit), each
+* unit its own instance so that each draws its own mismatch. The
 * bottom plate (c1, met3) faces the driver. Stages 2, 3 and 4 are two
 * capacitors in series, so each carries half of its stage: a single stage-2
 * capacitor saw 5.05 V at fast_hot with vpgm at 7.0 V, over the 5.0 V rating.
 * The upper capacitor turns its bottom plate to the middle node, so the pump
 * node sees top plates only.
 
-xca1    a1     plate_a1  sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 m=2
-xca2lo  am2    plate_a2  sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 m=4
-xca2hi  a2     am2       sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 m=4
-xca3lo  am3    plate_a3  sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 m=4
-xca3hi  a3     am3       sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 m=4
-xca4lo  am4    plate_a4  sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 m=4
-xca4hi  a4     am4       sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 m=4
+xca1_1    a1     plate_a1  sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xca1_2    a1     plate_a1  sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xca2lo_1  am2    plate_a2  sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xca2lo_2  am2    plate_a2  sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xca2lo_3  am2    plate_a2  sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xca2lo_4  am2    plate_a2  sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xca2hi_1  a2     am2       sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xca2hi_2  a2     am2       sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xca2hi_3  a2     am2       sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xca2hi_4  a2     am2       sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xca3lo_1  am3    plate_a3  sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xca3lo_2  am3    plate_a3  sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xca3lo_3  am3    plate_a3  sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xca3lo_4  am3    plate_a3  sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xca3hi_1  a3     am3       sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xca3hi_2  a3     am3       sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xca3hi_3  a3     am3       sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xca3hi_4  a3     am3       sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xca4lo_1  am4    plate_a4  sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xca4lo_2  am4    plate_a4  sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xca4lo_3  am4    plate_a4  sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xca4lo_4  am4    plate_a4  sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xca4hi_1  a4     am4       sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xca4hi_2  a4     am4       sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xca4hi_3  a4     am4       sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xca4hi_4  a4     am4       sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
-xcb1    b1     plate_b1  sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 m=2
-xcb2lo  bm2    plate_b2  sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 m=4
-xcb2hi  b2     bm2       sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 m=4
-xcb3lo  bm3    plate_b3  sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 m=4
-xcb3hi  b3     bm3       sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 m=4
-xcb4lo  bm4    plate_b4  sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 m=4
-xcb4hi  b4     bm4       sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 m=4
+xcb1_1    b1     plate_b1  sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcb1_2    b1     plate_b1  sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcb2lo_1  bm2    plate_b2  sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcb2lo_2  bm2    plate_b2  sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcb2lo_3  bm2    plate_b2  sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcb2lo_4  bm2    plate_b2  sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcb2hi_1  b2     bm2       sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcb2hi_2  b2     bm2       sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcb2hi_3  b2     bm2       sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcb2hi_4  b2     bm2       sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcb3lo_1  bm3    plate_b3  sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcb3lo_2  bm3    plate_b3  sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcb3lo_3  bm3    plate_b3  sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcb3lo_4  bm3    plate_b3  sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcb3hi_1  b3     bm3       sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcb3hi_2  b3     bm3       sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcb3hi_3  b3     bm3       sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcb3hi_4  b3     bm3       sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcb4lo_1  bm4    plate_b4  sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcb4lo_2  bm4    plate_b4  sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcb4lo_3  bm4    plate_b4  sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcb4lo_4  bm4    plate_b4  sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcb4hi_1  b4     bm4       sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcb4hi_2  b4     bm4       sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcb4hi_3  b4     bm4       sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcb4hi_4  b4     bm4       sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
 * ------------------------------------------------------------------------------
 * Diodes
