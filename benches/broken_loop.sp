@@ -16,73 +16,7 @@ Mikap broken-loop bench
 * comparator never trips, and vref = 0 for a reference stuck at ground.
 .param vref_ohm = 200
 
-* ------------------------------------------------------------------------------
-* Supplies
-* ------------------------------------------------------------------------------
-
-vvcc    vcc_source    0 {vdd}
-rvcc    vcc_source    vcc 0.5
-vvlogic vlogic_source 0 {vlogic}
-rvlogic vlogic_source vlogic 2
-vvref   vref_source   0 {vref}
-rvref   vref_source   vref {vref_ohm}
-
-* ------------------------------------------------------------------------------
-* Bench clock, reset and enable
-* ------------------------------------------------------------------------------
-
-vclk     clk_source    0 pulse(0 {vlogic} 20n 1n 1n 49n 100n)
-rclk     clk_source    clk 50
-venable  enable_source 0 pwl(0 0 1u 0 1.001u {vlogic})
-renable  enable_source enable 50
-vreset   reset_source  0 pwl(0 0 300n 0 301n {vlogic})
-rreset   reset_source  rst_n 50
-
-* ------------------------------------------------------------------------------
-* Calibration logic
-* ------------------------------------------------------------------------------
-
-* One threshold, so no input passes through an unknown state, which Verilog
-* would take as a second posedge.
-ainputs [clk rst_n enable reached_logic] [d_clk d_rst_n d_enable d_reached] to_digital
-.model to_digital adc_bridge in_low={0.5*vlogic} in_high={0.5*vlogic}
-
-acal [d_clk d_rst_n d_enable d_reached]
-+    [d_code3 d_code2 d_code1 d_code0 d_pump_en d_replica_en d_clear d_ready d_error]
-+    null calibration
-.model calibration d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/mikap_cal_cosim.vvp"]
-
-aoutputs [d_code3 d_code2 d_code1 d_code0 d_pump_en d_replica_en d_clear d_ready d_error]
-+        [l_code3 l_code2 l_code1 l_code0 l_pump_en l_replica_en l_clear ready cal_error]
-+        to_analog
-.model to_analog dac_bridge out_low=0 out_high={vlogic} t_rise=0.3n t_fall=0.3n
-
-* ------------------------------------------------------------------------------
-* Pin drivers and the reached load
-* ------------------------------------------------------------------------------
-
-xdrive0  l_code0      0 0 vlogic vlogic code0         sky130_fd_sc_hd__buf_2
-xdrive1  l_code1      0 0 vlogic vlogic code1         sky130_fd_sc_hd__buf_2
-xdrive2  l_code2      0 0 vlogic vlogic code2         sky130_fd_sc_hd__buf_2
-xdrive3  l_code3      0 0 vlogic vlogic code3         sky130_fd_sc_hd__buf_2
-xdriveen l_pump_en    0 0 vlogic vlogic pump_en       sky130_fd_sc_hd__buf_2
-xdriverp l_replica_en 0 0 vlogic vlogic replica_en    sky130_fd_sc_hd__buf_2
-xdrivecl l_clear      0 0 vlogic vlogic reached_clear sky130_fd_sc_hd__buf_2
-xreached reached      0 0 vlogic vlogic reached_logic sky130_fd_sc_hd__buf_2
-
-* ------------------------------------------------------------------------------
-* Macro and fuse load
-* ------------------------------------------------------------------------------
-
-xmikap code0 code1 code2 code3 pump_en replica_en reached_clear reached
-+      vref vpgm vlogic vcc 0 mikap
-
-cvpgm vpgm 0 50p
-
-* The trim platform applies the 100 uA fuse current once ready is high. The
-* sink fades below 0.3 V so that it cannot pull vpgm under ground.
-bfuse vpgm 0 i = 100u / (1 + exp(-(v(ready) - 0.5*vlogic) / 0.02))
-+                * (1 - exp(-max(v(vpgm), 0) / 0.1))
+.include $ROOT/benches/whole_circuit.inc
 
 * ------------------------------------------------------------------------------
 * Run and figures

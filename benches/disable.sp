@@ -82,79 +82,12 @@ meas tran vpgm_at_fall find v(vpgm) at=$&t_fall
 meas tran ivcc_off     avg vvcc#branch from=9u to=10u
 let t_discharge_us = (t_low - t_fall) * 1e6
 let ivcc_off_ua    = -ivcc_off * 1e6
-* Largest voltage across every MIM capacitor and pump diode over the whole
-* run. The control language has no two-argument max, so the running
-* maximum uses max(x, y) = (x + y + |x - y|)/2.
 
-let mim_max_v = 0
-let stress    = vecmax(abs(v(xmikap.xpump.a1) - v(xmikap.xpump.plate_a1)))
-let mim_max_v = 0.5*(mim_max_v + stress + abs(mim_max_v - stress))
-let stress    = vecmax(abs(v(xmikap.xpump.am2) - v(xmikap.xpump.plate_a2)))
-let mim_max_v = 0.5*(mim_max_v + stress + abs(mim_max_v - stress))
-let stress    = vecmax(abs(v(xmikap.xpump.a2) - v(xmikap.xpump.am2)))
-let mim_max_v = 0.5*(mim_max_v + stress + abs(mim_max_v - stress))
-let stress    = vecmax(abs(v(xmikap.xpump.am3) - v(xmikap.xpump.plate_a3)))
-let mim_max_v = 0.5*(mim_max_v + stress + abs(mim_max_v - stress))
-let stress    = vecmax(abs(v(xmikap.xpump.a3) - v(xmikap.xpump.am3)))
-let mim_max_v = 0.5*(mim_max_v + stress + abs(mim_max_v - stress))
-let stress    = vecmax(abs(v(xmikap.xpump.am4) - v(xmikap.xpump.plate_a4)))
-let mim_max_v = 0.5*(mim_max_v + stress + abs(mim_max_v - stress))
-let stress    = vecmax(abs(v(xmikap.xpump.a4) - v(xmikap.xpump.am4)))
-let mim_max_v = 0.5*(mim_max_v + stress + abs(mim_max_v - stress))
-let stress    = vecmax(abs(v(xmikap.xpump.b1) - v(xmikap.xpump.plate_b1)))
-let mim_max_v = 0.5*(mim_max_v + stress + abs(mim_max_v - stress))
-let stress    = vecmax(abs(v(xmikap.xpump.bm2) - v(xmikap.xpump.plate_b2)))
-let mim_max_v = 0.5*(mim_max_v + stress + abs(mim_max_v - stress))
-let stress    = vecmax(abs(v(xmikap.xpump.b2) - v(xmikap.xpump.bm2)))
-let mim_max_v = 0.5*(mim_max_v + stress + abs(mim_max_v - stress))
-let stress    = vecmax(abs(v(xmikap.xpump.bm3) - v(xmikap.xpump.plate_b3)))
-let mim_max_v = 0.5*(mim_max_v + stress + abs(mim_max_v - stress))
-let stress    = vecmax(abs(v(xmikap.xpump.b3) - v(xmikap.xpump.bm3)))
-let mim_max_v = 0.5*(mim_max_v + stress + abs(mim_max_v - stress))
-let stress    = vecmax(abs(v(xmikap.xpump.bm4) - v(xmikap.xpump.plate_b4)))
-let mim_max_v = 0.5*(mim_max_v + stress + abs(mim_max_v - stress))
-let stress    = vecmax(abs(v(xmikap.xpump.b4) - v(xmikap.xpump.bm4)))
-let mim_max_v = 0.5*(mim_max_v + stress + abs(mim_max_v - stress))
-let stress    = vecmax(abs(v(xmikap.vin) - 0))
-let mim_max_v = 0.5*(mim_max_v + stress + abs(mim_max_v - stress))
-let stress    = vecmax(abs(v(vpgm) - v(xmikap.xregulator.xdivider.top14)))
-let mim_max_v = 0.5*(mim_max_v + stress + abs(mim_max_v - stress))
-let stress    = vecmax(abs(v(xmikap.xregulator.xdivider.top14) - v(xmikap.xregulator.fb)))
-let mim_max_v = 0.5*(mim_max_v + stress + abs(mim_max_v - stress))
-let stress    = vecmax(abs(v(xmikap.xregulator.fb) - 0))
-let mim_max_v = 0.5*(mim_max_v + stress + abs(mim_max_v - stress))
-let stress    = vecmax(abs(v(xmikap.xoscillator.ref) - 0))
-let mim_max_v = 0.5*(mim_max_v + stress + abs(mim_max_v - stress))
-let stress    = vecmax(abs(v(vcc) - v(xmikap.xoscillator.refb)))
-let mim_max_v = 0.5*(mim_max_v + stress + abs(mim_max_v - stress))
-
-let diode_max_v = 0
-let stress      = vecmax(abs(v(xmikap.xpump.a1) - v(xmikap.vin)))
-let diode_max_v = 0.5*(diode_max_v + stress + abs(diode_max_v - stress))
-let stress      = vecmax(abs(v(xmikap.xpump.a2) - v(xmikap.xpump.a1)))
-let diode_max_v = 0.5*(diode_max_v + stress + abs(diode_max_v - stress))
-let stress      = vecmax(abs(v(xmikap.xpump.a3) - v(xmikap.xpump.a2)))
-let diode_max_v = 0.5*(diode_max_v + stress + abs(diode_max_v - stress))
-let stress      = vecmax(abs(v(xmikap.xpump.a4) - v(xmikap.xpump.a3)))
-let diode_max_v = 0.5*(diode_max_v + stress + abs(diode_max_v - stress))
-let stress      = vecmax(abs(v(vpgm) - v(xmikap.xpump.a4)))
-let diode_max_v = 0.5*(diode_max_v + stress + abs(diode_max_v - stress))
-let stress      = vecmax(abs(v(xmikap.xpump.b1) - v(xmikap.vin)))
-let diode_max_v = 0.5*(diode_max_v + stress + abs(diode_max_v - stress))
-let stress      = vecmax(abs(v(xmikap.xpump.b2) - v(xmikap.xpump.b1)))
-let diode_max_v = 0.5*(diode_max_v + stress + abs(diode_max_v - stress))
-let stress      = vecmax(abs(v(xmikap.xpump.b3) - v(xmikap.xpump.b2)))
-let diode_max_v = 0.5*(diode_max_v + stress + abs(diode_max_v - stress))
-let stress      = vecmax(abs(v(xmikap.xpump.b4) - v(xmikap.xpump.b3)))
-let diode_max_v = 0.5*(diode_max_v + stress + abs(diode_max_v - stress))
-let stress      = vecmax(abs(v(vpgm) - v(xmikap.xpump.b4)))
-let diode_max_v = 0.5*(diode_max_v + stress + abs(diode_max_v - stress))
+.include $ROOT/benches/stress.inc
 
 echo "vpgm_at_fall_v = $&vpgm_at_fall"
 echo "t_discharge_us = $&t_discharge_us"
 echo "ivcc_off_ua = $&ivcc_off_ua"
-echo "mim_max_v = $&mim_max_v"
-echo "diode_max_v = $&diode_max_v"
 .endc
 
 .end

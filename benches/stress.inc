@@ -1,0 +1,46 @@
+* ==============================================================================
+* stress.inc : largest MIM and diode voltages of a whole-circuit run
+* ==============================================================================
+* Included in a control section after the transient. The deck saves every
+* node named here.
+
+* MIM capacitors: pump stages, vin decoupling, divider and oscillator bias
+let mim = vector(20)
+let mim[0]    = vecmax(abs(v(xmikap.xpump.a1) - v(xmikap.xpump.plate_a1)))
+let mim[1]    = vecmax(abs(v(xmikap.xpump.am2) - v(xmikap.xpump.plate_a2)))
+let mim[2]    = vecmax(abs(v(xmikap.xpump.a2) - v(xmikap.xpump.am2)))
+let mim[3]    = vecmax(abs(v(xmikap.xpump.am3) - v(xmikap.xpump.plate_a3)))
+let mim[4]    = vecmax(abs(v(xmikap.xpump.a3) - v(xmikap.xpump.am3)))
+let mim[5]    = vecmax(abs(v(xmikap.xpump.am4) - v(xmikap.xpump.plate_a4)))
+let mim[6]    = vecmax(abs(v(xmikap.xpump.a4) - v(xmikap.xpump.am4)))
+let mim[7]    = vecmax(abs(v(xmikap.xpump.b1) - v(xmikap.xpump.plate_b1)))
+let mim[8]    = vecmax(abs(v(xmikap.xpump.bm2) - v(xmikap.xpump.plate_b2)))
+let mim[9]    = vecmax(abs(v(xmikap.xpump.b2) - v(xmikap.xpump.bm2)))
+let mim[10]   = vecmax(abs(v(xmikap.xpump.bm3) - v(xmikap.xpump.plate_b3)))
+let mim[11]   = vecmax(abs(v(xmikap.xpump.b3) - v(xmikap.xpump.bm3)))
+let mim[12]   = vecmax(abs(v(xmikap.xpump.bm4) - v(xmikap.xpump.plate_b4)))
+let mim[13]   = vecmax(abs(v(xmikap.xpump.b4) - v(xmikap.xpump.bm4)))
+let mim[14]   = vecmax(abs(v(xmikap.vin) - 0))
+let mim[15]   = vecmax(abs(v(vpgm) - v(xmikap.xregulator.xdivider.top14)))
+let mim[16]   = vecmax(abs(v(xmikap.xregulator.xdivider.top14) - v(xmikap.xregulator.fb)))
+let mim[17]   = vecmax(abs(v(xmikap.xregulator.fb) - 0))
+let mim[18]   = vecmax(abs(v(xmikap.xoscillator.ref) - 0))
+let mim[19]   = vecmax(abs(v(vcc) - v(xmikap.xoscillator.refb)))
+let mim_max_v = vecmax(mim)
+
+* Pump diodes
+let diode = vector(10)
+let diode[0]  = vecmax(abs(v(xmikap.xpump.a1) - v(xmikap.vin)))
+let diode[1]  = vecmax(abs(v(xmikap.xpump.a2) - v(xmikap.xpump.a1)))
+let diode[2]  = vecmax(abs(v(xmikap.xpump.a3) - v(xmikap.xpump.a2)))
+let diode[3]  = vecmax(abs(v(xmikap.xpump.a4) - v(xmikap.xpump.a3)))
+let diode[4]  = vecmax(abs(v(vpgm) - v(xmikap.xpump.a4)))
+let diode[5]  = vecmax(abs(v(xmikap.xpump.b1) - v(xmikap.vin)))
+let diode[6]  = vecmax(abs(v(xmikap.xpump.b2) - v(xmikap.xpump.b1)))
+let diode[7]  = vecmax(abs(v(xmikap.xpump.b3) - v(xmikap.xpump.b2)))
+let diode[8]  = vecmax(abs(v(xmikap.xpump.b4) - v(xmikap.xpump.b3)))
+let diode[9]  = vecmax(abs(v(vpgm) - v(xmikap.xpump.b4)))
+let diode_max_v = vecmax(diode)
+
+echo "mim_max_v = $&mim_max_v"
+echo "diode_max_v = $&diode_max_v"
