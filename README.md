@@ -34,25 +34,26 @@ domain and vcc pass through level shifters.
 ## 2. Results
 
 Every figure below comes from the schematic (hand-written cells with
-estimated wire loads), none from the model or an extracted layout, and
-names the run that made it: `signoff sim signoff/mikap.toml BENCH --corner
-CORNER` on this revision. The corners are tt (3.3 V, 27 C), slow_cold (ss,
-3.0 V, -10 C, MIM low) and fast_hot (ff, 3.6 V, 90 C, MIM high). Rows of the
-specification that are not met or not built stand in signoff/pending.
+estimated wire loads), none from the model or an extracted layout. All of
+them were made by `.ci/run` on this revision, in its `signoff run
+signoff/mikap.toml`; `signoff sim signoff/mikap.toml BENCH --corner CORNER`
+runs one bench at one corner. The corners are tt (3.3 V, 27 C), slow_cold
+(ss, 3.0 V, -10 C, MIM low) and fast_hot (ff, 3.6 V, 90 C, MIM high). Rows of
+the specification that are not met or not built stand in signoff/pending.
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench | Met |
 |---|---|---|---|---|---|---|
-| vpgm_average | 6.8 to 7.2 V | 6.984 V | 6.978 V | 6.977 V | regulation | yes |
-| ripple | at most 200 mV | 153.4 mV | 155.7 mV | 202.7 mV | regulation | no, at fast_hot |
-| ready_time | at most 15 us | 8.72 us | 9.12 us | 8.62 us | regulation | yes |
-| supply_current | at most 2.2 mA at tt | 0.809 mA | 0.855 mA | 0.797 mA | regulation | yes |
+| vpgm_average | 6.8 to 7.2 V | 6.992 V | 6.982 V | 6.977 V | regulation | yes |
+| ripple | at most 200 mV | 122.3 mV | 190.4 mV | 202.8 mV | regulation | no, at fast_hot |
+| ready_time | at most 15 us | 10.52 us | 9.12 us | 8.62 us | regulation | yes |
+| supply_current | at most 2.2 mA at tt | 0.817 mA | 0.863 mA | 0.797 mA | regulation | yes |
 | discharge_time | at most 5 us | 0.992 us | 1.004 us | 1.011 us | disable | yes |
 | off_current | at most 2 uA, fast_hot at 3.3 V | | | 0.020 uA | disable | yes |
 | comparator_offset | sigma at most 4 mV, 30 samples | 2.16 mV | 2.19 mV | 2.17 mV | comparator | yes |
 | logic_reset | no unknown output | 0 | | | logic_reset (Icarus) | yes |
 | sequence_* (the project's own, 7 cases) | no failed check | 0 in each | | | logic_sequence (Icarus) | yes |
-| ripple_stretch (goal) | at most 100 mV | 153.4 mV | 155.7 mV | 202.7 mV | regulation | no |
-| supply_current_stretch (goal) | at most 1.2 mA at tt | 0.809 mA | | | regulation | yes |
+| ripple_stretch (goal) | at most 100 mV | 122.3 mV | 190.4 mV | 202.8 mV | regulation | no |
+| supply_current_stretch (goal) | at most 1.2 mA at tt | 0.817 mA | | | regulation | yes |
 
 The project's own rows hold the largest voltage across any MIM capacitor
 (5.0 V rating) and any pump diode (11 V) over each whole-circuit run:
@@ -60,20 +61,25 @@ The project's own rows hold the largest voltage across any MIM capacitor
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
 | regulation_mim_stress | at most 5.0 V | 3.31 V | 3.05 V | 3.61 V |
-| regulation_diode_stress | at most 11 V | 4.58 V | 4.21 V | 4.89 V |
+| regulation_diode_stress | at most 11 V | 4.58 V | 4.19 V | 4.89 V |
 | disable_mim_stress | at most 5.0 V | 3.31 V | 3.02 V | 3.62 V |
-| disable_diode_stress | at most 11 V | 4.28 V | 5.67 V | 4.22 V |
+| disable_diode_stress | at most 11 V | 4.18 V | 5.67 V | 4.22 V |
 
-The calibration locked code 4 at tt, 7 at slow_cold and 2 at fast_hot. One
-whole-circuit regulation deck of 20 us takes about 6 minutes of one core.
+The calibration locked code 5 at tt, 8 at slow_cold and 2 at fast_hot. The
+trial of a part's boundary code is close: before the MIM units were written
+as separate instances, which is the same circuit to a different numerical
+solution, the same benches locked 4 at tt and 7 at slow_cold, with 153 mV and
+156 mV of ripple. One whole-circuit regulation deck of 20 us takes about 6
+minutes of one core.
 
 ![vpgm, ready and the code at tt](doc/regulation_tt.png)
 
 The figure is generated: `make run` simulates the regulation bench at tt and
-draws it with scripts/plot_regulation.py, and doc/regulation_tt.png is a copy
-of its output build/run/regulation_tt.png. Enable rises at 1 us; the code
-steps through the code-15 recharges and the trials 7, 3, 5 and 4, ready rises
-8.7 us after enable and the fuse load of 100 uA is applied from then on.
+draws it with scripts/plot_regulation.py, and doc/regulation_tt.png is the
+same drawing of the tt run of `.ci/run`. Enable rises at 1 us. The code steps
+through the code-15 recharges and the trials 7, 3, 5 and 4, and ready rises
+8.7 us after enable. The fuse load of 100 uA is applied from then on, and
+vpgm settles within 2% of its average 10.5 us after enable.
 
 ## 3. Use
 
@@ -93,7 +99,7 @@ The two commands below do all the set-up on a fresh machine.
 `.ci/run` installs the packages it uses and then calls `make check`.
 
 On this machine (8 cores), `.ci/run` in a fresh clone with an empty HOME took
-7 min 52 s of wall time, 471 s of it in `make check`. Its last line was
+9 min 46 s of wall time, 584 s of it in `make check`. Its last line was
 SIGNOFF OPEN: the project is not signed off, and every item that failed
 stands in signoff/pending (the ripple row at fast_hot, and the rows whose
 benches are not built yet).
