@@ -42,5 +42,21 @@ let diode[8]  = vecmax(abs(v(xmikap.xpump.b4) - v(xmikap.xpump.b3)))
 let diode[9]  = vecmax(abs(v(vpgm) - v(xmikap.xpump.b4)))
 let diode_max_v = vecmax(diode)
 
+* Lowest voltage on each node that carries a deep n-well. The well to
+* substrate junction is a linear capacitor in the netlist, so a forward bias
+* to the substrate shows only here.
+let well = vector(9)
+let well[0]   = vecmin(v(xmikap.vin))
+let well[1]   = vecmin(v(xmikap.xpump.a1))
+let well[2]   = vecmin(v(xmikap.xpump.a2))
+let well[3]   = vecmin(v(xmikap.xpump.a3))
+let well[4]   = vecmin(v(xmikap.xpump.a4))
+let well[5]   = vecmin(v(xmikap.xpump.b1))
+let well[6]   = vecmin(v(xmikap.xpump.b2))
+let well[7]   = vecmin(v(xmikap.xpump.b3))
+let well[8]   = vecmin(v(xmikap.xpump.b4))
+let well_min_v = vecmin(well)
+
 echo "mim_max_v = $&mim_max_v"
 echo "diode_max_v = $&diode_max_v"
+echo "well_min_v = $&well_min_v"
