@@ -25,6 +25,26 @@ module mikap_cal #(
 );
 
     // -------------------------------------------------------------------------
+    // Enable synchroniser
+    // -------------------------------------------------------------------------
+    // enable clears both flops directly, so the sequencer returns to IDLE at
+    // the first edge after a fall. A rise reaches the sequencer only through
+    // the second flop, two edges late, so no state flop samples it alone.
+
+    logic enable_meta, enable_sync;
+    wire  enable_clear_n = rst_n & enable;
+
+    always_ff @(posedge clk or negedge enable_clear_n) begin
+        if (!enable_clear_n) begin
+            enable_meta <= 1'b0;
+            enable_sync <= 1'b0;
+        end else begin
+            enable_meta <= 1'b1;
+            enable_sync <= enable_meta;
+        end
+    end
+
+    // -------------------------------------------------------------------------
     // Reached synchroniser
     // -------------------------------------------------------------------------
 
@@ -61,7 +81,7 @@ module mikap_cal #(
     logic [5:0] count;
     logic [1:0] bit_index;
     logic [3:0] result;
-    logic       enable_last;
+    logic       pump_run, replica_run;
 
     wire [3:0] trial_code = result + (4'd1 << bit_index) - 4'd1;
     wire       timed_out  = count >= 6'(RECHARGE_TIMEOUT);
@@ -73,40 +93,36 @@ module mikap_cal #(
             count         <= '0;
             bit_index     <= 2'd3;
             result        <= '0;
-            enable_last   <= 1'b0;
             code          <= '0;
-            pump_en       <= 1'b0;
-            replica_en    <= 1'b0;
+            pump_run      <= 1'b0;
+            replica_run   <= 1'b0;
             reached_clear <= 1'b1;
             ready         <= 1'b0;
             cal_error     <= 1'b0;
         end else begin
-            enable_last <= enable;
-            count       <= count + 6'd1;
+            count <= count + 6'd1;
 
-            if (!enable) begin
+            if (!enable_sync) begin
                 state         <= IDLE;
                 code          <= '0;
-                pump_en       <= 1'b0;
-                replica_en    <= 1'b0;
+                pump_run      <= 1'b0;
+                replica_run   <= 1'b0;
                 reached_clear <= 1'b1;
                 ready         <= 1'b0;
                 cal_error     <= 1'b0;
             end else begin
                 case (state)
 
-                    // Start on the rising edge of enable only
+                    // Start once the synchronised enable is high
                     IDLE: begin
-                        if (!enable_last) begin
-                            state         <= PRECHECK;
-                            count         <= '0;
-                            bit_index     <= 2'd3;
-                            result        <= '0;
-                            code          <= '0;
-                            pump_en       <= 1'b1;
-                            replica_en    <= 1'b1;
-                            reached_clear <= 1'b1;
-                        end
+                        state         <= PRECHECK;
+                        count         <= '0;
+                        bit_index     <= 2'd3;
+                        result        <= '0;
+                        code          <= '0;
+                        pump_run      <= 1'b1;
+                        replica_run   <= 1'b1;
+                        reached_clear <= 1'b1;
                     end
 
                     // Code 0 keeps vpgm low while a stuck comparator is looked for
@@ -185,9 +201,9 @@ module mikap_cal #(
 
                     LOCK: begin
                         if (count >= 6'(LOCK_CYCLES - 1)) begin
-                            state      <= DONE;
-                            replica_en <= 1'b0;
-                            ready      <= 1'b1;
+                            state       <= DONE;
+                            replica_run <= 1'b0;
+                            ready       <= 1'b1;
                         end
                     end
 
@@ -195,8 +211,8 @@ module mikap_cal #(
 
                     FAILED: begin
                         code          <= '0;
-                        pump_en       <= 1'b0;
-                        replica_en    <= 1'b0;
+                        pump_run      <= 1'b0;
+                        replica_run   <= 1'b0;
                         reached_clear <= 1'b1;
                         cal_error     <= 1'b1;
                     end
@@ -207,5 +223,14 @@ module mikap_cal #(
             end
         end
     end
+
+    // -------------------------------------------------------------------------
+    // Pump and replica enables
+    // -------------------------------------------------------------------------
+    // Gated by the pin itself, so the pump and the replica stop when enable
+    // falls even with the bench clock stopped.
+
+    assign pump_en    = pump_run & enable;
+    assign replica_en = replica_run & enable;
 
 endmodule

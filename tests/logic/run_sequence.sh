@@ -17,10 +17,17 @@ grep -qE '^[0-9]+ passed, [0-9]+ failed$' "$log" || {
     exit 1
 }
 
-for case in "nominal part" "second enable" "fast part" "slow part" \
-            "very fast part" "pump too weak" "comparator stuck high"; do
-    grep -q "^$case: ready " "$log" || {
-        echo "sequence test: no result for the case '$case'"
+# Each case with the number of result lines that it prints
+cases=("nominal part:1" "second enable:1" "fast part:1" "slow part:1"
+       "very fast part:1" "pump too weak:1" "comparator stuck high:1"
+       "enable offsets:10" "clock stopped:1")
+
+for entry in "${cases[@]}"; do
+    case=${entry%:*}
+    expected=${entry##*:}
+    results=$(grep -c "^$case: \([0-9]* ns: \)\?ready " "$log" || true)
+    [ "$results" -eq "$expected" ] || {
+        echo "sequence test: $results of $expected results for the case '$case'"
         exit 1
     }
     failures=$(grep -c "^FAIL $case: " "$log" || true)

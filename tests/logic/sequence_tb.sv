@@ -15,7 +15,9 @@ module sequence_tb;
 
     mikap_cal dut (.*);
 
-    always #50 clk = ~clk;
+    logic clock_running = 1'b1;
+
+    always #50 if (clock_running) clk = ~clk;
 
     // -------------------------------------------------------------------------
     // Behavioural macro
@@ -80,14 +82,21 @@ module sequence_tb;
         return 16;
     endfunction
 
-    task automatic calibrate(input real f0, input real ratio, input bit error_expected, input string name);
-        int  lowest;
-        real t_start, t_done, v_after;
+    task automatic calibrate(input real f0, input real ratio, input bit error_expected, input string name,
+                             input int offset = -1, input bit stop_clock = 1'b0);
+        int    lowest;
+        real   t_start, t_done, v_after;
+        string label;
+        label   = name;
+        if (offset >= 0) label = $sformatf("%s: %0d ns", name, offset);
         f_code0 = f0;
         f_ratio = ratio;
         lowest  = lowest_holding(f0, ratio);
+
+        // Enable rises offset ns after a rising clock edge, by default on the falling one
+        @(posedge clk);
+        #((offset < 0) ? 50 : offset) enable = 1'b1;
         t_start = $realtime;
-        @(negedge clk) enable = 1'b1;
         fork
             wait (ready || cal_error);
             #40000;
@@ -96,20 +105,31 @@ module sequence_tb;
         t_done = $realtime;
         #3000 v_after = vpgm;
         $display("%s: ready %0d, cal_error %0d, code %0d (lowest holding %0d), %0.2f us, vpgm %0.3f V",
-                 name, ready, cal_error, code, lowest, (t_done - t_start) / 1000.0, v_after);
+                 label, ready, cal_error, code, lowest, (t_done - t_start) / 1000.0, v_after);
         if (error_expected) begin
-            check(cal_error && !ready && !pump_en, {name, ": cal_error raised and pump_en low"});
+            check(cal_error && !ready && !pump_en, {label, ": cal_error raised and pump_en low"});
         end else begin
-            check(ready && !cal_error, {name, ": ready raised"});
-            check(code >= lowest && code <= lowest + 1, {name, ": locked code is the lowest holding or the next"});
-            check(v_after > 6.9, {name, ": vpgm held with the fuse load"});
-            check(!replica_en, {name, ": replica off after ready"});
-            check((t_done - t_start) < 15000.0, {name, ": ready within 15 us"});
+            check(ready && !cal_error, {label, ": ready raised"});
+            check(code >= lowest && code <= lowest + 1, {label, ": locked code is the lowest holding or the next"});
+            check(v_after > 6.9, {label, ": vpgm held with the fuse load"});
+            check(!replica_en, {label, ": replica off after ready"});
+            check((t_done - t_start) < 15000.0, {label, ": ready within 15 us"});
         end
-        @(negedge clk) enable = 1'b0;
+
+        // Disable, with the clock stopped in its low phase or left running
+        if (stop_clock) begin
+            @(negedge clk) clock_running = 1'b0;
+            #20 enable = 1'b0;
+            #5 check(!pump_en && !replica_en, {label, ": pump_en and replica_en low 5 ns after enable falls"});
+            #10000 check(!pump_en && !replica_en, {label, ": pump_en and replica_en still low 10 us later"});
+            clock_running = 1'b1;
+            #50;
+        end else begin
+            @(negedge clk) enable = 1'b0;
+        end
         @(negedge clk);
         check(!pump_en && !replica_en && !ready && !cal_error && reached_clear && code == 4'd0,
-               {name, ": outputs at reset values one cycle after enable falls"});
+               {label, ": outputs at reset values one cycle after enable falls"});
         #3000;
     endtask
 
@@ -129,6 +149,13 @@ module sequence_tb;
         stuck_high = 1'b1;
         calibrate(12e6, 1.13, 1'b1, "comparator stuck high");
         stuck_high = 1'b0;
+
+        // Enable anywhere in the clock period, including on the edge itself
+        for (int offset = 0; offset < 100; offset += 10)
+            calibrate(12e6, 1.13, 1'b0, "enable offsets", offset);
+
+        // The pump and the replica must stop with no clock edge at all
+        calibrate(12e6, 1.13, 1'b0, "clock stopped", -1, 1'b1);
 
         $display("%0d passed, %0d failed", passed, failed);
         $finish;
