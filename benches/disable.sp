@@ -1,6 +1,6 @@
 Mikap disable bench
 * ==============================================================================
-* disable.sp : discharge and off current after enable falls
+* disable.sp : enable falls at the precharge trip point
 * ==============================================================================
 
 .include $ROOT/cells/regulator.spice
@@ -10,61 +10,25 @@ Mikap disable bench
 * The stacked MIM pairs have no DC path at their middle node.
 .option rshunt=1e12
 
-* ------------------------------------------------------------------------------
-* Supplies
-* ------------------------------------------------------------------------------
+.param vref_ohm = 200
 
-vvcc    vcc_source    0 {vdd}
-rvcc    vcc_source    vcc 0.5
-vvlogic vlogic_source 0 {vlogic}
-rvlogic vlogic_source vlogic 2
-vvref   vref_source   0 {vref}
-rvref   vref_source   vref 200
+.include $ROOT/benches/whole_circuit.inc
 
 * ------------------------------------------------------------------------------
-* Macro pins
+* Enable and clock stop
 * ------------------------------------------------------------------------------
+* tripped rises to 1 V with a 1 ns time constant at the first rise of the
+* comparator's above, which comes during the code-15 precharge, and then
+* holds. Each sink draws its source's voltage over 50 Ohm times tripped from
+* the pin, so enable and the bench clock fall through their own 50 Ohm as if
+* their sources had, and the clock gives no edge after enable has fallen.
 
-* mikap_cal drops pump_en and replica_en and raises reached_clear at the first
-* clock edge after enable falls (the Icarus reset test holds it to that), so the
-* pins are driven here with that one-cycle response and no d_cosim.
-venable  enable   0 pwl(0 {vlogic} 0.9u {vlogic} 0.901u 0)
-vpumpen  l_pump_en 0 pwl(0 {vlogic} 1.0u {vlogic} 1.001u 0)
-vclear   l_clear   0 pwl(0 0 1.0u 0 1.001u {vlogic})
-vcode    l_code    0 {vlogic}
+btrip    0       tripped  i = 1m * (1 - v(tripped)) * u(v(xmikap.above) - 0.5*v(vcc))
+ctrip    tripped 0        1p
+rtrip    tripped 0        1g
 
-xdrive0  l_code    0 0 vlogic vlogic code0         sky130_fd_sc_hd__buf_2
-xdrive1  0         0 0 vlogic vlogic code1         sky130_fd_sc_hd__buf_2
-xdrive2  l_code    0 0 vlogic vlogic code2         sky130_fd_sc_hd__buf_2
-xdrive3  0         0 0 vlogic vlogic code3         sky130_fd_sc_hd__buf_2
-xdriveen l_pump_en 0 0 vlogic vlogic pump_en       sky130_fd_sc_hd__buf_2
-xdriverp 0         0 0 vlogic vlogic replica_en    sky130_fd_sc_hd__buf_2
-xdrivecl l_clear   0 0 vlogic vlogic reached_clear sky130_fd_sc_hd__buf_2
-xreached reached   0 0 vlogic vlogic reached_logic sky130_fd_sc_hd__buf_2
-
-* ------------------------------------------------------------------------------
-* Macro and load
-* ------------------------------------------------------------------------------
-
-xmikap code0 code1 code2 code3 pump_en replica_en reached_clear reached
-+      vref vpgm vlogic vcc 0 mikap
-
-cvpgm vpgm 0 50p
-.ic v(vpgm)=7.0
-
-* Each stacked MIM pair carries the same charge on both capacitors, as from
-* power-up, since its middle node has no DC path. With vpgm above the trip
-* point the gated clock holds plate_a3 and plate_b4 at vcc and plate_a4 and
-* plate_b3 at ground, so the middle node starts halfway between its top node
-* and its plate. Left to the operating point it would start at ground, and
-* the pair would carry a split that no part ever has. The plates of stages 2
-* and 4 share one phase, and those of stage 3 the other.
-.ic v(xmikap.xpump.a2)={vdd} v(xmikap.xpump.am2)={0.5*vdd}
-.ic v(xmikap.xpump.b2)={vdd} v(xmikap.xpump.bm2)={vdd}
-.ic v(xmikap.xpump.a3)={vdd} v(xmikap.xpump.am3)={vdd}
-.ic v(xmikap.xpump.a4)={vdd} v(xmikap.xpump.am4)={0.5*vdd}
-.ic v(xmikap.xpump.b3)={vdd} v(xmikap.xpump.bm3)={0.5*vdd}
-.ic v(xmikap.xpump.b4)={vdd} v(xmikap.xpump.bm4)={vdd}
+bstop_en enable  0        i = v(enable_source) / 50 * v(tripped)
+bstop_ck clk     0        i = v(clk_source) / 50 * v(tripped)
 
 * ------------------------------------------------------------------------------
 * Run and figures
@@ -72,20 +36,40 @@ cvpgm vpgm 0 50p
 
 .control
 set num_threads=1
-save vpgm enable vvcc#branch
+save vpgm enable clk vlogic pump_en code0 code1 code2 code3 vvcc#branch
 save v(vcc) v(xmikap.vin) v(xmikap.xoscillator.ref) v(xmikap.xoscillator.refb) v(xmikap.xpump.a1) v(xmikap.xpump.a2) v(xmikap.xpump.a3) v(xmikap.xpump.a4) v(xmikap.xpump.am2) v(xmikap.xpump.am3) v(xmikap.xpump.am4) v(xmikap.xpump.b1) v(xmikap.xpump.b2) v(xmikap.xpump.b3) v(xmikap.xpump.b4) v(xmikap.xpump.bm2) v(xmikap.xpump.bm3) v(xmikap.xpump.bm4) v(xmikap.xpump.plate_a1) v(xmikap.xpump.plate_a2) v(xmikap.xpump.plate_a3) v(xmikap.xpump.plate_a4) v(xmikap.xpump.plate_b1) v(xmikap.xpump.plate_b2) v(xmikap.xpump.plate_b3) v(xmikap.xpump.plate_b4) v(xmikap.xregulator.fb) v(xmikap.xregulator.xdivider.top14)
-tran 0.5n 10u 0 2n
+tran 0.5n 9u 0 0.5n
 
-meas tran t_fall       when v(enable)=0.8 fall=1
-meas tran t_low        when v(vpgm)=0.5 fall=last
+* Enable edges and any clock edge after the fall
+meas tran vlogic_dc    avg v(vlogic) from=0.5u to=0.9u
+let half = vlogic_dc / 2
+meas tran t_rise       when v(enable)=$&half rise=1
+meas tran t_fall       when v(enable)=$&half fall=1
+meas tran t_clock_last when v(clk)=$&half rise=last
+let clock_edges_after_fall = t_clock_last gt t_fall
+
 meas tran vpgm_at_fall find v(vpgm) at=$&t_fall
-meas tran ivcc_off     avg vvcc#branch from=9u to=10u
+meas tran code0_at_fall find v(code0) at=$&t_fall
+meas tran code1_at_fall find v(code1) at=$&t_fall
+meas tran code2_at_fall find v(code2) at=$&t_fall
+meas tran code3_at_fall find v(code3) at=$&t_fall
+let code_at_fall = (code0_at_fall gt half) + 2*(code1_at_fall gt half) + 4*(code2_at_fall gt half) + 8*(code3_at_fall gt half)
+meas tran t_low        when v(vpgm)=0.5 fall=last
 let t_discharge_us = (t_low - t_fall) * 1e6
-let ivcc_off_ua    = -ivcc_off * 1e6
+
+* Off current from 4 to 5 us after the fall
+let t_off_start = t_fall + 4u
+let t_off_end   = t_fall + 5u
+meas tran ivcc_off     avg vvcc#branch from=$&t_off_start to=$&t_off_end
+let ivcc_off_ua = -ivcc_off * 1e6
 
 .include $ROOT/benches/stress.inc
 
+let t_fall_us = t_fall * 1e6
+echo "t_enable_fall_us = $&t_fall_us"
 echo "vpgm_at_fall_v = $&vpgm_at_fall"
+echo "code_at_fall = $&code_at_fall"
+echo "clock_edges_after_fall = $&clock_edges_after_fall"
 echo "t_discharge_us = $&t_discharge_us"
 echo "ivcc_off_ua = $&ivcc_off_ua"
 .endc

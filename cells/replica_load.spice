@@ -7,10 +7,13 @@
 * ------------------------------------------------------------------------------
 * Sink
 * ------------------------------------------------------------------------------
-* The resistor alone sets the current, because every active element moves the
-* same way as the resistor over the corners. Narrow poly keeps the spread of
-* res_high_po between slow_cold and fast_hot to about 23%, inside the 27%
-* window of 110 to 140 uA, and the length centres it there.
+* The resistor sets the current. Its sheet resistance is 14% high or 15% low
+* at the res corners and rises with temperature, so the two partly cancel at
+* slow_cold (high sheet, -10 C) and fast_hot (low sheet, 90 C), where the
+* current spans 112 to 137 uA. The length centres that span in the 110 to
+* 140 uA window. At the crossings the two add (149 uA with low sheet at
+* -10 C, 103 uA with high sheet at 90 C). The sheet spread alone is wider
+* than the window, so no length covers the crossings.
 
 xrsink      vpgm  sink  gnd  sky130_fd_pr__res_high_po w=0.69 l=118
 
