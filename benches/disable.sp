@@ -22,8 +22,11 @@ Mikap disable bench
 * holds. Each sink draws its source's voltage over 50 Ohm times tripped from
 * the pin, so enable and the bench clock fall through their own 50 Ohm as if
 * their sources had, and the clock gives no edge after enable has fallen.
+* A part that never trips is disabled at 3.8 us, so that its discharge is
+* still measured and the run stays short.
 
-btrip    0       tripped  i = 1m * (1 - v(tripped)) * u(v(xmikap.above) - 0.5*v(vcc))
+btrip    0       tripped  i = 1m * (1 - v(tripped))
++                         * max(u(v(xmikap.above) - 0.5*v(vcc)), u(time - 3.8u))
 ctrip    tripped 0        1p
 rtrip    tripped 0        1g
 
@@ -38,7 +41,7 @@ bstop_ck clk     0        i = v(clk_source) / 50 * v(tripped)
 set num_threads=1
 save vpgm enable clk vlogic pump_en code0 code1 code2 code3 vvcc#branch
 save v(vcc) v(xmikap.vin) v(xmikap.xoscillator.ref) v(xmikap.xoscillator.refb) v(xmikap.xpump.a1) v(xmikap.xpump.a2) v(xmikap.xpump.a3) v(xmikap.xpump.a4) v(xmikap.xpump.am2) v(xmikap.xpump.am3) v(xmikap.xpump.am4) v(xmikap.xpump.b1) v(xmikap.xpump.b2) v(xmikap.xpump.b3) v(xmikap.xpump.b4) v(xmikap.xpump.bm2) v(xmikap.xpump.bm3) v(xmikap.xpump.bm4) v(xmikap.xpump.plate_a1) v(xmikap.xpump.plate_a2) v(xmikap.xpump.plate_a3) v(xmikap.xpump.plate_a4) v(xmikap.xpump.plate_b1) v(xmikap.xpump.plate_b2) v(xmikap.xpump.plate_b3) v(xmikap.xpump.plate_b4) v(xmikap.xregulator.fb) v(xmikap.xregulator.xdivider.top14)
-tran 0.5n 9u 0 0.5n
+tran 0.5n 8u 0 0.5n
 
 * Enable edges and any clock edge after the fall
 meas tran vlogic_dc    avg v(vlogic) from=0.5u to=0.9u
@@ -57,9 +60,10 @@ let code_at_fall = (code0_at_fall gt half) + 2*(code1_at_fall gt half) + 4*(code
 meas tran t_low        when v(vpgm)=0.5 fall=last
 let t_discharge_us = (t_low - t_fall) * 1e6
 
-* Off current from 4 to 5 us after the fall
-let t_off_start = t_fall + 4u
-let t_off_end   = t_fall + 5u
+* Off current from 3 to 4 us after the fall. It still eases by about 10% over
+* the next microsecond.
+let t_off_start = t_fall + 3u
+let t_off_end   = t_fall + 4u
 meas tran ivcc_off     avg vvcc#branch from=$&t_off_start to=$&t_off_end
 let ivcc_off_ua = -ivcc_off * 1e6
 
