@@ -39,7 +39,7 @@ bstop_ck clk     0        i = v(clk_source) / 50 * v(tripped)
 
 .control
 set num_threads=1
-save vpgm enable clk vlogic pump_en code0 code1 code2 code3 vvcc#branch
+save vpgm enable clk vlogic pump_en replica_en code0 code1 code2 code3 vvcc#branch
 save v(vcc) v(xmikap.vin) v(xmikap.xoscillator.ref) v(xmikap.xoscillator.refb) v(xmikap.xpump.a1) v(xmikap.xpump.a2) v(xmikap.xpump.a3) v(xmikap.xpump.a4) v(xmikap.xpump.am2) v(xmikap.xpump.am3) v(xmikap.xpump.am4) v(xmikap.xpump.b1) v(xmikap.xpump.b2) v(xmikap.xpump.b3) v(xmikap.xpump.b4) v(xmikap.xpump.bm2) v(xmikap.xpump.bm3) v(xmikap.xpump.bm4) v(xmikap.xpump.plate_a1) v(xmikap.xpump.plate_a2) v(xmikap.xpump.plate_a3) v(xmikap.xpump.plate_a4) v(xmikap.xpump.plate_b1) v(xmikap.xpump.plate_b2) v(xmikap.xpump.plate_b3) v(xmikap.xpump.plate_b4) v(xmikap.xregulator.fb) v(xmikap.xregulator.xdivider.top14)
 tran 0.5n 8u 0 0.5n
 
@@ -57,6 +57,10 @@ meas tran code1_at_fall find v(code1) at=$&t_fall
 meas tran code2_at_fall find v(code2) at=$&t_fall
 meas tran code3_at_fall find v(code3) at=$&t_fall
 let code_at_fall = (code0_at_fall gt half) + 2*(code1_at_fall gt half) + 4*(code2_at_fall gt half) + 8*(code3_at_fall gt half)
+meas tran t_pump_off   when v(pump_en)=$&half fall=last
+meas tran t_replica_off when v(replica_en)=$&half fall=last
+let pump_off_ns    = (t_pump_off - t_fall) * 1e9
+let replica_off_ns = (t_replica_off - t_fall) * 1e9
 meas tran t_low        when v(vpgm)=0.5 fall=last
 let t_discharge_us = (t_low - t_fall) * 1e6
 
@@ -74,6 +78,8 @@ echo "t_enable_fall_us = $&t_fall_us"
 echo "vpgm_at_fall_v = $&vpgm_at_fall"
 echo "code_at_fall = $&code_at_fall"
 echo "clock_edges_after_fall = $&clock_edges_after_fall"
+echo "pump_en_off_ns = $&pump_off_ns"
+echo "replica_en_off_ns = $&replica_off_ns"
 echo "t_discharge_us = $&t_discharge_us"
 echo "ivcc_off_ua = $&ivcc_off_ua"
 .endc
