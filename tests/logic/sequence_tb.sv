@@ -93,7 +93,7 @@ module sequence_tb;
         f_ratio = ratio;
         lowest  = lowest_holding(f0, ratio);
 
-        // Enable rises offset ns after a rising clock edge, by default on the falling one
+        // Enable rises offset ns after a rising clock edge, by default at the falling edge
         @(posedge clk);
         #((offset < 0) ? 50 : offset) enable = 1'b1;
         t_start = $realtime;
