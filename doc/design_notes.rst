@@ -285,13 +285,16 @@ on the schematic, seeds 1 to 30.
 ===========  ===============  ===============  ===================
 Corner       monotonic        step_min_pct     f_code15_mhz
 ===========  ===============  ===============  ===================
-tt           OSCTT
+tt           30 of 30         11.89 to 13.47   86.42 to 100.66
 slow_cold    30 of 30         10.55 to 12.38   81.47 to 96.44
-fast_hot     OSCFH
+fast_hot     30 of 30         12.45 to 13.83   89.71 to 101.94
 ===========  ===============  ===============  ===================
 
-At slow_cold the sample sigma of f(15) is 3.78 MHz (4.3%), and the lowest
-sample keeps 16% above the 70 MHz that the pump needs.
+The f(15) row is judged at slow_cold alone, and its figure is shown at the
+other two corners for reference. At slow_cold the sample sigma of f(15) is
+3.78 MHz (4.3%), and the lowest sample keeps 16% above the 70 MHz that the
+pump needs. One sample takes about 50 s of one core, so the three corners
+add about 75 minutes of CPU to a CI run.
 
 4. Regulator
 ============
