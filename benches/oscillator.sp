@@ -101,9 +101,11 @@ let vhigh = 0.9*vsupply
 * Frequency at every code
 * ------------------------------------------------------------------------------
 * The last full period that ends inside each code's window is timed, so the
-* bias has settled as far as the window allows. The clock gate does not
-* stop the ring, so the above pulse may fall inside the code-15 window. A
-* window with fewer than two rising edges gives -1.
+* bias has settled as far as the window allows. The search for its first edge
+* ends 3 ns before its last, because a search that ends just after an edge
+* still finds that edge. The clock gate does not stop the ring, so the above
+* pulse may fall inside the code-15 window. A window with fewer than two
+* rising edges gives -1.
 
 compose window_starts values 3.16u 2.89u 2.64u 2.41u 2.19u 1.99u 1.80u 1.62u 1.45u 1.29u 1.13u 0.98u 0.83u 0.69u 0.55u 0.05u
 compose window_ends   values 3.45u 3.16u 2.89u 2.64u 2.41u 2.19u 1.99u 1.80u 1.62u 1.45u 1.29u 1.13u 0.98u 0.83u 0.69u 0.55u
@@ -115,7 +117,7 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let t_late = -1
   let t_early = -1
   meas tran t_late when v(osc)=vhalf rise=last from=$&window_start to=$&window_end
-  let t_before = t_late - 1p
+  let t_before = t_late - 3n
   meas tran t_early when v(osc)=vhalf rise=last from=$&window_start to=$&t_before
   let f_value = -1
   if (t_early gt window_start) & (t_late gt t_early)
