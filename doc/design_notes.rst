@@ -70,8 +70,12 @@ printed t_ready_us = 8.92 and vpgm_avg_v = 6.975. It also printed
 ripple_mv = 217.7, against 122.3 before. vpgm stayed in a limit cycle of
 about 200 mV peak to peak from 12 to 18 us and fell into one of 122 mV only
 after 18 us. The logic behaves the same after the start, so the later start
-has moved the loop into a different limit cycle for part of the window. This run was not
-probed further, and the ripple row stays with note 4.2.
+has moved the loop into a different limit cycle for part of the window.
+This run was not probed further, and the ripple row stays with note 4.2.
+At slow_cold the same bench locked code 8 with t_ready_us = 9.32 and
+ripple_mv = 190.0, and at fast_hot code 2 with 8.82 and 202.9, each ready
+time 0.2 us later than with the old logic and each ripple within 0.4 mV of
+it.
 
 The sequence test results below are from `bash tests/logic/run_sequence.sh`
 (Icarus 13) on this logic. Every case prints the number of its checks that
