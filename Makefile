@@ -9,7 +9,7 @@ BUILD   := build
 RTL     := rtl/mikap_cal.sv
 VVP     := $(BUILD)/rtl/mikap_cal_cosim.vvp
 
-.PHONY: all rtl run check logic-reset logic-sequence clean
+.PHONY: all rtl gds extracted run check logic-reset logic-sequence clean
 
 all: rtl
 
@@ -28,6 +28,31 @@ logic-reset:
 
 logic-sequence:
 	@bash tests/logic/run_sequence.sh
+
+# ------------------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------------------
+
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+GDS     := $(BUILD)/gds/pump_core.gds
+
+gds: $(GDS)
+
+$(GDS): layout/pump_core.tcl
+	mkdir -p $(dir $@)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pump_core.tcl > $(BUILD)/gds/magic.log 2>&1
+	@grep "Magic DRC count" $(BUILD)/gds/magic.log
+
+# Magic's netlist through signoff, then the pump diodes' sidewalls as linear
+# capacitors for ngspice
+EXTRACTED := $(BUILD)/extracted/pump_core_own.spice
+
+extracted: $(EXTRACTED)
+
+$(EXTRACTED): $(GDS) cells/pump_core.spice scripts/pump_core_netlist.py
+	$(SIGNOFF) extract -D simulated="" --out $(BUILD)/signoff/pump_core.extract \
+	    signoff/pump_core.toml pump_core
+	python3 scripts/pump_core_netlist.py $(BUILD)/extracted/pump_core.spice $@
 
 # ------------------------------------------------------------------------------
 # Simulation
@@ -51,7 +76,7 @@ $(VENV)/installed: requirements.txt
 # Checks
 # ------------------------------------------------------------------------------
 
-check: rtl
+check: rtl extracted
 	$(SIGNOFF) run $(CONFIG)
 
 clean:

@@ -181,93 +181,20 @@ xcb4hi_4  b4     bm4       sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 * 981e-12 leaves almost no series resistance, and the transient of any deck
 * holding the pump then stalls at its first edges.
 *
-* perim=0: each diode's 20 um sidewall is carried as the linear capacitor
-* cj_sw_* below, because the card's sidewall charge (grading 0.038) stalls
-* the transient when the logic first switches the code. The drawn diode keeps
-* its 20 um perimeter.
+* The diodes are written as drawn, with their 20 um perimeter. ngspice 45
+* stalls on this card's sidewall charge, so the extracted netlist that is
+* simulated carries the sidewall as a linear capacitor instead.
 
-xda0  vin  a1    sky130_fd_pr__diode_pw2nd_11v0 area=25 perim=0 rs_int=981
-xda1  a1   a2    sky130_fd_pr__diode_pw2nd_11v0 area=25 perim=0 rs_int=981
-xda2  a2   a3    sky130_fd_pr__diode_pw2nd_11v0 area=25 perim=0 rs_int=981
-xda3  a3   a4    sky130_fd_pr__diode_pw2nd_11v0 area=25 perim=0 rs_int=981
-xda4  a4   vpgm  sky130_fd_pr__diode_pw2nd_11v0 area=25 perim=0 rs_int=981
+xda0  vin  a1    sky130_fd_pr__diode_pw2nd_11v0 area=25 perim=20 rs_int=981
+xda1  a1   a2    sky130_fd_pr__diode_pw2nd_11v0 area=25 perim=20 rs_int=981
+xda2  a2   a3    sky130_fd_pr__diode_pw2nd_11v0 area=25 perim=20 rs_int=981
+xda3  a3   a4    sky130_fd_pr__diode_pw2nd_11v0 area=25 perim=20 rs_int=981
+xda4  a4   vpgm  sky130_fd_pr__diode_pw2nd_11v0 area=25 perim=20 rs_int=981
 
-xdb0  vin  b1    sky130_fd_pr__diode_pw2nd_11v0 area=25 perim=0 rs_int=981
-xdb1  b1   b2    sky130_fd_pr__diode_pw2nd_11v0 area=25 perim=0 rs_int=981
-xdb2  b2   b3    sky130_fd_pr__diode_pw2nd_11v0 area=25 perim=0 rs_int=981
-xdb3  b3   b4    sky130_fd_pr__diode_pw2nd_11v0 area=25 perim=0 rs_int=981
-xdb4  b4   vpgm  sky130_fd_pr__diode_pw2nd_11v0 area=25 perim=0 rs_int=981
-
-* ------------------------------------------------------------------------------
-* Estimated wire loads
-* ------------------------------------------------------------------------------
-
-cw_a_odd1    a_odd1    gnd  2f
-cw_a_odd2    a_odd2    gnd  4f
-cw_a_odd3    a_odd3    gnd  10f
-cw_a_even1   a_even1   gnd  2f
-cw_a_even2   a_even2   gnd  4f
-cw_a_even3   a_even3   gnd  10f
-cw_b_odd1    b_odd1    gnd  2f
-cw_b_odd2    b_odd2    gnd  4f
-cw_b_odd3    b_odd3    gnd  10f
-cw_b_even1   b_even1   gnd  2f
-cw_b_even2   b_even2   gnd  4f
-cw_b_even3   b_even3   gnd  10f
-
-cw_plate_a1  plate_a1  gnd  10f
-cw_plate_a2  plate_a2  gnd  10f
-cw_plate_a3  plate_a3  gnd  15f
-cw_plate_a4  plate_a4  gnd  15f
-cw_plate_b1  plate_b1  gnd  10f
-cw_plate_b2  plate_b2  gnd  10f
-cw_plate_b3  plate_b3  gnd  15f
-cw_plate_b4  plate_b4  gnd  15f
-
-cw_am2       am2       gnd  5f
-cw_am3       am3       gnd  5f
-cw_am4       am4       gnd  5f
-cw_bm2       bm2       gnd  5f
-cw_bm3       bm3       gnd  5f
-cw_bm4       bm4       gnd  5f
-
-cw_a1        a1        gnd  10f
-cw_a2        a2        gnd  10f
-cw_a3        a3        gnd  10f
-cw_a4        a4        gnd  10f
-cw_b1        b1        gnd  10f
-cw_b2        b2        gnd  10f
-cw_b3        b3        gnd  10f
-cw_b4        b4        gnd  10f
-
-* Deep n-well to substrate under each diode, 13 um square around the 5 um
-* diode, at its zero-bias junction capacitance (0.077 fF/um2 at tt). It is
-* written as a capacitor, which is what Magic extracts from the drawn core,
-* and goes with the other loads then. The kit's ps2dn card carries a 900 pOhm
-* series resistance that stalls the transient once a pump node dips below
-* ground at start-up.
-cw_dnw_a0  vin  gnd  13f
-cw_dnw_a1  a1   gnd  13f
-cw_dnw_a2  a2   gnd  13f
-cw_dnw_a3  a3   gnd  13f
-cw_dnw_a4  a4   gnd  13f
-cw_dnw_b0  vin  gnd  13f
-cw_dnw_b1  b1   gnd  13f
-cw_dnw_b2  b2   gnd  13f
-cw_dnw_b3  b3   gnd  13f
-cw_dnw_b4  b4   gnd  13f
-
-* Sidewall of each diode: 20 um of n+ to p-well perimeter at the card's
-* 0.085 fF/um, about 1.7 fF, written as a linear capacitor across the diode.
-cj_sw_a0  vin  a1    1.7f
-cj_sw_a1  a1   a2    1.7f
-cj_sw_a2  a2   a3    1.7f
-cj_sw_a3  a3   a4    1.7f
-cj_sw_a4  a4   vpgm  1.7f
-cj_sw_b0  vin  b1    1.7f
-cj_sw_b1  b1   b2    1.7f
-cj_sw_b2  b2   b3    1.7f
-cj_sw_b3  b3   b4    1.7f
-cj_sw_b4  b4   vpgm  1.7f
+xdb0  vin  b1    sky130_fd_pr__diode_pw2nd_11v0 area=25 perim=20 rs_int=981
+xdb1  b1   b2    sky130_fd_pr__diode_pw2nd_11v0 area=25 perim=20 rs_int=981
+xdb2  b2   b3    sky130_fd_pr__diode_pw2nd_11v0 area=25 perim=20 rs_int=981
+xdb3  b3   b4    sky130_fd_pr__diode_pw2nd_11v0 area=25 perim=20 rs_int=981
+xdb4  b4   vpgm  sky130_fd_pr__diode_pw2nd_11v0 area=25 perim=20 rs_int=981
 
 .ends pump_core
