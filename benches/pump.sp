@@ -3,6 +3,8 @@ Mikap pump bench
 * pump.sp : unregulated pump at a fixed clock and load
 * ==============================================================================
 
+.include $ROOT/cells/enable_switch.spice
+
 * The stacked MIM pairs have no DC path at their middle node.
 .option rshunt=1e12
 
