@@ -9,7 +9,7 @@ BUILD   := build
 RTL     := rtl/mikap_cal.sv
 VVP     := $(BUILD)/rtl/mikap_cal_cosim.vvp
 
-.PHONY: all rtl gds extracted run check logic-reset logic-sequence clean
+.PHONY: all rtl gds extracted layout-png run check logic-reset logic-sequence clean
 
 all: rtl
 
@@ -42,6 +42,9 @@ $(GDS): layout/pump_core.tcl
 	mkdir -p $(dir $@)
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pump_core.tcl > $(BUILD)/gds/magic.log 2>&1
 	@grep "Magic DRC count" $(BUILD)/gds/magic.log
+
+layout-png: $(GDS)
+	klayout -zz -r layout/pump_core_png.py -rd gds=$(GDS) -rd png=doc/pump_core_layout.png
 
 # Magic's netlist through signoff, then the pump diodes' sidewalls as linear
 # capacitors for ngspice

@@ -1,0 +1,24 @@
+# ==============================================================================
+# pump_core_png.py : picture of the drawn pump core
+# ==============================================================================
+# Run with KLayout in batch from the project root:
+#   klayout -zz -r layout/pump_core_png.py -rd gds=build/gds/pump_core.gds
+#           -rd png=doc/pump_core_layout.png
+
+import os
+
+import pya
+
+layers = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "klayout",
+                      "tech", "sky130A.lyp")
+
+view = pya.LayoutView()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.set_config("text-visible", "false")
+view.load_layout(gds, 0)
+view.load_layer_props(layers)
+view.max_hier()
+view.zoom_fit()
+view.save_image(png, 800, 530)
+print(f"wrote {png}")
