@@ -9,7 +9,7 @@ BUILD   := build
 RTL     := rtl/mikap_cal.sv
 VVP     := $(BUILD)/rtl/mikap_cal_cosim.vvp
 
-.PHONY: all rtl gds extracted layout-png run check logic-reset logic-sequence clean
+.PHONY: all rtl gds extracted layout-png run check check-pump-core logic-reset logic-sequence clean
 
 all: rtl
 
@@ -79,8 +79,11 @@ $(VENV)/installed: requirements.txt
 # Checks
 # ------------------------------------------------------------------------------
 
-check: rtl extracted
+check: rtl extracted check-pump-core
 	$(SIGNOFF) run $(CONFIG)
+
+check-pump-core: extracted
+	$(SIGNOFF) run signoff/pump_core.toml
 
 clean:
 	rm -rf $(BUILD)

@@ -3,6 +3,8 @@ Mikap pump bench
 * pump.sp : unregulated pump at a fixed clock and load
 * ==============================================================================
 
+* The core's own configuration lists pump_core alone, so the enable switch
+* comes in here. A configuration that lists it drops this copy.
 .include $ROOT/cells/enable_switch.spice
 
 * The stacked MIM pairs have no DC path at their middle node.

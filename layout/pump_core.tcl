@@ -1,11 +1,7 @@
 # ==============================================================================
 # pump_core.tcl : drawn two-branch Dickson pump core
 # ==============================================================================
-# Run with Magic in batch from the project root:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
-#         layout/pump_core.tcl
-# Writes build/gds/pump_core.gds. Branch A is drawn left of the y axis and
-# branch B is its mirror image.
+# Run from the project root by make gds.
 
 set out_dir  build/gds
 set work_dir build/gds/cells
@@ -15,7 +11,8 @@ file mkdir $work_dir
 # Drawing helpers
 # ------------------------------------------------------------------------------
 
-# mirror sign of the branch being drawn, +1 for branch A and -1 for branch B
+# Branch a is drawn left of the y axis and branch b as its mirror image, so
+# every x passes through this sign.
 set side 1
 
 proc snap_um {value} {
@@ -179,17 +176,18 @@ proc mos_cell {cell} {
 # Capacitor rows from the bottom: stage 1, then the lower and upper units of
 # stages 2, 3 and 4. Each lower unit sits directly under its upper unit.
 
-set pitch_x   24.6
-set pitch_y   24.8
-set plate_x   12.03
-set plate_y   11.3
-set top_y     10.905
+set pitch_x     24.6
+set pitch_y     24.8
+set plate_x     12.03
+set plate_y     11.3
+set top_y       10.905
 set array_right -18.7
-set columns   4
+set columns     4
 
-set diode_x  -9.65
-set diode_y  {-5 37.2 86.8 136.4 173.5}
-set well_half 6.5
+# Deep n-wells keep 6.3 um apart, across the axis and along each column.
+set diode_x     -9.65
+set diode_y     {-5 37.2 86.8 136.4 173.5}
+set well_half   6.5
 
 proc column_x {index} {
     global array_right plate_x pitch_x columns
@@ -217,8 +215,7 @@ set bus_height 1.0
 # ------------------------------------------------------------------------------
 
 set mim [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 22.2 l 22.2]
-set diode [magic::gencell_makecell sky130::sky130_fd_pr__diode_pw2nd_11v0 \
-    w 5 l 5 viagb 100]
+set diode [magic::gencell_makecell sky130::sky130_fd_pr__diode_pw2nd_11v0 w 5 l 5]
 
 # final driver, then the three pre-driver stages
 set driver(final,n) [list nfet 4   6]
@@ -230,6 +227,7 @@ set driver(2,p)     [list pfet 4   3]
 set driver(3,n)     [list nfet 4   3]
 set driver(3,p)     [list pfet 4   8]
 
+set root [pwd]
 cd $work_dir
 foreach key [array names driver] {
     lassign $driver($key) type width fingers
@@ -237,7 +235,7 @@ foreach key [array names driver] {
         w $width l 0.5 nf $fingers topc 0 botc 1 viagt 100]
 }
 writeall force
-cd [file join {*}[lrepeat [llength [file split $work_dir]] ..]]
+cd $root
 
 foreach key [array names driver] {
     set geometry($key) [mos_cell $cells($key)]
@@ -424,18 +422,24 @@ proc branch {name} {
             set x_outer [expr {$diode_x + $direction * ($well_half + 0.05)}]
             rect li $x_inner [expr {$y - 0.4}] $x_outer [expr {$y + 0.4}]
         }
+
+        # The anode is reached through the n-well ring only, so a well tie
+        # that is missing or on the wrong net shows up in LVS.
+        set ring_y [expr {$y - $well_half - 0.03}]
+        rect li [expr {$diode_x - 0.5}] [expr {$ring_y - 0.17}] [expr {$diode_x + 0.5}] [expr {$ring_y + 0.17}]
+        set_box [expr {$diode_x - 0.25}] [expr {$ring_y - 0.085}] [expr {$diode_x + 0.25}] [expr {$ring_y + 0.085}]
+        sky130::mcon_draw horz
+        via1_at $diode_x $ring_y 0.4 0.4
     }
 
     # cathode of each diode up to the anode of the next
     for {set index 0} {$index < 4} {incr index} {
         set y0 [lindex $diode_y $index]
-        set y1 [expr {[lindex $diode_y [expr {$index + 1}]] - 3.035}]
+        set y1 [expr {[lindex $diode_y [expr {$index + 1}]] - $well_half - 0.03}]
         via1_at $diode_x $y0 0.4 0.4
-        via1_at $diode_x $y1 0.4 0.4
         vbar m2 $diode_x $y0 $y1 0.6
     }
     via1_at $diode_x [lindex $diode_y 4] 0.4 0.4
-    via1_at $diode_x [expr {[lindex $diode_y 0] - 3.035}] 0.4 0.4
 }
 
 # ------------------------------------------------------------------------------
@@ -523,7 +527,7 @@ hbar m3 [expr {$vcc_x - 1.0}] [expr {1.0 - $vcc_x}] -23.0 1.0
 hbar m2 [expr {$gnd_x - 1.0}] [expr {1.0 - $gnd_x}] -24.5 1.0
 
 # vin and vpgm between the two diode columns
-set vin_y  [expr {[lindex $diode_y 0] - 3.035}]
+set vin_y  [expr {[lindex $diode_y 0] - $well_half - 0.03}]
 set vpgm_y [lindex $diode_y 4]
 hbar m2 $diode_x [expr {-$diode_x}] $vin_y 0.6
 hbar m2 $diode_x [expr {-$diode_x}] $vpgm_y 0.6

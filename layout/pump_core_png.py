@@ -1,9 +1,7 @@
 # ==============================================================================
 # pump_core_png.py : picture of the drawn pump core
 # ==============================================================================
-# Run with KLayout in batch from the project root:
-#   klayout -zz -r layout/pump_core_png.py -rd gds=build/gds/pump_core.gds
-#           -rd png=doc/pump_core_layout.png
+# Run from the project root by make layout-png.
 
 import os
 

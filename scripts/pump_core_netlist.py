@@ -2,13 +2,9 @@
 # ==============================================================================
 # pump_core_netlist.py : simulated netlist of the drawn pump core
 # ==============================================================================
-"""Rewrite Magic's extraction of pump_core for simulation.
-
-Each pump diode keeps its area, gets the kit's reference series resistance
-and loses its perimeter, which comes back as a linear capacitor of the
-card's sidewall capacitance across the diode. ngspice 45 stalls on the
-card's own sidewall charge (Mikap design notes, section 2.3).
-"""
+"""Magic's extraction of pump_core, with its pump diodes rewritten for
+ngspice 45, which stalls on the card's sidewall charge (Mikap design notes,
+section 2.3)."""
 
 import os
 import re
@@ -45,6 +41,43 @@ def sidewall_card(kit_root):
     return per_um, corner[0], ctp.group(1)
 
 
+def merge_fingers(lines):
+    """One instance for the fingers of each drawn transistor, with nf set,
+    since ngspice spends its time on device evaluations."""
+    groups = {}
+    order = []
+    others = []
+    for line in lines:
+        fields = line.split()
+        if len(fields) >= 6 and "fet_" in fields[5]:
+            name, drain, gate, source, body, model = fields[:6]
+            values = dict(field.split("=", 1) for field in fields[6:])
+            key = (model, gate, body, frozenset((drain, source)), values["l"], values["w"])
+            if key not in groups:
+                groups[key] = [name, drain, gate, source, body, model, values, 0]
+                order.append(key)
+                others.append(key)
+            group = groups[key]
+            group[7] += 1
+            for area in ("ad", "as", "pd", "ps"):
+                if group[7] > 1:
+                    group[6][area] = f"{float(group[6][area]) + float(values[area]):.6g}"
+            continue
+        others.append(line)
+
+    merged = []
+    for item in others:
+        if not isinstance(item, tuple):
+            merged.append(item)
+            continue
+        name, drain, gate, source, body, model, values, fingers = groups[item]
+        finger_width = float(values["w"])
+        values = dict(values, w=f"{finger_width * fingers:.6g}", nf=str(fingers))
+        settings = " ".join(f"{key}={value}" for key, value in values.items())
+        merged.append(f"{name} {drain} {gate} {source} {body} {model} {settings}\n")
+    return merged
+
+
 def main():
     if len(sys.argv) != 3:
         sys.exit("usage: pump_core_netlist.py MAGIC_NETLIST OUTPUT")
@@ -78,6 +111,8 @@ def main():
 
     if diodes == 0:
         sys.exit("no " + DIODE + " in " + source)
+
+    lines = merge_fingers(lines)
 
     header = [
         "* pump_core, simulated netlist of the drawn core\n",
