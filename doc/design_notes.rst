@@ -60,24 +60,61 @@ is now a 13 fF capacitor among the estimated loads, its zero-bias value for
 a 13 um square, which is also what Magic extracts from the drawn core. A node
 below ground is still clamped by the pump diode below it.
 
-2.3 Stall on the diode sidewall capacitance
--------------------------------------------
+2.3 Stall on the diode sidewall charge
+--------------------------------------
 
 With 2.1 and 2.2 mended, the regulation run at tt stopped with "timestep too
 small" at 1.434 us, on the inner node of the fourth diode of branch b, just
 as the logic moved the code from 0 to 15 with vpgm at 0.98 V. Runs on a copy
-of the kit's card, one change each, placed the cause: with no shunt option,
-with ik at 0, with bv at 30 V or with a series resistance of 20 kOhm um2 the
-run still stopped; with the sidewall capacitance cjsw at 0 it ran to 3 us and
-regulated. The card's sidewall grading coefficient of 0.038 gives a charge
-that ngspice's step control cannot follow once the junction swings fast.
-The fix passes perim=0 to each pump diode and carries its sidewall, 20 um at
-the card's 0.085 fF/um, as a 1.7 fF linear capacitor across the diode
-(cj_sw_*). The sidewall part of the saturation current, about a tenth of the
-diode's, goes with it: about 3 mV more forward drop at 100 uA. The drawn
-diode keeps its 20 um perimeter, which LVS will compare. With the fix the
-regulation bench at tt ran its 20 us in 6 minutes, locked code 4 and raised
-ready 8.7 us after enable (schematic; the README's table of results).
+of the kit's card, one change each, tied the stop to the sidewall: with ik at
+0, with bv at 30 V or with a series resistance of 20 kOhm um2 the run still
+stopped, and with cjsw at 0 it ran to 3 us and regulated.
+
+The cause is a fault of the simulator, ngspice bug 870, which was fixed
+upstream after release 45 and is present in the ngspice 45 used here. In the
+forward branch of a diode's sidewall charge, ngspice takes the continuation
+constant F1 of the bottom junction in place of the sidewall's own. With the
+card of diode_pw2nd_11v0 (pb 0.725 V and mj 0.295 against php 0.291 V and
+mjsw 0.038) the sidewall charge then jumps by 0.250 V times cjsw times the
+perimeter, 0.43 fC for 20 um, where the junction crosses fc times php, 0.145 V
+forward. A transient that crosses that point can stop at the diode's inner
+node. Whether it stops depends on the trajectory, so solver options move the
+stop but do not remove it: a deck of the whole project with perim=20 and no
+linear sidewall stopped at 1.431 us at tt, at 1.024 us with method=gear (also
+with reltol=1e-4), and cshunt did not help.
+
+The reduced case diode_sidewall_stall.sp in tests/cases is a two-stage pump
+of three such diodes (area 25 um2, rs_int 981) with 2 pF stage capacitors, a
+14 ns two-phase clock through 50 Ohm, 50 pF and 100 uA at the output, and vin
+stepped from 0 to 3.3 V at 100 ns through 10 Ohm. Its results with ngspice 45
+at tt are listed below.
+
+=========================================  =====================================
+Diode sidewall                             End of the 300 ns transient
+=========================================  =====================================
+perim=20                                   stops at 51.1 ns (node vin)
+perim=20, sources at 1 mOhm                stops at 50.6 ns (inner node of xd1)
+perim=10                                   stops at 68.3 ns
+perim=5                                    stops at 68.2 ns
+perim=1                                    completes
+perim=0                                    completes
+perim=0 and 1.7 fF linear capacitor        completes, output 2.32 V at 300 ns
+=========================================  =====================================
+
+With mjsw at 0.038 the sidewall capacitance stays within about 10% of a
+constant from -5 V to 0.145 V forward, so a linear capacitor carries the
+same charge over the pump's swing. The fix keeps each diode in the schematic
+as drawn (area 25 um2, perimeter 20 um, no ideal capacitor), since LVS
+compares sizes and rejects ideal elements. The netlist that is simulated is
+the extraction of the drawn core (section 5.4), in which each pump diode passes
+perim=0 and its sidewall is a linear capacitor of the card's cjsw times the
+perimeter: 1.70 fF at tt, scaled by the card's corner factor to 1.96 fF at
+slow_cold and 1.43 fF at fast_hot. The sidewall part of the saturation
+current goes with it, about 3 mV more forward drop at 100 uA. With the same
+linear sidewall in the schematic, the regulation bench at tt ran its 20 us
+in 6 minutes, locked code 4 and raised ready 8.7 us after enable
+(schematic). The linear capacitor can go once the simulator carries the
+upstream fix.
 
 2.4 Stage-2 capacitor over its rating
 -------------------------------------
@@ -90,6 +127,59 @@ the plate low, stage 2 charges to about vin plus one clock swing less two
 diode drops, and vin is 3.6 V at fast_hot. The plan had stacked stages 3 and
 4 only. The fix stacks stage 2 as well, as two capacitors of 4 pF in series,
 so its capacitance is unchanged and each capacitor carries half.
+
+2.5 Metal3 of another net too close to a capacitor
+--------------------------------------------------
+
+The first drawn core placed the capacitor units at a pitch of 24.6 um both
+ways, each bottom plate its own m3 sheet, with a 1.6 um m3 bus under each
+row. Magic's full rules reported 484 error tiles, all of capm.11: metal3 that
+does not surround a capacitor must keep 1.34 um from it. Each plate sat
+0.74 um from the capacitor of its neighbour in the row, and each bus 0.6 um
+from the capacitor of the row below. The fix merges the bottom plates of a
+row into one m3 sheet, since they share a net, and spaces the rows at 24.8 um
+with a 1.0 um bus, which leaves 1.4 um between a bus and the capacitor below.
+Magic's full rules and the kit's KLayout deck then found no error.
+
+2.6 Sidewall capacitor written as an expression
+-----------------------------------------------
+
+The first simulated netlist of the drawn core wrote each sidewall capacitor
+as the card's own expression, so that it followed the corner. signoff
+refused it with "cannot read the value in 'Csw_X25 b2 b3
+{20*8.5204e-011*1e-6*sw_func_nsd_pw_cj}'", because it reads plain values
+only. The capacitor now carries its typical value (1.70408 fF) with the
+card's corner factor as the instance's scale and the card's ctp as tc1.
+ngspice applies both, which a one-capacitor deck confirmed at ss (scale
+1.148).
+
+2.7 Deep n-well tied to the cathode passed LVS
+----------------------------------------------
+
+The first drawn core reached each diode's anode at its p+ ring and joined
+the n-well ring to that ring by local interconnect. A trial fault tied the
+n-well ring of one diode (stage 2 of branch a) to its cathode instead, and
+signoff's LVS passed on it: Magic extracts no device between a deep n-well
+and the p-well or the substrate, so the ring was a wire that no device
+terminal reached. The fix brings the anode net in through the n-well ring
+alone, from which local interconnect carries it to the p+ ring. A missing
+well tie now leaves the anode open, and a tie to the cathode shorts the
+diode, and LVS reports either. The trial fault then failed LVS (9 diodes in
+the layout against 10 in the schematic, with a2 and a3 joined), and it is
+the planted layout fault (Layout, section 5.5).
+
+2.8 Whole-circuit run slowed by the extracted core
+--------------------------------------------------
+
+The first regulation run at tt on the extracted core took about 22 minutes
+of one core, against about 6 for the schematic, and the pump bench 2 min 38 s
+against 23 s. Magic writes each finger of a drawn transistor as a transistor
+of its own, 236 in all against the schematic's 40, and ngspice spends its
+time evaluating them. The simulated netlist now joins the fingers of each
+drawn transistor into one instance with the total width and nf set to the
+finger count, which BSIM4 treats as the same fingers. The pump bench at tt
+then took 38 s and printed 10.723 V, with the diode wiring of 2.7 as well,
+against 10.716 V before both changes.
 
 3. Benches
 ==========
@@ -155,3 +245,189 @@ sits on the same string as fb, so an open upper leg takes both to ground and
 the overvoltage gate never sees vpgm. The cause is a shared sense path; the
 fix needs an overvoltage sense of its own on vpgm. It is not made yet, and the
 case stands on the pending list.
+
+5. Layout
+=========
+
+5.1 Floorplan
+-------------
+
+The pump core is drawn by a Magic script from the kit's device generators
+(nfet and pfet_g5v0d10v5, cap_mim_m3_1, diode_pw2nd_11v0) and wired with
+straight metal. `make gds` runs it in batch and writes
+build/gds/pump_core.gds. Branch a lies left of the vertical axis and branch b
+is its mirror image. Each branch holds, from the axis outwards, its five
+diodes in one column, its 26 capacitor units in seven rows and a column of
+drivers. The picture in doc/pump_core_layout.png is drawn from the GDS by
+`make layout-png`.
+
+The capacitor rows of each branch are listed below, from the bottom. Every
+upper unit sits directly above its lower unit.
+
+===  =====  =========  ============
+Row  Units  Top plate  Bottom plate
+===  =====  =========  ============
+0    2      a1         plate_a1
+1    4      am2        plate_a2
+2    4      a2         am2
+3    4      am3        plate_a3
+4    4      a3         am3
+5    4      am4        plate_a4
+6    4      a4         am4
+===  =====  =========  ============
+
+The units are 22.2 um square at a pitch of 24.6 um in a row and 24.8 um
+between rows. The bottom plates of a row form one m3 sheet with a 1.0 um bus
+under it, which runs out to the final driver for a plate row and stays within
+the array for a middle node. Each lower unit reaches the middle-node bus above
+it through an m4 tab and a via3 array, and the top plates of the upper units
+join an m4 bus that runs to the diode column.
+
+5.2 Devices
+-----------
+
+The drivers are drawn as fingers of 0.5 um length, as listed below. Each
+device has its own guard ring, tied to gnd for an nfet and to vcc for a pfet,
+and these rings are the substrate and well taps of the core.
+
+=============  ============  ============
+Stage          nfet          pfet
+=============  ============  ============
+Pre-driver 1   1 x 1.5 um    1 x 4 um
+Pre-driver 2   1 x 4.5 um    3 x 4 um
+Pre-driver 3   3 x 4 um      8 x 4 um
+Final driver   6 x 4 um      15 x 4 um
+=============  ============  ============
+
+Each diode is a 5 um square of n+ (area 25 um2, perimeter 20 um) in its own
+p-well with a p+ ring, inside a 13 um square of deep n-well with its n-well
+ring. The anode net enters at the n-well ring, and local interconnect on
+both sides carries it on to the p+ ring, so the deep n-well sits at the anode
+and a wrong well tie shows in LVS (section 2.7). The two diode columns are 19.3 um
+apart and the diodes of a column at least 37 um, which keeps the deep
+n-wells 6.3 um apart or more.
+
+5.3 Wiring
+----------
+
+The layers carry the nets as follows.
+
+=========  ==========================================================
+Layer      Nets
+=========  ==========================================================
+met1       gate bars, guard-ring ties, clk_a and clk_b buses
+met2       drain bars, pre-driver nets, gnd rails, diode chain, vin,
+           vpgm
+met3       vcc rails, bottom plates, plate and middle-node buses
+met4       top plates and tabs, pump-node buses
+=========  ==========================================================
+
+Within an inverter the gates are joined by one met1 bar under the diffusion,
+the drains by one met2 bar, and each source rises in met1 to its own guard
+ring. Each pre-driver stage feeds the one above it, so no vertical net of a
+chain crosses another stage's output. Every port is labelled on metal in the
+top cell, as are a1 to a4, b1 to b4, am2 to am4, bm2 to bm4 and the eight
+plate nets, which the benches probe.
+
+5.4 Simulated netlist
+---------------------
+
+The netlist that is simulated is made by `make extracted`. It takes Magic's
+capacitance-only extraction through `signoff extract`, with net names from
+the schematic, and rewrites each pump diode for ngspice 45 (section 2.3).
+The changes are listed below.
+
+====================  =====================================================
+Item                  Change
+====================  =====================================================
+Diode perimeter       perim=0, sidewall as a linear capacitor across the
+                      diode: 20 um times the card's cjsw (1.70408 fF), scale
+                      set to the card's corner factor, tc1 to its ctp
+Diode resistance      rs_int=981 added, as in the schematic, because Magic
+                      writes area and perimeter only
+Transistor fingers    one instance for the fingers of each drawn transistor,
+                      w the total width, nf the finger count, ad, as, pd and
+                      ps summed
+Everything else       as Magic extracted it
+====================  =====================================================
+
+signoff compares this netlist with the schematic, matching each diode by its
+area, and requires it to hold at least half of Magic's capacitance. Magic
+extracts 4070 fF of wiring (`signoff run signoff/pump_core.toml --only
+pex`). Of that, about 47 fF between the two plates of every capacitor unit
+is the m4 top plate over the m3 bottom plate across the capacitor's own
+area, which the kit's MIM model already counts. It is kept, so the stage
+capacitance reads about 4.7% high.
+
+5.5 Planted fault
+-----------------
+
+The layout fault ties the n-well ring of the stage-2 diode of branch a (xda2)
+to its cathode, a3, through a contact on the top of the ring, while the ring
+still carries the anode, a2. LVS reports 9 diodes in the layout against 10 in
+the schematic and 39 nets against 40. It is run by `signoff run
+signoff/pump_core.toml`, which applies the patch to a copy and rebuilds the
+GDS with `make gds`.
+
+5.6 Results
+-----------
+
+The drawn core's own sign-off, `signoff run signoff/pump_core.toml`, ended
+SIGNOFF PASS with the results below.
+
+==========================  ===================================================
+Check                       Result
+==========================  ===================================================
+DRC                         no violation in the kit's KLayout deck or in
+                            Magic's full rules
+LVS                         102 devices and 6 ports match
+Wiring                      4068 fF (capacitance only)
+Area                        64,267 um2 (312.7 x 205.6 um), against the 0.04 mm2
+                            of the architecture's budget
+Planted fault               caught by LVS
+==========================  ===================================================
+
+The locked row pump_headroom holds at every corner on the extracted core, as
+listed below (pump bench, 152 uA into 50 pF, two-phase clock at 70 MHz).
+
+=========  ========  =====================================
+Corner     vpgm      Schematic with estimated loads
+=========  ========  =====================================
+tt         10.723 V  10.96 V
+slow_cold  8.751 V   not run
+fast_hot   12.801 V  not run
+=========  ========  =====================================
+
+The schematic figure is the pump bench at tt on the schematic of the revision
+before the drawn core (`signoff sim signoff/mikap.toml pump --corner tt
+--schematic` there). The extracted core draws 1.79 mA against 1.52 mA, and
+each clock input now loads the clock buffers with 95 fF against 18 fF,
+mostly the two clock buses that run across the core.
+
+The whole circuit on the extracted core (`signoff sim signoff/mikap.toml
+regulation --corner tt`, all other blocks from their schematics) gave the
+figures below at tt, next to the schematic's.
+
+====================  ==========  ==========
+Figure                Extracted   Schematic
+====================  ==========  ==========
+vpgm average          6.984 V     6.992 V
+Ripple                153.8 mV    122.3 mV
+Ready after enable    8.72 us     10.52 us
+Supply current        0.871 mA    0.817 mA
+Code locked           4           5
+MIM stress            3.31 V      3.31 V
+Diode stress          4.36 V      4.58 V
+====================  ==========  ==========
+
+The calibration locked code 4, one below the schematic's, and the ripple
+follows the code: the schematic locked 4 as well before its MIM units were
+written as separate instances, with 153 mV of ripple. The run took 13 min
+30 s of one core, against about 6 minutes on the schematic.
+
+The area is 60% over its budget. The 52 capacitor units take 0.032 mm2 at
+their pitch, the rows are spaced for capm.11 (section 2.5), the two diode
+columns keep their deep n-wells 6.3 um apart, and each driver column is
+40 um wide over the full height. Moving the drivers under the array's empty
+corner and the diodes into one staggered column is the next step, and is
+not drawn.
