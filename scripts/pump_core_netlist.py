@@ -45,7 +45,6 @@ def merge_fingers(lines):
     """One instance for the fingers of each drawn transistor, with nf set,
     since ngspice spends its time on device evaluations."""
     groups = {}
-    order = []
     others = []
     for line in lines:
         fields = line.split()
@@ -55,13 +54,13 @@ def merge_fingers(lines):
             key = (model, gate, body, frozenset((drain, source)), values["l"], values["w"])
             if key not in groups:
                 groups[key] = [name, drain, gate, source, body, model, values, 0]
-                order.append(key)
                 others.append(key)
-            group = groups[key]
-            group[7] += 1
-            for area in ("ad", "as", "pd", "ps"):
-                if group[7] > 1:
-                    group[6][area] = f"{float(group[6][area]) + float(values[area]):.6g}"
+            else:
+                group_values = groups[key][6]
+                for area in ("ad", "as", "pd", "ps"):
+                    total = float(group_values[area]) + float(values[area])
+                    group_values[area] = f"{total:.6g}"
+            groups[key][7] += 1
             continue
         others.append(line)
 
@@ -82,6 +81,8 @@ def main():
     if len(sys.argv) != 3:
         sys.exit("usage: pump_core_netlist.py MAGIC_NETLIST OUTPUT")
     source, target = sys.argv[1:]
+    if "PDK_ROOT" not in os.environ:
+        sys.exit("PDK_ROOT is not set")
     per_um, corner, ctp = sidewall_card(os.environ["PDK_ROOT"])
 
     lines = []
