@@ -186,7 +186,7 @@ set columns     4
 
 # Deep n-wells keep 6.3 um apart, across the axis and along each column.
 set diode_x     -9.65
-set diode_y     {-5 37.2 86.8 136.4 173.5}
+set diode_y     {-5 37.2 86.8 136.4 156}
 set well_half   6.5
 
 proc column_x {index} {
@@ -388,15 +388,22 @@ proc branch {name} {
     }
 
     # ---- pump node buses (m4) out to the diode column
-    foreach row {0 2 4 6} {
+    foreach row {0 2 4 6} node {1 2 3 4} {
         set y [row_y $row]
         set used [expr {$row == 0 ? 2 : $columns}]
         for {set column 0} {$column < $used} {incr column} {
             set x [column_x $column]
             rect m4 [expr {$x - 4}] [expr {$y + $top_y - 0.1}] [expr {$x + 4}] [expr {$y + $plate_y + 0.6}]
         }
+        set bus_y [expr {$y + $plate_y + 1.1}]
         rect m4 $array_left [expr {$y + $plate_y + 0.3}] [expr {$diode_x + 0.35}] [expr {$y + $plate_y + 1.9}]
-        stack_m2_m4 $diode_x [expr {$y + $plate_y + 1.1}]
+
+        # The last diode sits below the top bus to save height, so that bus
+        # drops in m4 to the m2 line under the diode.
+        set line_top [expr {[lindex $diode_y $node] - $well_half - 1.0}]
+        set stack_y [expr {min($bus_y, $line_top)}]
+        vbar m4 $diode_x $stack_y $bus_y 1.6
+        stack_m2_m4 $diode_x $stack_y
     }
 
     # ---- net labels
