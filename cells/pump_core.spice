@@ -181,8 +181,9 @@ xcb4hi_4  b4     bm4       sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 * 981e-12 leaves almost no series resistance, and the transient of any deck
 * holding the pump then stalls at its first edges.
 *
-* The diodes are written as drawn, with their 20 um perimeter. ngspice 45
-* stalls on this card's sidewall charge, so the extracted netlist that is
+* The diodes are written as drawn, with their 20 um perimeter, for LVS.
+* ngspice 45 stalls on this card's sidewall charge (ngspice bug 870), so a
+* deck run on this schematic can stop, and the extracted netlist that is
 * simulated carries the sidewall as a linear capacitor instead.
 
 xda0  vin  a1    sky130_fd_pr__diode_pw2nd_11v0 area=25 perim=20 rs_int=981

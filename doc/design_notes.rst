@@ -304,8 +304,9 @@ p-well with a p+ ring, inside a 13 um square of deep n-well with its n-well
 ring. The anode net enters at the n-well ring, and local interconnect on
 both sides carries it on to the p+ ring, so the deep n-well sits at the anode
 and a wrong well tie shows in LVS (section 2.7). The two diode columns are 19.3 um
-apart and the diodes of a column at least 37 um, which keeps the deep
-n-wells 6.3 um apart or more.
+apart and the diodes of a column at least 19.6 um, which keeps the deep
+n-wells 6.3 um apart or more. The last diode of each branch sits under the
+top bus, which drops to it in m4.
 
 5.3 Wiring
 ----------
@@ -353,8 +354,7 @@ Everything else       as Magic extracted it
 
 signoff compares this netlist with the schematic, matching each diode by its
 area, and requires it to hold at least half of Magic's capacitance. Magic
-extracts 4070 fF of wiring (`signoff run signoff/pump_core.toml --only
-pex`). Of that, about 47 fF between the two plates of every capacitor unit
+extracts 4065 fF of wiring (`signoff run signoff/pump_core.toml`). Of that, about 47 fF between the two plates of every capacitor unit
 is the m4 top plate over the m3 bottom plate across the capacitor's own
 area, which the kit's MIM model already counts. It is kept, so the stage
 capacitance reads about 4.7% high.
@@ -381,8 +381,8 @@ Check                       Result
 DRC                         no violation in the kit's KLayout deck or in
                             Magic's full rules
 LVS                         102 devices and 6 ports match
-Wiring                      4068 fF (capacitance only)
-Area                        64,267 um2 (312.7 x 205.6 um), against the 0.04 mm2
+Wiring                      4065 fF (capacitance only)
+Area                        58,796 um2 (312.7 x 188.1 um), against the 0.04 mm2
                             of the architecture's budget
 Planted fault               caught by LVS
 ==========================  ===================================================
@@ -393,9 +393,9 @@ listed below (pump bench, 152 uA into 50 pF, two-phase clock at 70 MHz).
 =========  ========  =====================================
 Corner     vpgm      Schematic with estimated loads
 =========  ========  =====================================
-tt         10.723 V  10.96 V
-slow_cold  8.751 V   not run
-fast_hot   12.801 V  not run
+tt         10.725 V  10.96 V
+slow_cold  8.753 V   not run
+fast_hot   12.803 V  not run
 =========  ========  =====================================
 
 The schematic figure is the pump bench at tt on the schematic of the revision
@@ -434,9 +434,9 @@ the same circuit, so the fix of section 4.2 is still needed. A regulation
 run took 13 to 17 minutes of one core, against about 6 minutes on the
 schematic.
 
-The area is 60% over its budget. The 52 capacitor units take 0.032 mm2 at
+The area is 47% over its budget. The 52 capacitor units take 0.032 mm2 at
 their pitch, the rows are spaced for capm.11 (section 2.5), the two diode
 columns keep their deep n-wells 6.3 um apart, and each driver column is
-40 um wide over the full height. Moving the drivers under the array's empty
-corner and the diodes into one staggered column is the next step, and is
-not drawn.
+40 um wide over most of the height. A staggered single diode column and
+drivers placed in the array's empty corner would recover part of it, and
+are not drawn.
