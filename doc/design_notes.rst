@@ -413,26 +413,26 @@ with the schematic's from the README's table of results.
 Figure                 tt                  slow_cold           fast_hot
 =====================  ==================  ==================  ==================
 vpgm average           6.984 V (6.992)     6.978 V (6.982)     6.975 V (6.977)
-Ripple                 153.8 mV (122.3)    158.1 mV (190.4)    199.2 mV (202.8)
+Ripple                 153.8 mV (122.3)    154.8 mV (190.4)    199.4 mV (202.8)
 Ready after enable     8.72 us (10.52)     9.12 us (9.12)      8.62 us (8.62)
-Supply current         0.871 mA (0.817)    0.956 mA (0.863)    0.836 mA (0.797)
+Supply current         0.873 mA (0.817)    0.956 mA (0.863)    0.836 mA (0.797)
 Code locked            4 (5)               7 (8)               2 (2)
 Regulation MIM stress  3.31 V (3.31)       3.05 V (3.05)       3.61 V (3.61)
-Regulation diode       4.36 V (4.58)       4.09 V (4.19)       4.66 V (4.89)
+Regulation diode       4.38 V (4.58)       4.09 V (4.19)       4.64 V (4.89)
 Discharge time         0.994 us (0.992)    1.005 us (1.004)    1.013 us (1.011)
 Off current                                                    0.023 uA (0.020)
 Disable MIM stress     3.31 V (3.31)       3.02 V (3.02)       3.61 V (3.62)
-Disable diode          4.19 V (4.18)       5.66 V (5.67)       3.97 V (4.22)
+Disable diode          4.20 V (4.18)       5.66 V (5.67)       3.93 V (4.22)
 =====================  ==================  ==================  ==================
 
 Every row holds on the extracted core. The calibration locked one code lower
 than on the schematic at tt and slow_cold, and the ripple follows the code:
 the schematic locked 4 at tt as well before its MIM units were written as
 separate instances, with 153 mV of ripple. The ripple at fast_hot meets its
-200 mV row by 0.8 mV, less than the spread between numerical solutions of
+200 mV row by 0.6 mV, less than the spread between numerical solutions of
 the same circuit, so the fix of section 4.2 is still needed. A regulation
-run took 13 to 17 minutes of one core, against about 6 minutes on the
-schematic.
+run took 12 to 17 minutes of one core, against about 6 minutes on the
+schematic. These runs are of the layout as committed in 5efdac4.
 
 The area is 47% over its budget. The 52 capacitor units take 0.032 mm2 at
 their pitch, the rows are spaced for capm.11 (section 2.5), the two diode
