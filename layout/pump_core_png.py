@@ -1,0 +1,22 @@
+# ==============================================================================
+# pump_core_png.py : picture of the drawn pump core
+# ==============================================================================
+# Run from the project root by make layout-png.
+
+import os
+
+import pya
+
+layers = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "klayout",
+                      "tech", "sky130A.lyp")
+
+view = pya.LayoutView()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.set_config("text-visible", "false")
+view.load_layout(gds, 0)
+view.load_layer_props(layers)
+view.max_hier()
+view.zoom_fit()
+view.save_image(png, 800, 530)
+print(f"wrote {png}")

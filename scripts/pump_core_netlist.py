@@ -1,0 +1,129 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# pump_core_netlist.py : simulated netlist of the drawn pump core
+# ==============================================================================
+"""Magic's extraction of pump_core, with its pump diodes rewritten for
+ngspice 45, which stalls on the card's sidewall charge (Mikap design notes,
+section 2.3)."""
+
+import os
+import re
+import sys
+
+DIODE = "sky130_fd_pr__diode_pw2nd_11v0"
+RS_INT = "981"
+
+
+def sidewall_card(kit_root):
+    """Sidewall capacitance per um at the typical corner, its corner factor
+    and its temperature coefficient, from the kit's card."""
+    card = os.path.join(kit_root, "sky130A", "libs.tech", "combined",
+                        "continuous", "models_diodes.spice")
+    with open(card) as handle:
+        text = handle.read()
+    start = text.index(".subckt  " + DIODE + " ")
+    end = text.index(".ends " + DIODE, start)
+    body = text[start:end]
+    cjsw = re.search(r"\+\s*cjsw\s*=\s*\{([^}]*)\}", body)
+    ctp = re.search(r"\+\s*ctp\s*=\s*(\S+)", body)
+    if not cjsw or not ctp:
+        sys.exit("no cjsw or ctp in the card of " + DIODE)
+
+    # the card writes cjsw as a product of numbers and one corner factor
+    factors = [term.strip() for term in cjsw.group(1).split("*")]
+    corner = [term for term in factors if not re.fullmatch(r"[-+0-9.eE]+", term)]
+    if len(corner) != 1:
+        sys.exit("unexpected cjsw in the card of " + DIODE + ": " + cjsw.group(1))
+    per_um = 1.0
+    for term in factors:
+        if term not in corner:
+            per_um *= float(term)
+    return per_um, corner[0], ctp.group(1)
+
+
+def merge_fingers(lines):
+    """One instance for the fingers of each drawn transistor, with nf set,
+    since ngspice spends its time on device evaluations."""
+    groups = {}
+    others = []
+    for line in lines:
+        fields = line.split()
+        if len(fields) >= 6 and "fet_" in fields[5]:
+            name, drain, gate, source, body, model = fields[:6]
+            values = dict(field.split("=", 1) for field in fields[6:])
+            key = (model, gate, body, frozenset((drain, source)), values["l"], values["w"])
+            if key not in groups:
+                groups[key] = [name, drain, gate, source, body, model, values, 0]
+                others.append(key)
+            else:
+                group_values = groups[key][6]
+                for area in ("ad", "as", "pd", "ps"):
+                    total = float(group_values[area]) + float(values[area])
+                    group_values[area] = f"{total:.6g}"
+            groups[key][7] += 1
+            continue
+        others.append(line)
+
+    merged = []
+    for item in others:
+        if not isinstance(item, tuple):
+            merged.append(item)
+            continue
+        name, drain, gate, source, body, model, values, fingers = groups[item]
+        finger_width = float(values["w"])
+        values = dict(values, w=f"{finger_width * fingers:.6g}", nf=str(fingers))
+        settings = " ".join(f"{key}={value}" for key, value in values.items())
+        merged.append(f"{name} {drain} {gate} {source} {body} {model} {settings}\n")
+    return merged
+
+
+def main():
+    if len(sys.argv) != 3:
+        sys.exit("usage: pump_core_netlist.py MAGIC_NETLIST OUTPUT")
+    source, target = sys.argv[1:]
+    if "PDK_ROOT" not in os.environ:
+        sys.exit("PDK_ROOT is not set")
+    per_um, corner, ctp = sidewall_card(os.environ["PDK_ROOT"])
+
+    lines = []
+    sidewalls = []
+    diodes = 0
+    with open(source) as handle:
+        for line in handle:
+            fields = line.split()
+            if len(fields) >= 4 and fields[3] == DIODE:
+                name, anode, cathode = fields[:3]
+                values = dict(field.split("=", 1) for field in fields[4:])
+                perimeter = values.pop("perim", "0")
+                values["perim"] = "0"
+                values["rs_int"] = RS_INT
+                settings = " ".join(f"{key}={value}" for key, value in values.items())
+                lines.append(f"{name} {anode} {cathode} {DIODE} {settings}\n")
+                # scale carries the corner's factor, since signoff reads plain values only
+                capacitance = float(perimeter) * per_um
+                sidewalls.append(f"Csw_{name} {anode} {cathode} {capacitance:.6g} "
+                                 f"scale={{{corner}}} tc1={ctp}\n")
+                diodes += 1
+                continue
+            if line.lower().startswith(".ends"):
+                lines.append("* diode sidewalls, perimeter times the card's cjsw\n")
+                lines.extend(sidewalls)
+            lines.append(line)
+
+    if diodes == 0:
+        sys.exit("no " + DIODE + " in " + source)
+
+    lines = merge_fingers(lines)
+
+    header = [
+        "* pump_core, simulated netlist of the drawn core\n",
+        "* Generated by scripts/pump_core_netlist.py from Magic's extraction\n",
+        f"* ({source}). Do not edit.\n",
+    ]
+    with open(target, "w") as handle:
+        handle.writelines(header + lines)
+    print(f"wrote {target}: {diodes} diodes with linear sidewalls")
+
+
+if __name__ == "__main__":
+    main()
