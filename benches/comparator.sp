@@ -30,28 +30,23 @@ renableb enbsrc  enb     1k
 
 * Triangle of +-25 mV at 5 mV/us, then a step to 20 mV of overdrive and back.
 * The source is the divider's Thevenin equivalent: 85.2 kOhm (35 units of
-* 17.1 kOhm tapped 6 up) in parallel with its 1.33 pF of speed-up capacitors.
+* 17.1 kOhm tapped 6 up) in parallel with its 1.13 pF of speed-up capacitors.
 vinput   fbsrc   0       pwl(0 {vref-0.025} 1.5u {vref-0.025} 11.5u {vref+0.025}
 +                            21.5u {vref-0.025} 23u {vref-0.025} 23.001u {vref+0.020}
 +                            24u {vref+0.020} 24.001u {vref-0.020} 25u {vref-0.020})
 rsource  fbsrc   fb      85.2k
-csource  fbsrc   fb      1.33p
-
-* ovp at its regulation level, 4 units up the string
-vovpsrc  ovpsrc  0       {vref*4/6}
-rovp     ovpsrc  ovp     60.6k
+csource  fbsrc   fb      1.13p
 
 * ------------------------------------------------------------------------------
 * Device under test and its loads
 * ------------------------------------------------------------------------------
 
-xcomparator fb vref ovp en enb above over vcc 0 comparator
+xcomparator fb vref en enb above vcc 0 comparator
 
 xlatch   above   clear   reached vlogic vcc 0 level_down
 vclear   clearsrc 0      0
 rclear   clearsrc clear  1k
 cabove   above   0       10f
-cover    over    0       5f
 creached reached 0       3f
 
 .control

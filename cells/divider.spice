@@ -1,16 +1,16 @@
 * ==============================================================================
-* divider.spice : vpgm sense divider with overvoltage tap
+* divider.spice : vpgm sense divider
 * ==============================================================================
 
-.subckt divider vpgm fb ovp gnd
+.subckt divider vpgm fb gnd
 
 * ------------------------------------------------------------------------------
 * Unit string
 * ------------------------------------------------------------------------------
 
 * 35 equal units of about 17.1 kOhm (w=1 for matching, 0.3% sigma a unit).
-* fb sits 6 units up for 7.0/1.2 = 35/6, and ovp 4 units up. Each unit drops
-* at most 0.21 V at a 7.4 V peak, and every body is on gnd.
+* fb sits 6 units up for 7.0/1.2 = 35/6. Each unit drops at most 0.21 V at a
+* 7.4 V peak, and every body is on gnd.
 xr1   vpgm  top1  gnd sky130_fd_pr__res_high_po w=1 l=51.5
 xr2   top1  top2  gnd sky130_fd_pr__res_high_po w=1 l=51.5
 xr3   top2  top3  gnd sky130_fd_pr__res_high_po w=1 l=51.5
@@ -43,8 +43,8 @@ xr29  top28 fb    gnd sky130_fd_pr__res_high_po w=1 l=51.5
 
 * fb leg
 xr30  fb    bot5  gnd sky130_fd_pr__res_high_po w=1 l=51.5
-xr31  bot5  ovp   gnd sky130_fd_pr__res_high_po w=1 l=51.5
-xr32  ovp   bot3  gnd sky130_fd_pr__res_high_po w=1 l=51.5
+xr31  bot5  bot4  gnd sky130_fd_pr__res_high_po w=1 l=51.5
+xr32  bot4  bot3  gnd sky130_fd_pr__res_high_po w=1 l=51.5
 xr33  bot3  bot2  gnd sky130_fd_pr__res_high_po w=1 l=51.5
 xr34  bot2  bot1  gnd sky130_fd_pr__res_high_po w=1 l=51.5
 xr35  bot1  gnd   gnd sky130_fd_pr__res_high_po w=1 l=51.5
@@ -53,14 +53,20 @@ xr35  bot1  gnd   gnd sky130_fd_pr__res_high_po w=1 l=51.5
 * Speed-up capacitors
 * ------------------------------------------------------------------------------
 
-* Each capacitor times its span of units is about 7.3 pF, so a step of vpgm
-* reaches fb through the capacitors, not through the string's RC. The top span
-* is split at top14 to keep each MIM within 3.5 V at the 8.2 V trip. xcvbot is
-* about 0.14 pF short of its share, which the comparator's input pair makes up.
-* Every bottom plate (c1, met3) is kept off fb.
-xcvtop   top14  vpgm   sky130_fd_pr__cap_mim_m3_1 w=16   l=16
+* The capacitors split a step of vpgm in the string's ratio, so it reaches fb
+* through them and not through the string's RC. The top span is split at
+* top14. xcvbot is 21 um square, less than its share, because the
+* comparator's input pair and the string's own wiring add to fb. At 23 um fb
+* lagged a ramp of vpgm by 6 ns at slow_cold, and the comparator's latency
+* carried that lag. Every bottom plate (c1, met3) is kept off fb.
+*
+* The top capacitor is two in series with a floating middle node, so that
+* each carries half. With the string open above top14, top14 falls to ground
+* and the pair holds all of vpgm, which the overvoltage sense keeps under 9 V.
+xcvtop1  topcap vpgm   sky130_fd_pr__cap_mim_m3_1 w=22.6 l=22.6
+xcvtop2  top14  topcap sky130_fd_pr__cap_mim_m3_1 w=22.6 l=22.6
 xcvmid   fb     top14  sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
-xcvbot   fb     gnd    sky130_fd_pr__cap_mim_m3_1 w=23   l=23
+xcvbot   fb     gnd    sky130_fd_pr__cap_mim_m3_1 w=21   l=21
 
 * ------------------------------------------------------------------------------
 * Estimated wire loads
@@ -81,6 +87,8 @@ cw_top12 top12  gnd 2f
 cw_top13 top13  gnd 2f
 * top14 also carries the bottom plate of xcvmid
 cw_top14 top14  gnd 12f
+* the floating middle of the top pair
+cw_topcap topcap gnd 5f
 cw_top15 top15  gnd 2f
 cw_top16 top16  gnd 2f
 cw_top17 top17  gnd 2f
@@ -96,6 +104,7 @@ cw_top26 top26  gnd 2f
 cw_top27 top27  gnd 2f
 cw_top28 top28  gnd 2f
 cw_bot5  bot5   gnd 2f
+cw_bot4  bot4   gnd 2f
 cw_bot3  bot3   gnd 2f
 cw_bot2  bot2   gnd 2f
 cw_bot1  bot1   gnd 2f
