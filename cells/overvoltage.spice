@@ -30,23 +30,26 @@ xrs12  tap11  gnd    gnd sky130_fd_pr__res_high_po w=0.35 l=218
 * ------------------------------------------------------------------------------
 
 * Each capacitor times its span of units is about 1.2 pF, so a fast rise of
-* vpgm reaches sense at the string's ratio. The top span is split at mid, so
-* each MIM stays within 5.0 V up to 10 V at vpgm.
+* vpgm reaches sense at the string's ratio. xcsbot is well short of its
+* share because the detector's gate adds to sense. At its full share of
+* 17.3 um, sense lagged a 20 mV/ns rise of vpgm by 0.5 V at fast_hot. The top
+* span is split at mid, so each MIM stays within 5.0 V up to 10 V at vpgm.
 xcstop   mid    vpgm   sky130_fd_pr__cap_mim_m3_1 w=10    l=10
 xcsmid   sense  mid    sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25
-xcsbot   sense  gnd    sky130_fd_pr__cap_mim_m3_1 w=17.3  l=17.3
+xcsbot   sense  gnd    sky130_fd_pr__cap_mim_m3_1 w=13.5  l=13.5
 
 * ------------------------------------------------------------------------------
 * Detector
 * ------------------------------------------------------------------------------
 
 * xmdet pulls det down once sense passes its gate-source voltage at the load
-* resistor's current, about 1.5 uA. Long and narrow, so it runs at about
-* 0.5 V of overdrive. Threshold falls and current rises from slow_cold to
-* fast_hot, and the two cancel to within about 0.35 V at vpgm.
-xrload1  vcc    load1  gnd sky130_fd_pr__res_high_po w=0.35 l=600
-xrload2  load1  det    gnd sky130_fd_pr__res_high_po w=0.35 l=600
-xmdet    det    sense  source gnd  sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8   ad=0.29 as=0.29 pd=2.58 ps=2.58
+* resistor's current, about 6 uA. Long, so it runs at about 0.5 V of
+* overdrive. Threshold falls and current rises from slow_cold to fast_hot,
+* and the two cancel to within about 0.5 V at vpgm. With a quarter of the
+* current det lagged a rise of 20 mV/ns by 0.9 V at vpgm at fast_hot.
+xrload1  vcc    load1  gnd sky130_fd_pr__res_high_po w=0.35 l=150
+xrload2  load1  det    gnd sky130_fd_pr__res_high_po w=0.35 l=150
+xmdet    det    sense  source gnd  sky130_fd_pr__nfet_g5v0d10v5 w=4 l=9   ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmdeten  source en     gnd    gnd  sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ------------------------------------------------------------------------------
