@@ -126,32 +126,221 @@ slow_cold. reached_clear was released 100 ns after pump_en, so the latch
 caught the end of it. The fix holds o2 at vcc while disabled, the below
 state, so the comparator starts by saying below. With it the regulation
 bench at slow_cold locked code 7 and raised ready (schematic).
+The three-stage comparator of section 4.2 cannot use this hold, and section
+4.4 replaces it.
 
-4.2 Ripple over the limit at fast_hot (open)
---------------------------------------------
+4.2 Ripple set by the loop delay
+--------------------------------
 
-The regulation bench at fast_hot printed 202.7 mV of ripple against the
-200 mV row, with code 2 locked (schematic). A probe of the same run from 12
-to 13 us timed six restarts of the pump after vpgm fell through the lower
-trip point. The comparator's above fell 15 to 25 ns after the crossing, at
-the 0.38 mV/ns that the fuse current gives at its input. The first clock
-edge after that came 7 to 21 ns later, and in half of the restarts it was
-the phase whose stage-4 node had already been emptied by the last edge of
-the previous burst, so the output took no charge until the other phase, a
-further 29 ns on. vpgm fell 100 to 115 mV under the lower trip point before
-the packet came. The plan's budget took the comparator latency as hidden in
-the half period and one edge of waiting; here they add up. Ways out are a
-shorter comparator latency at small overdrive, a gate that restarts on the
-phase that feeds the output, or smaller packets. None is made yet, and the
-row stands on the pending list with this figure.
+The regulation bench at fast_hot printed 202.8 mV of ripple against the
+200 mV row, and 190.4 mV at slow_cold, with codes 2 and 8 locked
+(schematic). The packets were not the cause. At the lowest holding code the
+pump climbed in bursts and then stayed off for up to 75 ns at slow_cold and
+80 ns at fast_hot, while the fuse current drained vpgm at 2.2 mV/ns (164
+and 176 mV). The 20 mV of hysteresis accounts for 9 ns of that. The rest
+was the delay to restart, made of three parts:
 
-4.3 Divider upper leg open (open)
----------------------------------
+* The comparator's latency on an input falling at 0.38 mV/ns. A ramp at that
+  slope through the lower trip took 32 to 37 ns to reach above, against 16
+  to 20 ns on a 20 mV step.
+* The wait for a clock edge.
+* A first edge on the phase whose last stage the previous burst had
+  emptied. The gate latched each phase to one half of the ring's cycle, so
+  in about half of the restarts the output took no charge until the other
+  phase, a further half period on.
+
+On a ramp the comparator acts as a chain of poles, and its lag is the sum of
+their time constants whatever the gain. The first cut had two large ones:
+the divider, whose bottom capacitor was too large for the comparator's own
+input capacitance, so fb lagged vpgm by about 6 ns at slow_cold, and a
+common-source gain stage whose 31 um2 gate loaded out1 behind the first
+stage's 41 kOhm clamp. Attempts on the regulator alone, each with a ramp of
+2.2 mV/ns through the lower trip at vpgm, gave these latencies to above. The
+first and last rows are the regulator bench, which now carries that ramp, and
+the others a working deck with the same ramp.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - Comparator and divider
+     - tt
+     - slow_cold
+     - fast_hot
+   * - First cut
+     - 34.1 ns
+     - 37.4 ns
+     - 31.7 ns
+   * - Gain stage replaced by a PMOS pair on out1 and d1
+     - 16.3 ns
+     - 17.5 ns
+     - 14.8 ns
+   * - As above with the tail doubled and a third stage
+     -
+     - 14.5 ns
+     -
+   * - As above with the bottom divider capacitor at 21 um (the design)
+     - 9.3 ns
+     - 10.4 ns
+     - 9.5 ns
+
+A larger clamp resistor or longer gain devices made the latency worse, not
+better, because they raise a time constant. The design is an
+input stage with about 60 uA of tail, two small PMOS pairs that each compare
+a stage's output with its own mirror diode (so every stage balances where the
+first does), and the hysteresis steered as before at about 3.5 mV. The
+regulator bench now prints the latency on this ramp. Over 30 samples the
+comparator's offset sigma rose from 2.2 mV to 2.80, 2.95 and 2.80 mV at tt,
+slow_cold and fast_hot, and its current at tt from about 35 to 100 uA.
+
+The clock gate was rebuilt around the pump's phase instead of the ring's.
+A master-slave flip-flop, clocked by a short pulse after every edge of osc,
+holds the phase. While go is high it toggles at every edge, which is the
+same clock as before, and while go is low it keeps its state, so the
+stopped pump holds its last phase. The restart is the next edge of osc of
+either polarity, at most half a period away, and it always drives the
+other phase, which feeds the output from the stage that the held phase has
+just filled. Both phases still fall with en.
+
+The table gives the regulation bench for each attempt on the whole circuit
+(schematic, `signoff sim signoff/mikap.toml regulation --corner` at each
+corner). The comparator alone fixed slow_cold, where the pump is weak and the
+wait for an edge is short, but hardly moved fast_hot, where the wait for the
+phase that feeds the output dominates. The phase toggle fixed fast_hot.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Ripple
+     - tt
+     - slow_cold
+     - fast_hot
+   * - Last landing
+     - 122.3 mV
+     - 190.4 mV
+     - 202.8 mV
+   * - New comparator and divider, first-cut clock gate
+     -
+     - 95.3 mV
+     - 196.7 mV
+   * - New comparator and divider with the phase toggle
+     - 103.4 mV
+     - 95.2 mV
+     - 140.8 mV
+
+The other figures of the last row are in the table below. Every figure of
+the regulation bench is within its row at the three corners, and the ripple
+meets the 100 mV stretch goal at slow_cold only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - vpgm average
+     - 6.977 V
+     - 6.984 V
+     - 6.977 V
+   * - Ready time
+     - 8.72 us
+     - 9.02 us
+     - 8.62 us
+   * - Supply current
+     - 0.906 mA
+     - 0.931 mA
+     - 0.952 mA
+   * - Locked code
+     - 4
+     - 7
+     - 2
+   * - Largest MIM and diode voltage
+     - 3.31 V, 3.88 V
+     - 3.02 V, 3.77 V
+     - 3.60 V, 3.88 V
+
+At slow_cold the code-15 recharge now overshoots so little that vpgm never
+crosses the upper 2% band, and the regulation bench's measure of the last
+crossing of that band finds nothing. signoff then voids the slow_cold run,
+although all its figures print. The figures above are those printed. Each
+whole-circuit run also takes about 18 minutes of one core against 6 before,
+from the finer time steps that the edge pulses of the clock gate and the
+faster comparator ask for.
+
+4.3 Divider upper leg open
+--------------------------
 
 With the first unit of the divider's upper leg left out, the broken_loop
 bench at fast_hot showed vpgm at 12.6 V before the precharge timeout raised
-cal_error (runs/regulation_divider_open.txt, schematic). The overvoltage tap
-sits on the same string as fb, so an open upper leg takes both to ground and
-the overvoltage gate never sees vpgm. The cause is a shared sense path; the
-fix needs an overvoltage sense of its own on vpgm. It is not made yet, and the
-case stands on the pending list.
+cal_error (schematic). The overvoltage tap sat on the same string as fb, so
+an open upper leg took both to ground and the overvoltage gate never saw
+vpgm. The top divider capacitor then held 11 to 12 V against its 5.0 V
+rating.
+
+The overvoltage sense is now a cell of its own (overvoltage). A string of
+twelve res_high_po units from vpgm, 2.4 MOhm with a compensating MIM
+divider, feeds an NMOS detector whose load is a resistor from vcc, so it
+uses neither vref nor the regulation divider. Threshold and load current
+move against each other over the corners, and the regulator bench prints
+the trip at vpgm on a 20 mV/us ramp: 8.13 V at tt, 7.94 V at slow_cold and
+8.47 V at fast_hot. The divider lost its overvoltage tap, and its top
+capacitor is now two in series with a floating middle node, so each carries
+half of vpgm when top14 falls to ground.
+
+The first detector ran at a quarter of the present current. It tripped at
+8.09 to 8.35 V on a slow ramp, but on the rise of code 15 at fast_hot its
+output lagged by 0.9 V, and the divider_open bench printed a peak of 9.28 V
+against 9.0 V. Four times the current and width brought the peak to 8.95 V.
+The bottom capacitor of the sense string, cut from 17.3 to 13.5 um for the
+detector's gate, brought it to 8.60 V.
+
+The case is now a CI bench (divider_open), the whole circuit with a copy of
+the divider that lacks its first unit (tests/cases/). Its figures are in the
+table below (schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - Peak vpgm (at most 9.0 V)
+     - OPTT
+     - OPSC
+     - OPFH
+   * - Largest MIM voltage (at most 5.0 V)
+     - OMTT
+     - OMSC
+     - OMFH
+   * - Largest pump diode voltage (at most 11 V)
+     - ODTT
+     - ODSC
+     - ODFH
+   * - Largest drain voltage on vpgm (at most 10.5 V)
+     - ORTT
+     - ORSC
+     - ORFH
+
+4.4 Three-stage comparator read above after enable
+--------------------------------------------------
+
+The first regulation runs with the three-stage comparator ended in
+cal_error at every corner, with vpgm near ground. After enable the middle
+stage's output (out2) sat at ground until the bias came up, which turned the
+last stage's input pair fully on and read above, and the reached latch set.
+Holding o2 at vcc while disabled (section 4.1) no longer helps, because o2
+is now the output of a pair. It also cost current: with the tails off, the
+pull-up on o2 fed about 100 uA back through the last pair into its mirror
+diode, and the regulator bench printed 107 uA of off current at tt.
+
+The fix takes the pull-up out and gates above with a bias-ready signal. A
+small leg of the bias charges a 50 fF capacitor, held at ground while
+disabled, and above stays low until it crosses an inverter, about 300 to
+400 ns after enable. The leg follows the bias, so the hold is longest where
+the bias is slowest. The regulator bench's off current went back to 6 nA
+at tt.
