@@ -299,7 +299,9 @@ detector's gate, brought it to 8.60 V.
 
 The case is now a CI bench (divider_open), the whole circuit with a copy of
 the divider that lacks its first unit (tests/cases/). Its figures are in the
-table below (schematic).
+table below (schematic, `signoff sim signoff/mikap.toml divider_open
+--corner` at each corner). With vref open instead, the broken_loop bench at
+fast_hot now peaks at 8.59 V (runs/regulation_vref_open.txt).
 
 .. list-table::
    :header-rows: 1
@@ -310,21 +312,21 @@ table below (schematic).
      - slow_cold
      - fast_hot
    * - Peak vpgm (at most 9.0 V)
-     - OPTT
-     - OPSC
-     - OPFH
+     - 8.23 V
+     - 8.00 V
+     - 8.60 V
    * - Largest MIM voltage (at most 5.0 V)
-     - OMTT
-     - OMSC
-     - OMFH
+     - 4.23 V
+     - 4.07 V
+     - 4.39 V
    * - Largest pump diode voltage (at most 11 V)
-     - ODTT
-     - ODSC
-     - ODFH
+     - 4.27 V
+     - 4.10 V
+     - 4.44 V
    * - Largest drain voltage on vpgm (at most 10.5 V)
-     - ORTT
-     - ORSC
-     - ORFH
+     - 8.23 V
+     - 8.00 V
+     - 8.60 V
 
 4.4 Three-stage comparator read above after enable
 --------------------------------------------------
