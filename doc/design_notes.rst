@@ -346,3 +346,20 @@ disabled, and above stays low until it crosses an inverter, about 300 to
 400 ns after enable. The leg follows the bias, so the hold is longest where
 the bias is slowest. The regulator bench's off current went back to 6 nA
 at tt.
+
+4.5 vref at 0 V reaches ready (open)
+------------------------------------
+
+With vref held at 0 V, the broken_loop bench at fast_hot now raises ready
+with vpgm near 1.0 V and no cal_error (runs/regulation_vref_zero.txt,
+schematic). The first cut ended in cal_error. The logic catches this case in
+its precheck, which holds code 0 for three cycles after pump_en and fails
+when reached is already set, since a comparator on a 0 V reference says
+above at once. The bias-ready hold of section 4.4 keeps above low for 300 to
+400 ns after enable, longer than the precheck, so reached is first seen low
+and the broken reference passes every trial. Without the hold, the start-up
+glitch of the last stage ends 130 to 230 ns after enable (fast_hot to
+slow_cold), which is about as long as the bias takes to come up through its
+1 MOhm. Two fixes are possible and neither is made yet: a faster start of
+the bias (a capacitive kick on pbias at enable) with a hold well under
+100 ns, or a longer precheck in the logic.
