@@ -5,7 +5,7 @@
 `timescale 1ns / 1ps
 
 module mikap_cal #(
-    parameter int PRECHECK_CYCLES  = 3,   // code 0 while reached is first seen low
+    parameter int PRECHECK_CYCLES  = 10,  // code 0 while reached is first seen low
     parameter int RECHARGE_TIMEOUT = 40,  // cycles allowed to reach the trip point
     parameter int HOLD_CYCLES      = 8,   // trial code applied, reached held clear
     parameter int LOOK_CYCLES      = 5,   // trial code applied, reached free
