@@ -64,7 +64,7 @@ $(EXTRACTED): $(GDS) cells/pump_core.spice scripts/pump_core_netlist.py
 RUN_DIR := $(BUILD)/signoff/mikap.sim.regulation/spec/regulation/tt
 VENV    := $(BUILD)/venv
 
-run: rtl $(VENV)/installed
+run: rtl extracted $(VENV)/installed
 	$(SIGNOFF) sim $(CONFIG) regulation --corner tt
 	mkdir -p $(BUILD)/run
 	$(VENV)/bin/python scripts/plot_regulation.py \

@@ -390,6 +390,39 @@ other two corners for reference. At slow_cold the sample sigma of f(15) is
 pump needs. One sample takes about 50 s of one core, so the three corners
 add about 75 minutes of CPU to a CI run.
 
+3.4 Block benches at the crossings
+----------------------------------
+
+Each block's shortest bench was run once at the four crossings that the
+specification's ranges allow, one part without mismatch each, by
+runs/crossings.sh (configuration runs/crossings.toml). The crossings are ss
+at -10 C with 3.6 V, ff at 90 C with 3.0 V, and the passives against the
+transistors: ss at 3.0 V and -10 C with low sheet resistance and high MIM
+capacitance, and ff at 3.6 V and 90 C with high sheet resistance and low MIM
+capacitance. The records are under runs/crossings, one file a bench, with
+the pump core from its extraction and every other cell from its schematic.
+
+Every row of the level shifter, comparator, regulator, divider, pump and
+enable benches held at every crossing. The overvoltage trip came closest to
+its bound, at 7.84 V at ff with high sheet resistance against the 7.8 V
+lower bound. Two figures missed:
+
+===============================  ====================  =========================
+Figure                           Worst crossing        Value and bound
+===============================  ====================  =========================
+Replica current at 7.0 V         ss, low sheet         149.5 uA, 110 to 140 uA
+                                 ff, high sheet        103.1 uA
+Largest oscillator code step     ff, high sheet        15.4%, budget 14%
+===============================  ====================  =========================
+
+The replica follows the sheet resistance of its poly (section 3.2), and the
+code steps widen with it because the bias string sets the starved current.
+Both stand on the pending list. The unregulated pump at 70 MHz and 152 uA
+kept 9.34 V at the weakest crossing, and its largest MIM voltage there
+(4.96 V at 12.2 V of output) does not occur in regulation, where vpgm stays
+near 7 V.
+
+
 4. Regulator
 ============
 
@@ -627,22 +660,27 @@ disabled, and above stays low until it crosses an inverter, about 300 to
 the bias is slowest. The regulator bench's off current went back to 6 nA
 at tt.
 
-4.5 vref at 0 V reaches ready (open)
-------------------------------------
+4.5 vref at 0 V reached ready
+-----------------------------
 
-With vref held at 0 V, the broken_loop bench at fast_hot now raises ready
-with vpgm near 1.0 V and no cal_error (runs/regulation_vref_zero.txt,
-schematic). The first cut ended in cal_error. The logic catches this case in
-its precheck, which holds code 0 for three cycles after pump_en and fails
-when reached is already set, since a comparator on a 0 V reference says
-above at once. The bias-ready hold of section 4.4 keeps above low for 300 to
-400 ns after enable, longer than the precheck, so reached is first seen low
-and the broken reference passes every trial. Without the hold, the start-up
-glitch of the last stage ends 130 to 230 ns after enable (fast_hot to
-slow_cold), which is about as long as the bias takes to come up through its
-1 MOhm. Two fixes are possible and neither is made yet: a faster start of
-the bias (a capacitive kick on pbias at enable) with a hold well under
-100 ns, or a longer precheck in the logic.
+With vref held at 0 V, the broken_loop bench at fast_hot raised ready with
+vpgm near 1.0 V and no cal_error (schematic, on the loop of section 4.2 with
+the three-cycle precheck). The logic catches this case in its precheck,
+which holds code 0 after pump_en and fails when reached is already set,
+since a comparator on a 0 V reference says above at once. The bias-ready
+hold of section 4.4 keeps above low for 300 to 400 ns after enable, longer
+than the three cycles, so reached was first seen low and the broken
+reference passed every trial. Without the hold, the start-up glitch of the
+last stage ends 130 to 230 ns after enable (fast_hot to slow_cold), about as
+long as the bias takes to come up through its 1 MOhm, so the hold stays.
+
+The fix lengthens the precheck to ten cycles (PRECHECK_CYCLES in
+mikap_cal). The check then falls 1.0 us after pump_en, past the hold, the
+latch and the two-flop synchroniser, while code 0 cannot bring vpgm near the
+trip point in that time. The broken_loop bench at fast_hot with vref at 0 V
+then ended in cal_error with pump_en low, ready never rose and vpgm peaked
+at 1.00 V (extracted core, runs/regulation_vref_zero.txt). The precheck adds
+0.7 us to every calibration.
 
 
 5. Layout

@@ -29,8 +29,9 @@ yet.
        lands at every edge. Ripple is budgeted as packet, half-period droop and
        hysteresis (160 mV at fast_hot), with the loop latency under half a
        period.
-     - ripple row on the regulation bench at every corner. The model's ripple
-       law is not built yet (pending).
+     - ripple row on the regulation bench at every corner, on the extracted
+       core (review finding V4 below). The model's ripple law is not built
+       yet (pending).
    * - R2
      - Device stress. Stage 3 MIM sees 5.1 V and stage 4 6.2 V at fast_hot,
        and interior diodes 2 Vphi - Vd = 6.1 V, against 5.0 V and the 5.5 V of
@@ -56,8 +57,11 @@ yet.
      - pump_core netlist (each anode carries its deep n-well to substrate
        capacitance), pump bench at slow_cold
        (runs/pump_slow_cold_code15.txt). The vertical PNP has no kit model,
-       so no run shows it; the tie is checked by LVS of the drawn core, which
-       is not built yet (pending).
+       so no run shows it. LVS of the drawn core checks the tie: each anode
+       is reached only through its n-well ring, so a missing tie or a tie to
+       the cathode fails LVS (Mikap design notes, section 2.7), and the
+       planted fault well_to_cathode of the pump core's sign-off is caught.
+       The deep n-well to substrate capacitance is now Magic's extraction.
    * - R4
      - Headroom at slow_cold. With MIM low, the divider current and a margin
        to the trip point, code 15 at 60 MHz settles at 6.65 to 6.92 V, below
@@ -90,18 +94,19 @@ yet.
        passes and ready rises with vpgm near 1.5 V.
      - serious
      - Precharge must see reached low before high, cal_error drops pump_en,
-       and an overvoltage gate on a second divider tap stops the clock without
-       vref.
+       and an overvoltage sense stops the clock without vref. The sense was
+       first a second tap of the divider. It is now a cell of its own on a
+       string from vpgm (review finding V5 below).
      - recorded runs runs/regulation_vref_open.txt and
-       runs/regulation_vref_zero.txt (broken_loop bench at fast_hot,
-       schematic): with vref open, the overvoltage gate holds vpgm to a peak
-       of 8.28 V, under the 10.5 V drain rating, until cal_error
-       rises and pump_en falls; with vref at 0 V, ready never rises and
-       vpgm peaks at 0.92 V. Icarus sequence test (comparator stuck
-       high). With the divider's upper leg open
-       (runs/regulation_divider_open.txt) vpgm peaks at 12.6 V, over the
-       10.5 V drain rating, since the overvoltage tap shares that leg; that
-       case is still open (pending).
+       runs/regulation_vref_zero.txt (broken_loop bench at fast_hot, extracted
+       pump core): with vref open, the overvoltage sense holds vpgm to a peak
+       of 8.59 V, under the 10.5 V drain rating, until cal_error rises and
+       pump_en falls; with vref at 0 V, the ten-cycle precheck raises
+       cal_error, ready never rises and vpgm peaks at 1.00 V (Mikap design
+       notes, section 4.5). Icarus sequence test (comparator stuck high).
+       With the divider's upper leg open, rows divider_open_vpgm_peak,
+       divider_open_mim_stress, divider_open_diode_stress and
+       divider_open_drain_stress on the divider_open bench at every corner.
    * - R8
      - A trial cannot tell codes apart, because the replica drains 50 pF at
        only 2.8 mV/us.
@@ -116,12 +121,13 @@ yet.
      - minor
      - Stress is budgeted at a 7.4 V peak. Latency is kept under half a period
        of the calibrated code.
-     - stress rows (R2)
+     - stress rows (R2); latency rows of the regulator bench, at most 25 ns
+       (9 to 10 ns on the regulation ramp, review finding V4).
    * - R10
      - CI time was argued from a 67 us limit cycle, which is 67 ns.
      - minor
      - None to the plan. The first whole-circuit deck is timed.
-     - regulation bench time, recorded in section 3: 6 minutes at tt.
+     - regulation bench time, recorded in section 4.
    * - S1
      - A trial passes on a crossing left over from the code-15 recharge, so a
        code that cannot hold regulation is locked (4.8 V with ready high at
@@ -142,7 +148,147 @@ yet.
        power-up, second enable). The cocotb logic bench is not built yet
        (pending).
 
-2. Minor points
+2. Review of the first whole-circuit landing
+============================================
+
+The first landing of the whole circuit, with every block as transistors and
+the logic in d_cosim, was reviewed in the same way: every cell, bench and the
+logic were read, together with the waveforms of its regulation runs at the
+three corners. The table below keeps what that review found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - V1
+     - Disabling waits for a clock edge. pump_en, replica_en and the code
+       fall only on a rising edge of clk. With the bench clock stopped when
+       enable falls, the logic kept pump_en and replica_en high 10 us later,
+       so vpgm would stay at 7 V with the replica drawing about 125 uA.
+     - serious
+     - The enable pin gates pump_en and replica_en directly, without the
+       clock. The other outputs return to their reset values at the next
+       cycle.
+     - Icarus sequence test, row sequence_clock_stopped: with the clock
+       stopped as enable falls, pump_en and replica_en are low 5 ns and
+       10 us later. Disable bench, which runs the logic in d_cosim and stops
+       the bench clock at the fall of enable.
+   * - V2
+     - enable has no synchroniser. An edge inside the setup window can leave
+       IDLE with enable_last set while the state stays IDLE, so calibration
+       never starts while the pump may run at code 0 with the replica on, or
+       it moves on with pump_en low and ends in a false cal_error.
+     - serious
+     - A two-flop synchroniser for the sequencer, keeping the direct turn-off
+       of V1.
+     - Icarus sequence test, row sequence_enable_offsets: enable rises at
+       ten offsets from 0 to 90 ns after a clock edge, and every offset
+       calibrates.
+   * - V3
+     - The disable bench started from a state that no part has. Every plate
+       sits at ground while the clock is gated, so three stacked pairs
+       started with the whole swing on their lower capacitor and the fourth
+       diodes 3.7 V reversed. The disable rows described the bench's own
+       start.
+     - serious
+     - No initial conditions on the pump. The logic charges vpgm at code 15
+       to the trip point, enable falls there, and the bench clock stops.
+       Disabling during the code-15 precharge is also the worst case for
+       stress.
+     - rows discharge_time, off_current, disable_mim_stress,
+       disable_diode_stress and disable_well_min on the disable bench at
+       every corner (Mikap design notes, section 3.1).
+   * - V4
+     - Ripple is set by the loop delay, not by the packets. After each burst
+       the pump stayed off for up to 75 ns at slow_cold and 80 ns at fast_hot
+       while vpgm fell at the load's 2.2 mV/ns (164 and 176 mV). Only 9 ns of
+       that is the hysteresis. The rest is the comparator's latency on an
+       input falling at 0.38 mV/ns, the wait for a clock edge, and a first
+       edge on the phase whose last stage is empty. Ripple was 202.8 mV at
+       fast_hot against 200 mV.
+     - serious
+     - Two small PMOS-pair gain stages replace the comparator's
+       common-source stage, the tail current is doubled, and the divider's
+       bottom speed-up capacitor shrinks so that fb follows a ramp. The
+       latency on the regulation ramp fell from 32 to 37 ns to 9 to 10 ns.
+       The clock gate now holds its last phase while gated and restarts on
+       the other phase, which is the one that feeds the output.
+     - ripple row at every corner (regulation bench); rows
+       regulator_latency_step, regulator_latency_ramp and
+       regulator_latency_ramp_rise, at most 25 ns (regulator bench); the
+       attempts are kept in the Mikap design notes, section 4.2.
+   * - V5
+     - The overvoltage sense hung on the divider's upper leg. With one upper
+       unit open, vpgm reached 12.6 V at fast_hot, and the top speed-up MIM
+       of the divider saw 11 to 12 V against its 5.0 V rating.
+     - serious
+     - An overvoltage cell of its own: a 2.4 MOhm res_high_po string
+       from vpgm with a compensating MIM divider feeds an NMOS detector with
+       a resistor load from vcc, and uses neither vref nor the regulation
+       divider. The divider loses its overvoltage tap, and its top speed-up
+       capacitor is two in series.
+     - row overvoltage_trip, 7.8 to 9.0 V (regulator bench); rows
+       divider_open_vpgm_peak, divider_open_mim_stress,
+       divider_open_diode_stress and divider_open_drain_stress on the whole
+       circuit with the first upper divider unit open (divider_open bench,
+       with its case netlist in tests/cases); runs/regulation_divider_open.txt.
+   * - V6
+     - Two of the three mismatch runs that the specification names were
+       missing. Only the comparator had its 30 samples.
+     - serious
+     - Fixed-seed 30-sample runs of the oscillator and of the divider, as rows
+       of the project's own.
+     - rows oscillator_monotonic, oscillator_step_min and
+       oscillator_f15_slow_cold, 30 samples (oscillator bench); row
+       divider_vpgm_error, sigma at most 20 mV over 30 samples (divider
+       bench).
+   * - V7
+     - ngspice 45 cannot simulate the drawn diode's sidewall. With perim=20
+       and no linear sidewall a regulation deck stopped with "timestep too
+       small" at the inner node of a pump diode, at 1.431 us at tt. The cause
+       is ngspice bug 870, fixed upstream after release 45: in the forward
+       branch of the sidewall charge the diode takes the bottom junction's
+       continuation constant, so the charge jumps by 0.25 V times cjsw times
+       the perimeter at 0.145 V forward.
+     - serious
+     - The drawn core's schematic carries each diode as drawn. Its extraction
+       is simulated with each pump diode's sidewall as a linear capacitor of
+       cjsw times the perimeter, which is within about 10% from -5 V to
+       0.145 V because mjsw is 0.038, through the project's own extracted
+       netlist.
+     - tests/cases/diode_sidewall_stall.sp, which stops at 51.1 ns with
+       perim=20 and completes with perim=0 and a linear capacitor;
+       scripts/pump_core_netlist.py, which writes the netlist that the
+       extracted key simulates; LVS of the drawn core; Mikap design notes,
+       section 2.3.
+   * - V8
+     - Minor points. The replica current spans about 104 to 149 uA by the
+       kit's corner parameters, not the 110 to 140 uA that the cell claimed.
+       The stress figures did not show a node pulled under ground, which the
+       deep n-well junction, now a linear capacitor, would hide. The loop's
+       stability was not stated.
+     - minor
+     - The replica bench prints the replica current at every corner
+       over 30 samples. The cell's length already centres it at the sign-off
+       corners, and its comment is corrected. At the crossings of sheet
+       resistance against temperature it leaves the window, because the
+       sheet spread alone is wider (pending). The stress include reports the
+       lowest voltage on every node that carries a deep n-well. The design
+       has no feedback amplifier and no self-biased block: every bias comes
+       from a resistor, and the regulation loop is a hysteretic on-off loop,
+       whose bounded limit cycle in the regulation bench is its stability
+       evidence.
+     - rows replica_current (30 samples, 110 to 140 uA) and
+       replica_off_current; rows regulation_well_min and disable_well_min, at
+       least -0.3 V; the ripple row as the bound of the limit cycle;
+       runs/crossings/replica.txt.
+
+3. Minor points
 ===============
 
 Sixteen codes at 12% span only 5.5 times, so steps may be 14% (a span of 7).
@@ -153,12 +299,15 @@ every deck that holds the pump sets the simulator's shunt option. The
 comparator tail has about 0.4 V of headroom at slow_cold, which the comparator
 bench checks at that corner.
 
-3. CPU time
+4. CPU time
 ===========
 
 One whole-circuit regulation deck (20 us of transient, the logic in d_cosim,
 one ngspice thread) took 6 min 2 s of wall time and 5 min 56 s of CPU time at
-tt on this machine, run as ``signoff sim signoff/mikap.toml regulation
---corner tt`` with the schematic. The plan's 67 us limit cycle is in fact
-67 ns, and the deck takes about 18 s of CPU time for each microsecond
-simulated.
+tt on this machine with the first schematic, run as ``signoff sim
+signoff/mikap.toml regulation --corner tt``. The plan's 67 us limit cycle is
+in fact 67 ns. The faster comparator and the phase-holding clock gate ask for
+finer time steps, and the extracted pump core carries more nodes, so the
+same deck on the extracted core took 16 min of wall time at tt and 14.5 min
+at fast_hot, with twelve simulations sharing the 8 cores (main at 707f6ce).
+The regulation bench at slow_cold is the longest run of a CI run.

@@ -4,7 +4,9 @@
 # ==============================================================================
 # Usage: runs/crossings.sh [BENCH ...]. Each bench's record goes to
 # runs/crossings/BENCH.txt. A run that fails is recorded as failed and the
-# script exits non-zero at the end.
+# script exits non-zero at the end. Each crossing runs one part without
+# mismatch (--samples 0), because the mismatch runs belong to the sign-off
+# corners.
 set -uo pipefail
 cd "$(dirname "$0")/.."
 
@@ -18,9 +20,9 @@ for bench in $benches; do
     {
         echo "# Recorded by runs/crossings.sh on $(git rev-parse --short HEAD)$(git diff --quiet HEAD -- cells benches || echo ' with uncommitted changes')"
         for corner in $corners; do
-            command="signoff sim runs/crossings.toml $bench --corner $corner"
+            command="signoff sim runs/crossings.toml $bench --corner $corner --samples 0"
             echo "\$ $command"
-            $command --out "build/crossings/$bench/$corner" 2>&1 | grep -v '^\s*$'
+            nice -n 19 $command --out "build/crossings/$bench/$corner" 2>&1 | grep -v '^\s*$'
             code=${PIPESTATUS[0]}
             if [ "$code" != 0 ]; then
                 echo "$bench $corner: run failed, exit $code"

@@ -44,7 +44,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("waves")
     parser.add_argument("png")
-    parser.add_argument("--title", default="Regulation at tt, schematic")
+    parser.add_argument("--title", default="Regulation at tt, extracted pump core")
     args = parser.parse_args()
 
     waves = read_waves(args.waves)
