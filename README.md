@@ -4,9 +4,11 @@ Mikap is a self-calibrating programming-voltage generator for one-time trim
 fuses on SKY130. A four-stage Dickson charge pump with isolated-well junction
 diodes lifts a 3.0 to 3.6 V supply to 7.0 V at 100 uA over -10 to 90 C. A
 hysteretic comparator on a resistive divider holds the output by gating the
-pump clock, and a calibration block in SystemVerilog picks, on each part at
-enable, the lowest oscillator code that holds regulation against an on-chip
-replica of the fuse current.
+pump clock, an overvoltage sense on a string of its own stops the clock if
+the loop breaks, and a calibration block in SystemVerilog picks, on each part
+at enable, the lowest oscillator code that holds regulation against an
+on-chip replica of the fuse current. The pump core is drawn, and the whole
+circuit is judged on its extraction.
 
 ## 1. Block diagram
 
@@ -28,81 +30,160 @@ domain and vcc pass through level shifters.
   |           |<-------------| SR latch   |                         v
   +-----------+   reached    +------------+    vcc -> [enable_switch] -> vin -> [pump_core] --> vpgm
      ready, cal_error                                  discharge <--------------------------+
-                              vref -> [comparator] <- fb, ovp <- [divider] <----------------+
+                              vref -> [comparator] <- fb <- [divider] <---------------------+
+                                            over <- [overvoltage] <-------------------------+
 ```
+
+The regulation loop is a hysteretic on-off loop, and the design has no
+feedback amplifier and no self-biased block: every bias comes from a
+resistor. The bounded limit cycle of the regulation bench, judged by the
+ripple row, is the loop's stability evidence, and the oscillator's start-up
+is part of the ready time.
 
 ## 2. Results
 
-Every figure below comes from the schematic (hand-written cells with
-estimated wire loads), none from the model or an extracted layout. All of
-them were made by `.ci/run` on this revision, in its `signoff run
-signoff/mikap.toml`; `signoff sim signoff/mikap.toml BENCH --corner CORNER`
-runs one bench at one corner. The corners are tt (3.3 V, 27 C), slow_cold
-(ss, 3.0 V, -10 C, MIM low) and fast_hot (ff, 3.6 V, 90 C, MIM high). Rows of
-the specification that are not met or not built stand in signoff/pending.
+The whole circuit runs with every analog block as transistors and mikap_cal
+in d_cosim. Its pump core is simulated from the extraction of its drawn
+layout (capacitance only, with each pump diode's sidewall as a linear
+capacitor, Mikap design notes, section 2.3), and every other cell from its
+hand-written schematic with estimated wire loads. The corners are tt (3.3 V,
+27 C), slow_cold (ss, 3.0 V, -10 C, MIM low, res high) and fast_hot (ff,
+3.6 V, 90 C, MIM high, res low). Rows of the specification that are not met
+or not built stand in signoff/pending. No figure here comes from the model,
+which is not built yet.
 
-| Row | Limit | tt | slow_cold | fast_hot | Bench | Met |
-|---|---|---|---|---|---|---|
-| vpgm_average | 6.8 to 7.2 V | 6.992 V | 6.982 V | 6.977 V | regulation | yes |
-| ripple | at most 200 mV | 122.3 mV | 190.4 mV | 202.8 mV | regulation | no, at fast_hot |
-| ready_time | at most 15 us | 10.52 us | 9.12 us | 8.62 us | regulation | yes |
-| supply_current | at most 2.2 mA at tt | 0.817 mA | 0.863 mA | 0.797 mA | regulation | yes |
-| discharge_time | at most 5 us | 0.992 us | 1.004 us | 1.011 us | disable | yes |
-| off_current | at most 2 uA, fast_hot at 3.3 V | | | 0.020 uA | disable | yes |
-| comparator_offset | sigma at most 4 mV, 30 samples | 2.16 mV | 2.19 mV | 2.17 mV | comparator | yes |
-| logic_reset | no unknown output | 0 | | | logic_reset (Icarus) | yes |
-| sequence_* (the project's own, 7 cases) | no failed check | 0 in each | | | logic_sequence (Icarus) | yes |
-| ripple_stretch (goal) | at most 100 mV | 122.3 mV | 190.4 mV | 202.8 mV | regulation | no |
-| supply_current_stretch (goal) | at most 1.2 mA at tt | 0.817 mA | | | regulation | yes |
+### 2.1 Whole circuit
+
+The table below gives each row on the extracted core (ext), from `.ci/run`
+on this revision, beside the same circuit with the pump core's earlier
+hand-written schematic (sch), which carries each diode's sidewall as a linear
+capacitor, estimated wire loads and the deep n-well capacitors. The schematic
+figures come from `signoff sim signoff/mikap.toml BENCH --corner CORNER` on
+main at 707f6ce with cells/pump_core.spice of 6d719f0, because the drawn
+core's schematic stalls ngspice 45 (Mikap design notes, section 2.3).
+
+| Row | Limit | tt sch | tt ext | slow_cold sch | slow_cold ext | fast_hot sch | fast_hot ext | Bench | Met |
+|---|---|---|---|---|---|---|---|---|---|
+| vpgm_average | 6.8 to 7.2 V | 6.977 V | 6.978 V | 6.984 V | 6.983 V | 6.978 V | 6.980 V | regulation | yes |
+| ripple | at most 200 mV | 103.2 mV | 99.7 mV | 91.5 mV | 95.2 mV | 140.8 mV | 142.9 mV | regulation | yes |
+| ready_time | at most 15 us | 9.52 us | 9.52 us | 9.82 us | 9.82 us | 9.42 us | 9.42 us | regulation | yes |
+| supply_current | at most 2.2 mA at tt | 0.906 mA | 0.972 mA | 0.928 mA | 1.040 mA | 0.957 mA | 1.002 mA | regulation | yes |
+| discharge_time | at most 5 us | 0.898 us | 0.905 us | 0.997 us | 1.001 us | 0.903 us | 0.908 us | disable | yes |
+| off_current | at most 2 uA, fast_hot at 3.3 V | | | | | 0.025 uA | 0.028 uA | disable | yes |
+| ripple_stretch (goal) | at most 100 mV | 103.2 mV | 99.7 mV | 91.5 mV | 95.2 mV | 140.8 mV | 142.9 mV | regulation | at tt and slow_cold, extracted |
+| supply_current_stretch (goal) | at most 1.2 mA at tt | 0.906 mA | 0.972 mA | | | | | regulation | yes |
+
+The calibration locked code 4 at tt, 7 at slow_cold and 2 at fast_hot, on
+the extracted core and on the schematic alike. The trial of a part's
+boundary code is close, so the locked code can move by one between two
+numerical solutions of the same circuit. The schematic runs of the regulation
+bench at slow_cold and of the disable bench printed their figures into their
+run logs, but their `signoff sim` processes ended before the verdict lines,
+so those columns are read from the run logs.
 
 The project's own rows hold the largest voltage across any MIM capacitor
-(5.0 V rating) and any pump diode (11 V) over each whole-circuit run:
+(5.0 V rating) and any pump diode (11 V), and the lowest voltage on any node
+that carries a deep n-well, over each whole-circuit run (extracted core):
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| regulation_mim_stress | at most 5.0 V | 3.31 V | 3.05 V | 3.61 V |
-| regulation_diode_stress | at most 11 V | 4.58 V | 4.19 V | 4.89 V |
-| disable_mim_stress | at most 5.0 V | 3.31 V | 3.02 V | 3.62 V |
-| disable_diode_stress | at most 11 V | 4.18 V | 5.67 V | 4.22 V |
+| regulation_mim_stress | at most 5.0 V | 3.69 V | 3.62 V | 3.72 V |
+| regulation_diode_stress | at most 11 V | 3.82 V | 3.78 V | 3.81 V |
+| regulation_well_min | at least -0.3 V | -0.033 V | -0.160 V | 0.018 V |
+| disable_mim_stress | at most 5.0 V | 3.69 V | 3.62 V | 3.72 V |
+| disable_diode_stress | at most 11 V | 3.82 V | 3.78 V | 3.78 V |
+| disable_well_min | at least -0.3 V | -0.033 V | -0.160 V | 0.018 V |
+| divider_open_vpgm_peak (first upper divider unit open) | at most 9.0 V | 8.23 V | 8.00 V | 8.60 V |
+| divider_open_mim_stress | at most 5.0 V | 4.22 V | 4.06 V | 4.39 V |
+| divider_open_diode_stress | at most 11 V | 4.22 V | 4.21 V | 4.35 V |
+| divider_open_drain_stress | at most 10.5 V | 8.23 V | 8.00 V | 8.60 V |
 
-The calibration locked code 5 at tt, 8 at slow_cold and 2 at fast_hot. The
-trial of a part's boundary code is close: before the MIM units were written
-as separate instances, which is the same circuit to a different numerical
-solution, the same benches locked 4 at tt and 7 at slow_cold, with 153 mV and
-156 mV of ripple. One whole-circuit regulation deck of 20 us takes about 6
-minutes of one core.
+### 2.2 Blocks, matching and logic
+
+The rows below come from block benches on the schematic and from the Icarus
+tests, in `.ci/run` on this revision. Rows with samples draw seeds 1 to 30 at
+each corner.
+
+| Row | Limit | tt | slow_cold | fast_hot | Bench |
+|---|---|---|---|---|---|
+| comparator_offset | sigma at most 4 mV, 30 samples | 2.80 mV | 2.95 mV | 2.80 mV | comparator |
+| regulator_latency_step (own) | at most 25 ns, 120 mV step | 4.2 ns | 5.2 ns | 3.6 ns | regulator |
+| regulator_latency_ramp (own) | at most 25 ns, 2.2 mV/ns falling | 9.3 ns | 10.4 ns | 9.5 ns | regulator |
+| regulator_latency_ramp_rise (own) | at most 25 ns, 2.2 mV/ns rising | 6.5 ns | 6.4 ns | 5.9 ns | regulator |
+| overvoltage_trip (own) | 7.8 to 9.0 V at vpgm | 8.13 V | 7.94 V | 8.47 V | regulator |
+| regulator_latch, regulator_disabled (own) | 1 | 1, 1 | 1, 1 | 1, 1 | regulator |
+| divider_vpgm_error (own) | sigma at most 20 mV, 30 samples | 8.07 mV | 8.08 mV | 8.06 mV | divider |
+| replica_current (own) | 110 to 140 uA, every one of 30 samples | 122.9 to 124.3 uA | 111.7 to 113.0 uA | 136.5 to 138.1 uA | replica |
+| replica_off_current (own) | at most 100 nA | 0.045 nA | 0.015 nA | 2.43 nA | replica |
+| oscillator_monotonic (own) | 1 in every one of 30 samples | 30 of 30 | 30 of 30 | 30 of 30 | oscillator |
+| oscillator_step_min (own) | above 0%, 30 samples | 11.9 to 13.6% | 10.6 to 12.3% | 12.5 to 13.9% | oscillator |
+| oscillator_f15_slow_cold (own) | at least 70 MHz, 30 samples | | 81.5 to 96.4 MHz | | oscillator |
+| logic_reset | no unknown output | 0 | | | logic_reset (Icarus) |
+| sequence_* (own, 9 cases) | no failed check | 0 in each | | | logic_sequence (Icarus) |
+
+### 2.3 Drawn pump core
+
+`signoff run signoff/pump_core.toml` (kind analog) judges the drawn core on
+its own. Its last line in `.ci/run` was SIGNOFF PASS pump_core: 6 passed; not applicable: lef, rebuilt, goals.
+
+| Item | Result |
+|---|---|
+| DRC (KLayout deck and Magic's full rules) | no error |
+| LVS (Magic and Netgen, capacitance-only extraction) | 102 devices and 6 ports match |
+| pump_core.area_um2 | 58,796 um2 (312.7 x 188.1 um), against a budget of 40,000 um2 |
+| pump_headroom, at least 8.0 V at 152 uA into 50 pF, 70 MHz | 10.73 V at tt, 8.75 V at slow_cold, 12.80 V at fast_hot |
+| planted fault well_to_cathode | caught by LVS |
+
+![drawn pump core](doc/pump_core_layout.png)
+
+The picture is drawn from the GDS by `make layout-png`. Branch a lies left
+of the axis and branch b is its mirror image, each with its diode column at
+the axis, its 26 capacitor units in seven rows and its drivers outside.
+
+### 2.4 Regulation at tt
 
 ![vpgm, ready and the code at tt](doc/regulation_tt.png)
 
-The figure is generated: `make run` simulates the regulation bench at tt and
-draws it with scripts/plot_regulation.py, and doc/regulation_tt.png is the
-same drawing of the tt run of `.ci/run`. Enable rises at 1 us. The code steps
-through the code-15 recharges and the trials 7, 3, 5 and 4, and ready rises
-8.7 us after enable. The fuse load of 100 uA is applied from then on, and
-vpgm settles within 2% of its average 10.5 us after enable.
+The figure is generated by scripts/plot_regulation.py from the tt run of the
+regulation bench on the extracted core (`make run` draws the same figure
+into build/run). Enable rises at 1 us and the precheck holds code 0 for ten
+cycles. The code then steps through the code-15 recharges and the trials 7,
+3, 5 and 4, code 4 is locked, and ready rises 9.5 us after enable, with vpgm
+already within 2% of its average. The fuse load of 100 uA is applied from
+then on.
 
 ## 3. Use
 
 The project needs these tools on the machine: ngspice 45, Icarus Verilog 13,
-GNU make, patch, Python 3 with venv, and `signoff`, the sign-off command of
-this machine. `signoff` judges every row of the specification, and only a run
+Magic, Netgen and KLayout with the sky130A kit under $PDK_ROOT, GNU make,
+patch, Python 3 with venv, and `signoff`, the sign-off command of this
+machine. `signoff` judges every row of the specification, and only a run
 whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 item that failed stands in signoff/pending with its reason.
 
-The two commands below do all the set-up on a fresh machine.
+The commands below do all the set-up on a fresh machine.
 
 | Command | What it does |
 |---|---|
-| `make run` | builds the logic for d_cosim, simulates the whole circuit at tt, prints its figures and writes build/run/regulation_tt.png (vpgm, ready and the code) |
-| `make check` | builds the logic for d_cosim and runs `signoff run signoff/mikap.toml`, which runs every bench, the Icarus reset and sequence tests and the planted faults (what `.ci/run` calls) |
+| `make gds` | draws the pump core with layout/pump_core.tcl in Magic and writes build/gds/pump_core.gds |
+| `make extracted` | extracts the drawn core through `signoff extract` and writes the netlist that is simulated, build/extracted/pump_core_own.spice (scripts/pump_core_netlist.py) |
+| `make layout-png` | draws doc/pump_core_layout.png from the GDS |
+| `make run` | builds the logic and the extracted core, simulates the whole circuit at tt, prints its figures and writes build/run/regulation_tt.png (vpgm, ready and the code) |
+| `make check` | builds the logic and the extracted core, then runs `signoff run signoff/pump_core.toml` and `signoff run signoff/mikap.toml`, which run every bench, the Icarus reset and sequence tests and the planted faults (what `.ci/run` calls) |
+| `runs/crossings.sh` | runs each block's shortest bench at the four crossing corners of runs/crossings.toml and records them in runs/crossings |
 
 `.ci/run` installs the packages it uses and then calls `make check`.
 
 On this machine (8 cores), `.ci/run` in a fresh clone with an empty HOME took
-9 min 46 s of wall time, 584 s of it in `make check`. Its last line was
-SIGNOFF OPEN: the project is not signed off, and every item that failed
-stands in signoff/pending (the ripple row at fast_hot, and the rows whose
-benches are not built yet).
+34 min 24 s of wall time, 1939 s of it in `make check`: about 1 minute for
+the pump core's build and sign-off, 1657 s for the rows of the macro, whose
+longest run is the regulation bench at slow_cold, and 234 s for its planted
+faults. Other simulations of the design shared the machine during part of
+that run. It is over the 30 minutes that CI aims at. Its last lines were
+SIGNOFF PASS for the pump core and SIGNOFF OPEN for the macro: the macro is
+not signed off, and every item that failed stands in signoff/pending (the
+rows of the model, the population, the logic bench and the flow, which are
+not built yet).
 
 ## 4. Files
 
@@ -111,12 +192,13 @@ The table lists where each part lives.
 | Path | Contents |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block; oscillator, regulator and mikap only wire leaves |
+| layout/ | the Magic script that draws the pump core, and the script of its picture |
 | benches/ | plain ngspice decks, one a bench |
 | rtl/ | mikap_cal and its d_cosim wrapper |
 | tests/logic/ | Icarus reset and sequence tests |
 | tests/faults/ | planted faults, each a deliberate test bug applied to a copy |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review table, design notes and the figure of the results |
+| tests/cases/ | inputs that the project writes for its benches and review runs (the open divider unit, the reduced deck of the diode sidewall stall) |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
+| doc/ | design review table, design notes and the figures of the results |
 | runs/ | recorded runs for the design review, outside CI, each with its command |
-| tests/cases/ | inputs that the project writes for its review runs |
-| scripts/ | the plot script of `make run` |
+| scripts/ | the generator of the simulated pump core netlist and the plot script of `make run` |
