@@ -175,15 +175,13 @@ The commands below do all the set-up on a fresh machine.
 `.ci/run` installs the packages it uses and then calls `make check`.
 
 On this machine (8 cores), `.ci/run` in a fresh clone with an empty HOME took
-34 min 24 s of wall time, 1939 s of it in `make check`: about 1 minute for
-the pump core's build and sign-off, 1657 s for the rows of the macro, whose
-longest run is the regulation bench at slow_cold, and 234 s for its planted
-faults. Other simulations of the design shared the machine during part of
-that run. It is over the 30 minutes that CI aims at. Its last lines were
-SIGNOFF PASS for the pump core and SIGNOFF OPEN for the macro: the macro is
-not signed off, and every item that failed stands in signoff/pending (the
-rows of the model, the population, the logic bench and the flow, which are
-not built yet).
+26 min 45 s of wall time, 1603 s of it in `make check`: about 1 minute for
+the pump core's build and sign-off, 1361 s for the rows of the macro, whose
+longest run is the regulation bench at slow_cold, and 203 s for its planted
+faults. Its last lines were SIGNOFF PASS for the pump core and SIGNOFF OPEN
+for the macro: the macro is not signed off, and every item that failed
+stands in signoff/pending (the rows of the model, the population, the logic
+bench and the flow, which are not built yet).
 
 ## 4. Files
 
