@@ -480,24 +480,21 @@ proc drivers {name odd_clock even_clock} {
 
     # chains
     foreach chain [list $odd $even] output [list odd even] {
-        lassign $chain first second third
-        drain_to_line $first $line_x(local)
-        gate_from_line $second $line_x(local)
-        vbar m2 $line_x(local) [lindex $first 0] [lindex $second 3] 0.4
-        drain_to_line $second $line_x(local)
-        gate_from_line $third $line_x(local)
-        vbar m2 $line_x(local) [lindex $second 0] [lindex $third 3] 0.4
-        drain_to_line $third $line_x($output)
+        foreach from [lrange $chain 0 end-1] to [lrange $chain 1 end] {
+            drain_to_line $from $line_x(local)
+            gate_from_line $to $line_x(local)
+            vbar m2 $line_x(local) [lindex $from 0] [lindex $to 3] 0.4
+        }
+        drain_to_line [lindex $chain end] $line_x($output)
     }
 
     # last pre-driver stage to its final drivers
     lassign $final f1 f2 f3 f4
-    gate_from_line $f1 $line_x(odd)
-    gate_from_line $f3 $line_x(odd)
-    vbar m2 $line_x(odd) [lindex $f1 3] [lindex $f3 3] 0.4
-    gate_from_line $f2 $line_x(even)
-    gate_from_line $f4 $line_x(even)
-    vbar m2 $line_x(even) [lindex $f2 3] [lindex $f4 3] 0.4
+    foreach {upper lower} [list $f1 $f3 $f2 $f4] line {odd even} {
+        gate_from_line $upper $line_x($line)
+        gate_from_line $lower $line_x($line)
+        vbar m2 $line_x($line) [lindex $upper 3] [lindex $lower 3] 0.4
+    }
 
     # clocks from the bottom buses
     set clock_y(clk_a) -20.0
