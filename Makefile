@@ -9,7 +9,7 @@ BUILD   := build
 RTL     := rtl/mikap_cal.sv
 VVP     := $(BUILD)/rtl/mikap_cal_cosim.vvp
 
-.PHONY: all rtl gds extracted layout-png run check check-pump-core logic-reset logic-sequence clean
+.PHONY: all rtl gds extracted layout-png run check check-pump-core logic-reset logic-sequence test-model clean
 
 all: rtl
 
@@ -84,6 +84,9 @@ check: rtl extracted check-pump-core
 
 check-pump-core: extracted
 	$(SIGNOFF) run signoff/pump_core.toml
+
+test-model:
+	python3 -m unittest discover -s tests/model
 
 clean:
 	rm -rf $(BUILD)

@@ -1,0 +1,252 @@
+# ==============================================================================
+# test_mikap_model.py : known answers of the Mikap model
+# ==============================================================================
+
+import math
+import os
+import sys
+import unittest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", ".."))
+
+from model import mikap_model as mm
+
+
+def frequencies(lowest=20e6, step=1.13):
+    return [lowest * step ** code for code in range(16)]
+
+
+def slow_part(**changes):
+    values = dict(
+        vcc_v             = 3.0,
+        frequency_hz      = frequencies(),
+        capacitance_f     = 3.56e-12,
+        alpha             = 0.92,
+        drive_drop_v      = 0.10,
+        vin_drop_v        = 0.03,
+        diode_v           = 0.75,
+        trip_upper_v      = 7.01,
+        trip_lower_v      = 6.99,
+        latency_rise_s    = 6e-9,
+        latency_fall_s    = 10e-9,
+        divider_current_a = 12e-6,
+        replica_current_a = 112e-6,
+    )
+    values.update(changes)
+    return mm.Parameters(**values)
+
+
+def part_with_boundary(code, margin):
+    """Slow part whose pump delivers margin times the replica and divider
+    current at the upper trip at the given code."""
+    params = slow_part()
+    vpgm = params.trip_upper_v
+    demand = mm.replica_current(params, vpgm) + mm.divider_current(params, vpgm)
+    needed = margin * demand
+    # with no diode resistance the current scales with f
+    frequency = params.frequency_hz[code] * needed / mm.pump_current(params, params.frequency_hz[code], vpgm)
+    return slow_part(frequency_hz=frequencies(frequency / 1.13 ** code))
+
+
+# ------------------------------------------------------------------------------
+# Pump law
+# ------------------------------------------------------------------------------
+
+class PumpLaw(unittest.TestCase):
+
+    def test_ideal_dickson(self):
+        params = mm.Parameters(vcc_v=3.3, frequency_hz=frequencies(), capacitance_f=4e-12)
+        for code, load in ((0, 100e-6), (9, 150e-6), (15, 20e-6)):
+            expected = 5 * 3.3 - 4 * load / (params.frequency_hz[code] * 4e-12)
+            self.assertAlmostEqual(mm.unregulated_vpgm(params, code, load), expected, places=12)
+
+    def test_departures_lower_the_output(self):
+        params = slow_part()
+        expected = (3.0 - 0.03) + 4 * (0.92 * 3.0 - 0.10) - 5 * 0.75 \
+            - 4 * 0.92 * 100e-6 / (params.frequency_hz[5] * 3.56e-12)
+        self.assertAlmostEqual(mm.unregulated_vpgm(params, 5, 100e-6), expected, places=12)
+
+    def test_pump_current_inverts_the_law(self):
+        params = slow_part(diode_resistance_ohm=300.0)
+        vpgm = mm.unregulated_vpgm(params, 8, 123e-6)
+        self.assertAlmostEqual(mm.pump_current(params, params.frequency_hz[8], vpgm), 123e-6, places=15)
+
+    def test_no_reverse_current(self):
+        params = slow_part()
+        self.assertEqual(mm.pump_current(params, params.frequency_hz[0], 20.0), 0.0)
+
+
+# ------------------------------------------------------------------------------
+# Ripple law
+# ------------------------------------------------------------------------------
+
+class Ripple(unittest.TestCase):
+
+    def test_packet(self):
+        params = slow_part()
+        self.assertAlmostEqual(mm.packet_v(params, 4, 200e-6),
+                               200e-6 / (2 * params.frequency_hz[4] * 50e-12), places=15)
+
+    def test_packet_alone(self):
+        params = slow_part(latency_rise_s=0.0, latency_fall_s=0.0, trip_upper_v=7.0,
+                           trip_lower_v=7.0, divider_current_a=0.0)
+        code = 10
+        frequency = params.frequency_hz[code]
+        delivered = mm.pump_current(params, frequency, 7.0)
+        terms = mm.ripple_terms(params, code, 0.0)
+        self.assertAlmostEqual(terms["packet_v"], delivered / (2 * frequency * 50e-12), places=15)
+        self.assertEqual(terms["droop_v"], 0.0)
+        self.assertEqual(terms["overshoot_v"], 0.0)
+        self.assertAlmostEqual(mm.ripple(params, code, 0.0), terms["packet_v"], places=15)
+
+    def test_droop_over_loop_delay(self):
+        params = slow_part(divider_current_a=0.0, latency_fall_s=20e-9)
+        frequency = params.frequency_hz[3]
+        terms = mm.ripple_terms(params, 3, 100e-6)
+        self.assertAlmostEqual(terms["droop_v"], 100e-6 * (20e-9 + 0.5 / frequency) / 50e-12, places=12)
+        self.assertAlmostEqual(terms["hysteresis_v"], 0.02, places=12)
+
+
+# ------------------------------------------------------------------------------
+# Calibration
+# ------------------------------------------------------------------------------
+
+class Calibration(unittest.TestCase):
+
+    def test_pump_too_weak(self):
+        result = mm.calibrate(slow_part(capacitance_f=0.5e-12))
+        self.assertTrue(result.cal_error)
+        self.assertFalse(result.calibrated)
+        self.assertIsNone(result.code)
+
+    def test_locks_lowest_holding_code(self):
+        for lowest in (2, 7, 11):
+            params = part_with_boundary(lowest, 1.06)
+            self.assertEqual(mm.lowest_holding_code(params), lowest)
+            result = mm.calibrate(params)
+            self.assertTrue(result.calibrated)
+            self.assertEqual(result.code, lowest)
+            self.assertEqual(len(result.trials), 4)
+
+    def test_regulates_after_ready(self):
+        result = mm.calibrate(slow_part())
+        self.assertTrue(6.9 < result.vpgm_min_v < result.vpgm_max_v < 7.2)
+        self.assertTrue(8e-6 < result.ready_time_s < 15e-6)
+
+    def test_search_order(self):
+        result = mm.calibrate(slow_part())
+        codes = [code for code, _ in result.trials]
+        self.assertEqual(codes[0], 7)
+        self.assertEqual(len(codes), 4)
+
+
+# ------------------------------------------------------------------------------
+# Macro
+# ------------------------------------------------------------------------------
+
+class MacroSteps(unittest.TestCase):
+
+    def test_discharge_when_disabled(self):
+        params = slow_part()
+        macro = mm.Macro(params, vpgm_v=7.0)
+        macro.advance(5e-6, 0, False, False, True, 0.0)
+        self.assertLess(macro.vpgm, 0.5)
+        self.assertFalse(macro.above)
+
+    def test_latch_set_and_clear(self):
+        params = slow_part()
+        macro = mm.Macro(params, vpgm_v=6.0)
+        macro.advance(3e-6, 15, True, False, False, 0.0)
+        self.assertTrue(macro.reached)
+        macro.advance(1e-9, 15, True, False, True, 0.0)
+        self.assertFalse(macro.reached)
+
+    def test_load_drains_at_its_rate(self):
+        params = slow_part(divider_current_a=0.0)
+        macro = mm.Macro(params, vpgm_v=7.5)
+        macro.above = True
+        macro._decision = True
+        macro.advance(100e-9, 15, True, False, False, 100e-6)
+        self.assertAlmostEqual(macro.vpgm, 7.5 - 100e-6 * 100e-9 / 50e-12, places=9)
+
+    def test_negative_step_fails(self):
+        with self.assertRaises(ValueError):
+            mm.Macro(slow_part()).advance(-1e-9, 0, True, False, False, 0.0)
+
+
+# ------------------------------------------------------------------------------
+# Trim word
+# ------------------------------------------------------------------------------
+
+class TrimWord(unittest.TestCase):
+
+    def test_word_of_32_pulses(self):
+        params = slow_part()
+        word = mm.program_trim_word(params, 9, bits=32, pulse_s=3e-6)
+        self.assertEqual(len(word.pulses), 32)
+        self.assertAlmostEqual(word.total_time_s, 32 * 4e-6, places=12)
+        for lowest, highest in word.pulses:
+            self.assertLess(lowest, highest)
+            self.assertTrue(6.8 < lowest and highest < 7.2)
+
+
+# ------------------------------------------------------------------------------
+# Pump fit
+# ------------------------------------------------------------------------------
+
+class PumpFit(unittest.TestCase):
+
+    def figures(self, params, points):
+        return {
+            "capacitance_f": params.capacitance_f,
+            "vin_v":         params.vcc_v - params.vin_drop_v,
+            "plate_high_v":  params.vcc_v - params.drive_drop_v,
+            "points":        points,
+        }
+
+    def test_recovers_typed_parameters(self):
+        truth = slow_part(diode_resistance_ohm=400.0)
+        points = []
+        for frequency in (20e6, 50e6, 80e6):
+            for vpgm in (6.0, 7.5):
+                current = mm.pump_current(truth, frequency, vpgm)
+                points.append({"frequency_hz": frequency, "vpgm_v": vpgm, "current_a": current})
+        fit = mm.fit_pump(3.0, self.figures(truth, points))
+        self.assertAlmostEqual(fit["alpha"], 0.92, places=9)
+        self.assertAlmostEqual(fit["diode_v"], 0.75, places=9)
+        self.assertAlmostEqual(fit["diode_resistance_ohm"], 400.0, places=5)
+        self.assertLess(fit["residual_max_v"], 1e-9)
+
+    def test_too_few_points(self):
+        truth = slow_part()
+        points = [{"frequency_hz": 20e6, "vpgm_v": 7.0, "current_a": 50e-6}] * 2
+        with self.assertRaises(ValueError):
+            mm.fit_pump(3.0, self.figures(truth, points))
+
+    def test_garbled_point(self):
+        truth = slow_part()
+        points = [{"frequency_hz": 20e6, "vpgm_v": 7.0, "current_a": float("nan")}] * 4
+        with self.assertRaises(ValueError):
+            mm.fit_pump(3.0, self.figures(truth, points))
+
+    def test_missing_key(self):
+        with self.assertRaises(KeyError):
+            mm.fit_pump(3.0, {"points": [{"frequency_hz": 2e7, "vpgm_v": 7.0, "current_a": 1e-4}] * 3})
+
+    def test_from_figures_needs_sixteen_codes(self):
+        truth = slow_part()
+        points = [{"frequency_hz": f, "vpgm_v": v, "current_a": mm.pump_current(truth, f, v)}
+                  for f in (20e6, 60e6) for v in (6.0, 7.5)]
+        blocks = {"frequency_hz": frequencies()[:15], "trip_upper_v": 7.01, "trip_lower_v": 6.99,
+                  "latency_rise_s": 6e-9, "latency_fall_s": 1e-8, "divider_current_a": 12e-6,
+                  "replica_current_a": 112e-6}
+        with self.assertRaises(ValueError):
+            mm.Parameters.from_figures(3.0, self.figures(truth, points), blocks)
+        blocks["frequency_hz"] = frequencies()
+        params = mm.Parameters.from_figures(3.0, self.figures(truth, points), blocks, {"noise_vpgm_v": 1e-3})
+        self.assertAlmostEqual(params.alpha, 0.92, places=6)
+        self.assertEqual(params.noise_vpgm_v, 1e-3)
+
+
+if __name__ == "__main__":
+    unittest.main()
