@@ -1,0 +1,173 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# model_bench.py : model fit and check against the pump chain
+# ==============================================================================
+
+import os
+import re
+import resource
+import sys
+import time
+
+ROOT = os.environ.get("ROOT") or os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+from model import mikap_model as mm
+from model import pump_bench
+
+FUSE_LOAD = 100e-6
+KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Helpers
+# ------------------------------------------------------------------------------
+
+def emit(name, value, unit_scale=1.0, digits=6):
+    print("%s = %.*g" % (name, digits, value * unit_scale), flush=True)
+
+
+def buffer_cell(run_dir, netlist):
+    """The kit's buf_2, which drives the code pins, unless the netlist has it."""
+    with open(netlist) as handle:
+        if re.search(r"^\.subckt\s+sky130_fd_sc_hd__buf_2\b", handle.read(), re.MULTILINE | re.IGNORECASE):
+            return []
+    kit = os.path.join(os.environ["PDK_ROOT"], KIT_CELLS)
+    with open(kit) as handle:
+        text = handle.read()
+    match = re.search(r"^\.subckt sky130_fd_sc_hd__buf_2 .*?^\.ends", text, re.MULTILINE | re.DOTALL)
+    if not match:
+        raise BenchError("no sky130_fd_sc_hd__buf_2 in " + kit)
+    path = os.path.join(run_dir, "buf_2.spice")
+    with open(path, "w") as handle:
+        handle.write(match.group(0) + "\n")
+    return [path]
+
+
+# ------------------------------------------------------------------------------
+# Block figures
+# ------------------------------------------------------------------------------
+
+DECK_FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = ([-+0-9.eE]+)\s*$", re.MULTILINE)
+
+
+def run_block_deck(run_dir, deck, header, netlist, extra):
+    """One of the project's block decks, with the corner's header and netlist."""
+    os.makedirs(run_dir, exist_ok=True)
+    with open(os.path.join(ROOT, "benches", deck)) as handle:
+        lines = handle.read().splitlines()
+    body = [line.replace("$ROOT", ROOT) for line in lines[1:]]
+    path = os.path.join(run_dir, deck)
+    with open(path, "w") as handle:
+        handle.write("\n".join([lines[0], ".include " + header, ".include " + netlist]
+                               + [".include " + item for item in extra] + body) + "\n")
+    output = pump_bench.run_ngspice(path)
+    return {name: float(value) for name, value in DECK_FIGURE.findall(output)}
+
+
+def block_figures(run_dir, header, netlist, extra):
+    oscillator = run_block_deck(run_dir, "oscillator.sp", header, netlist, extra)
+    regulator = run_block_deck(run_dir, "regulator.sp", header, netlist, extra)
+    replica = run_block_deck(run_dir, "replica.sp", header, netlist, extra)
+    try:
+        figures = {
+            "frequency_hz":      [oscillator["f_code%d_mhz" % code] * 1e6 for code in range(16)],
+            "trip_upper_v":      regulator["trip_up_v"],
+            "trip_lower_v":      regulator["trip_down_v"],
+            "latency_fall_s":    regulator["latency_ramp_fall_ns"] * 1e-9,
+            "latency_rise_s":    regulator["latency_ramp_rise_ns"] * 1e-9,
+            "divider_current_a": regulator["idiv_ua"] * 1e-6,
+            "replica_current_a": replica["replica_ua"] * 1e-6,
+        }
+    except KeyError as missing:
+        raise BenchError("block deck printed no %s" % missing)
+    if min(figures["frequency_hz"]) <= 0:
+        raise BenchError("an oscillator code has no frequency")
+    return figures
+
+
+# ------------------------------------------------------------------------------
+# Main
+# ------------------------------------------------------------------------------
+
+def main():
+    run_dir = os.environ.get("SIGNOFF_DIR") or os.getcwd()
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    vcc = float(os.environ["SIGNOFF_VDD"])
+    work = os.path.join(run_dir, "model")
+    os.makedirs(work, exist_ok=True)
+    started = time.time()
+
+    # block characterisation
+    kit_cells = buffer_cell(work, netlist)
+    blocks = block_figures(os.path.join(work, "blocks"), header, netlist, kit_cells)
+    pump = pump_bench.characterise(os.path.join(work, "pump"), header, netlist, ROOT, vcc)
+    noise = {}
+    params = mm.Parameters.from_figures(vcc, pump, blocks, noise)
+
+    # fitted parameters
+    fit = params.fit
+    emit("capacitance_pf", params.capacitance_f, 1e12)
+    emit("alpha", params.alpha)
+    emit("drive_drop_v", params.drive_drop_v)
+    emit("vin_drop_v", params.vin_drop_v)
+    emit("diode_v", params.diode_v)
+    emit("diode_resistance_ohm", params.diode_resistance_ohm)
+    emit("open_circuit_v", mm.open_circuit_v(params, FUSE_LOAD))
+    emit("fit_residual_mv", fit["residual_max_v"], 1e3)
+    for code, frequency in enumerate(params.frequency_hz):
+        emit("f_code%d_mhz" % code, frequency, 1e-6)
+    emit("trip_upper_v", params.trip_upper_v)
+    emit("trip_lower_v", params.trip_lower_v)
+    emit("offset_mv", params.offset_v, 1e3)
+    emit("latency_fall_ns", params.latency_fall_s, 1e9)
+    emit("latency_rise_ns", params.latency_rise_s, 1e9)
+    emit("divider_ua", params.divider_current_a, 1e6)
+    emit("replica_ua", params.replica_current_a, 1e6)
+    emit("noise_vpgm_mv", params.noise_vpgm_v, 1e3)
+
+    # calibration
+    result = mm.calibrate(params, FUSE_LOAD)
+    if not result.calibrated:
+        raise BenchError("the model does not calibrate at this corner")
+    code = result.code
+    emit("calibrated_code", code)
+    emit("lowest_holding_code", result.lowest_holding_code)
+    emit("ready_time_us", result.ready_time_s, 1e6)
+    emit("vpgm_min_v", result.vpgm_min_v)
+    emit("vpgm_max_v", result.vpgm_max_v)
+    emit("ripple_measured_mv", result.vpgm_max_v - result.vpgm_min_v, 1e3)
+    emit("ripple_mv", mm.ripple(params, code, FUSE_LOAD), 1e3)
+    for name, value in mm.ripple_terms(params, code, FUSE_LOAD).items():
+        emit("ripple_%s_mv" % name[:-2], value, 1e3)
+
+    # transistor chain at the calibrated code and the next one up
+    extra = [os.path.join(ROOT, "cells", "oscillator.spice")] + kit_cells
+    codes = [code, code + 1] if code < 15 else [14, 15]
+    errors = []
+    for index, chain_code in enumerate(codes):
+        predicted = mm.unregulated_vpgm(params, chain_code, FUSE_LOAD)
+        chain = pump_bench.chain_vpgm(os.path.join(work, "chain"), chain_code, FUSE_LOAD, predicted,
+                                      header, netlist, vcc, extra, index)
+        errors.append(abs(predicted - chain["vpgm_v"]))
+        emit("code%d_model_v" % chain_code, predicted)
+        emit("code%d_transistor_v" % chain_code, chain["vpgm_v"])
+        emit("code%d_drift_mv" % chain_code, chain["drift_v"], 1e3)
+        emit("code%d_chain_mhz" % chain_code, chain["frequency_hz"], 1e-6)
+    emit("unregulated_error_mv", max(errors), 1e3)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    emit("cpu_s", time.process_time() + children.ru_utime + children.ru_stime)
+    emit("wall_s", time.time() - started)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except Exception as error:
+        print("model bench failed: %s" % error, file=sys.stderr)
+        sys.exit(1)
