@@ -529,6 +529,36 @@ def calibrate(params, load_a=100e-6, settle_s=4e-6, timeout_s=30e-6):
     )
 
 
+def with_deficit(params, code, deficit_a):
+    """Copy of the part with the replica set so that the code falls short of
+    the replica and the divider by deficit_a at the upper trip."""
+    vpgm = params.trip_upper_v
+    supplied = pump_current(params, params.frequency_hz[code], vpgm)
+    replica = (supplied + deficit_a - divider_current(params, vpgm)) * REGULATION_V / vpgm
+    changed = Parameters(**{name: getattr(params, name) for name in params.__dataclass_fields__})
+    changed.replica_current_a = replica
+    return changed
+
+
+def passing_deficit(params, code, step_a=0.25e-6, limit_a=20e-6):
+    """Largest shortfall of a code against the replica at which the
+    calibration still locks it, by bisection; 0 when no shortfall passes."""
+    if code == 0 or code > 15:
+        raise ValueError("code %d has no code below it to lose to" % code)
+    if calibrate(with_deficit(params, code, limit_a)).code == code:
+        return limit_a
+    low, high = 0.0, limit_a
+    if calibrate(with_deficit(params, code, step_a / 4)).code != code:
+        return 0.0
+    while high - low > step_a:
+        middle = 0.5 * (low + high)
+        if calibrate(with_deficit(params, code, middle)).code == code:
+            low = middle
+        else:
+            high = middle
+    return low
+
+
 # ------------------------------------------------------------------------------
 # Trim word
 # ------------------------------------------------------------------------------

@@ -273,9 +273,12 @@ def characterise(run_dir, header=None, netlist=None, root=None, vcc=None, points
 # Oscillator at a fixed code, clock buffers with above and over held low,
 # enable switch and pump core into 50 pF and the load. vpgm starts near its
 # expected value, and the settled value is extrapolated from three equal
-# windows because the 50 pF settles with a time constant of 1 to 3 us.
+# windows because the 50 pF settles with a time constant of 1 to 3 us. The
+# load comes on once the ring runs, because the ring needs up to 0.4 us to
+# start and the load would pull vpgm 0.8 V down meanwhile.
 
 CHAIN_STOP     = 6.0e-6
+LOAD_START     = 0.4e-6      # s, after the ring has started
 CHAIN_WINDOWS  = ((1.5e-6, 2.5e-6), (3.0e-6, 4.0e-6), (4.5e-6, 5.5e-6))
 
 
@@ -335,7 +338,7 @@ def chain_deck(header, netlist, extra, vcc, code, load_a, vpgm_start, index):
         "cw_vpgm   vpgm   0  30f",
         "",
         "cvpgm     vpgm   0  50p",
-        "iload     vpgm   0  %.6g" % load_a,
+        "iload     vpgm   0  pwl(0 0 %.6g 0 %.6g %.6g)" % (LOAD_START, LOAD_START + 50e-9, load_a),
         "",
         ".ic %s" % " ".join("v(%s)=%.4f" % item for item in sorted(ic.items())),
         "",

@@ -3,6 +3,7 @@
 # model_bench.py : model fit and check against the pump chain
 # ==============================================================================
 
+import json
 import os
 import re
 import resource
@@ -13,6 +14,7 @@ ROOT = os.environ.get("ROOT") or os.path.dirname(os.path.dirname(os.path.abspath
 sys.path.insert(0, ROOT)
 
 from model import mikap_model as mm
+from model import noise_bench
 from model import pump_bench
 
 FUSE_LOAD = 100e-6
@@ -107,8 +109,12 @@ def main():
     kit_cells = buffer_cell(work, netlist)
     blocks = block_figures(os.path.join(work, "blocks"), header, netlist, kit_cells)
     pump = pump_bench.characterise(os.path.join(work, "pump"), header, netlist, ROOT, vcc)
-    noise = {}
+    noise = noise_bench.characterise(os.path.join(work, "noise"), blocks["trip_lower_v"],
+                                     header, netlist, ROOT, vcc)
     params = mm.Parameters.from_figures(vcc, pump, blocks, noise)
+    with open(os.path.join(work, "parameters.json"), "w") as handle:
+        json.dump({name: getattr(params, name) for name in params.__dataclass_fields__},
+                  handle, indent=1)
 
     # fitted parameters
     fit = params.fit
@@ -130,6 +136,11 @@ def main():
     emit("divider_ua", params.divider_current_a, 1e6)
     emit("replica_ua", params.replica_current_a, 1e6)
     emit("noise_vpgm_mv", params.noise_vpgm_v, 1e3)
+    emit("noise_divider_mv", noise["noise_divider_vpgm_v"], 1e3)
+    emit("noise_first_stage_gain", noise["noise_gain"])
+    emit("noise_left_out", len(noise["noise_left_out"]))
+    for name in noise["noise_left_out"]:
+        print("noise source left out (nan or negative): %s" % name)
 
     # calibration
     result = mm.calibrate(params, FUSE_LOAD)
@@ -145,6 +156,20 @@ def main():
     emit("ripple_mv", mm.ripple(params, code, FUSE_LOAD), 1e3)
     for name, value in mm.ripple_terms(params, code, FUSE_LOAD).items():
         emit("ripple_%s_mv" % name[:-2], value, 1e3)
+
+    # the code below the lock against the replica
+    margin = params.replica_current_a - FUSE_LOAD
+    emit("replica_margin_ua", margin, 1e6)
+    if code > 0:
+        emit("passing_deficit_ua", mm.passing_deficit(params, code), 1e6)
+    for trial in result.trial_records:
+        frequency = params.frequency_hz[trial.code]
+        demand = (mm.replica_current(params, params.trip_upper_v)
+                  + mm.divider_current(params, params.trip_upper_v))
+        shortfall = demand - mm.pump_current(params, frequency, params.trip_upper_v)
+        print("trial code %d: %s, shortfall %.2f uA, highest vpgm %.4f V over the window, %.4f V while reached was free"
+              % (trial.code, "passed" if trial.passed else "failed", shortfall * 1e6,
+                 trial.window_vpgm_max_v, trial.look_vpgm_max_v))
 
     # transistor chain at the calibrated code and the next one up
     extra = [os.path.join(ROOT, "cells", "oscillator.spice")] + kit_cells
