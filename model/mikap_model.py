@@ -84,6 +84,7 @@ class Parameters:
             latency_fall_s       = float(block_figures["latency_fall_s"]),
             divider_current_a    = float(block_figures["divider_current_a"]),
             replica_current_a    = float(block_figures["replica_current_a"]),
+            overvoltage_v        = float(block_figures.get("overvoltage_v", 8.1)),
             noise_vpgm_v         = float(noise.get("noise_vpgm_v", 0.0)),
             vref_v               = float(block_figures.get("vref_v", 1.2)),
             divider_ratio        = float(block_figures.get("divider_ratio", REGULATION_V / 1.2)),

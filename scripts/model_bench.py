@@ -84,6 +84,7 @@ def block_figures(run_dir, header, netlist, extra):
             "latency_rise_s":    regulator["latency_ramp_rise_ns"] * 1e-9,
             "divider_current_a": regulator["idiv_ua"] * 1e-6,
             "replica_current_a": replica["replica_ua"] * 1e-6,
+            "overvoltage_v":     regulator["ovp_trip_v"],
         }
     except KeyError as missing:
         raise BenchError("block deck printed no %s" % missing)
@@ -133,6 +134,7 @@ def main():
     emit("offset_mv", params.offset_v, 1e3)
     emit("latency_fall_ns", params.latency_fall_s, 1e9)
     emit("latency_rise_ns", params.latency_rise_s, 1e9)
+    emit("overvoltage_v", params.overvoltage_v)
     emit("divider_ua", params.divider_current_a, 1e6)
     emit("replica_ua", params.replica_current_a, 1e6)
     emit("noise_vpgm_mv", params.noise_vpgm_v, 1e3)
@@ -144,23 +146,36 @@ def main():
 
     # calibration
     result = mm.calibrate(params, FUSE_LOAD)
-    if not result.calibrated:
-        raise BenchError("the model does not calibrate at this corner")
-    code = result.code
-    emit("calibrated_code", code)
-    emit("lowest_holding_code", result.lowest_holding_code)
-    emit("ready_time_us", result.ready_time_s, 1e6)
-    emit("vpgm_min_v", result.vpgm_min_v)
-    emit("vpgm_max_v", result.vpgm_max_v)
-    emit("ripple_measured_mv", result.vpgm_max_v - result.vpgm_min_v, 1e3)
+    emit("calibrated", 1 if result.calibrated else 0)
+    emit("lowest_holding_code", -1 if result.lowest_holding_code is None else result.lowest_holding_code)
+    if result.calibrated:
+        code = result.code
+        emit("calibrated_code", code)
+        emit("ready_time_us", result.ready_time_s, 1e6)
+        emit("vpgm_min_v", result.vpgm_min_v)
+        emit("vpgm_max_v", result.vpgm_max_v)
+        emit("ripple_measured_mv", result.vpgm_max_v - result.vpgm_min_v, 1e3)
+    else:
+        # compare the chain where the pump holds, and print no regulated figure
+        code = result.lowest_holding_code if result.lowest_holding_code is not None else 14
+        print("the model does not calibrate at this corner; the chain runs at code %d" % code)
     emit("ripple_mv", mm.ripple(params, code, FUSE_LOAD), 1e3)
     for name, value in mm.ripple_terms(params, code, FUSE_LOAD).items():
         emit("ripple_%s_mv" % name[:-2], value, 1e3)
 
+    # trim word at the locked code
+    word = mm.program_trim_word(params, code)
+    for bit, (lowest, highest) in enumerate(word.pulses):
+        emit("trim_pulse%02d_min_v" % bit, lowest)
+        emit("trim_pulse%02d_max_v" % bit, highest)
+    emit("trim_word_vpgm_min_v", min(lowest for lowest, _ in word.pulses))
+    emit("trim_word_vpgm_max_v", max(highest for _, highest in word.pulses))
+    emit("trim_word_time_us", word.total_time_s, 1e6)
+
     # the code below the lock against the replica
     margin = params.replica_current_a - FUSE_LOAD
     emit("replica_margin_ua", margin, 1e6)
-    if code > 0:
+    if result.calibrated and code > 0:
         emit("passing_deficit_ua", mm.passing_deficit(params, code), 1e6)
     for trial in result.trial_records:
         frequency = params.frequency_hz[trial.code]

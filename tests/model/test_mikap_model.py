@@ -140,6 +140,29 @@ class Calibration(unittest.TestCase):
         self.assertEqual(len(codes), 4)
 
 
+class ShortCode(unittest.TestCase):
+
+    def test_deficit_is_set_exactly(self):
+        params = slow_part()
+        for deficit in (0.0, 3e-6, 11e-6):
+            short = mm.with_deficit(params, 8, deficit)
+            vpgm = short.trip_upper_v
+            demand = mm.replica_current(short, vpgm) + mm.divider_current(short, vpgm)
+            supplied = mm.pump_current(short, short.frequency_hz[8], vpgm)
+            self.assertAlmostEqual(demand - supplied, deficit, places=12)
+
+    def test_large_shortfall_fails_its_trial(self):
+        params = slow_part()
+        deficit = mm.passing_deficit(params, 8)
+        self.assertLess(deficit, 20e-6)
+        result = mm.calibrate(mm.with_deficit(params, 8, deficit + 2e-6))
+        self.assertNotEqual(result.code, 8)
+
+    def test_code_zero_has_nothing_below(self):
+        with self.assertRaises(ValueError):
+            mm.passing_deficit(slow_part(), 0)
+
+
 # ------------------------------------------------------------------------------
 # Macro
 # ------------------------------------------------------------------------------
