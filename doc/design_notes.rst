@@ -877,3 +877,187 @@ columns keep their deep n-wells 6.3 um apart, and each driver column is
 40 um wide over most of the height. A staggered single diode column and
 drivers placed in the array's empty corner would recover part of it, and
 are not drawn.
+
+6. Model
+========
+
+6.1 Pump law and its fit
+------------------------
+
+The model (model/mikap_model.py) holds the Dickson law with the stage
+parasitics of Dickson's own analysis. The parasitic capacitance at each pump
+node divides the plate swing by alpha and also stores charge, so
+
+  Vpgm = Vin + N (alpha vcc - V_drive) - (N+1) Vd - N alpha I / (f C)
+
+with Vd = Vd(100 uA) + r_d (I - 100 uA) for each diode. C is the stage
+capacitance of both branches from the netlist, the harmonic mean of the four
+stages, each unit at the corner's capacitance as an instance of the same
+size draws it in the same run. Vin and V_drive are read from the run. The
+law is linear in its three unknowns, so alpha, Vd at 100 uA and r_d come
+from a least-squares fit of four points at which vpgm is held by a source
+(80 and 160 uA at 8.0 and 6.8 V, the clock placed from a rough law). Each
+point starts from the steady state that the rough law gives and averages the
+output current over 5 cycles after 10 (model/pump_bench.py, about 4 s of
+one core at slow_cold).
+
+The table lists the fit at each corner, from `signoff sim
+signoff/mikap.toml model --corner CORNER` on the extracted pump core with
+the enable switch from its schematic.
+
+==================================  =========  =========  =========
+Figure                              tt         slow_cold  fast_hot
+==================================  =========  =========  =========
+C (MIM area at the corner)          3.996 pF   3.526 pF   4.494 pF
+alpha                               0.880      0.855      0.899
+Vd at 100 uA                        0.415 V    0.454 V    0.337 V
+r_d                                 221 Ohm    217 Ohm    240 Ohm
+Vin drop                            28 mV      25 mV      34 mV
+V_drive                             2 mV       2 mV       2 mV
+Open-circuit vpgm at 100 uA         12.80 V    10.95 V    14.81 V
+Largest residual of the fit         0.35 mV    0.33 mV    3.2 mV
+==================================  =========  =========  =========
+
+The circuit departs from the ideal equation (N+1) vcc - N I / (f C) mainly
+in its open-circuit voltage, which is 3.7 V (tt), 4.1 V (slow_cold) and
+3.2 V (fast_hot) lower. The parasitics take 10 to 15% of the swing from
+each of the four pumping nodes, and the five diodes drop 1.7 to 2.3 V. The
+output resistance is lower than N / (f C) by alpha, because the same
+parasitics hold charge, and the diodes add about 1.1 kOhm. Note that the
+split between alpha and Vd rests on C from the MIM area: any charge that the
+stage loses in a half period shows as a lower alpha and a lower Vd.
+
+6.2 Agreement with the transistors
+----------------------------------
+
+The model bench (scripts/model_bench.py) compares the model with the
+transistor chain at the calibrated code and the next code up, at 100 uA
+into 50 pF with no regulation. The chain is the oscillator, the clock
+buffers, the enable switch and the extracted pump core, driven through
+logic buffers. vpgm starts at the model's value and settles with a time
+constant of 1 to 3 us, so the settled value is extrapolated from three
+windows 1.5 us apart. The table lists each run. The ideal column is the
+equation above with Vd = 0 and alpha = 1 at the same C and frequency.
+
+===========  ====  ==========  ==========  ===========  ==========
+Corner       Code  Model       Chain       Error        Ideal
+===========  ====  ==========  ==========  ===========  ==========
+tt           4     8.926 V     8.899 V     26 mV        12.09 V
+tt           5     9.396 V     9.363 V     33 mV        12.63 V
+slow_cold    7     8.087 V     8.074 V     13 mV        11.65 V
+slow_cold    8     8.434 V     8.410 V     24 mV        12.06 V
+fast_hot     1     9.754 V     9.735 V     18 mV        12.37 V
+fast_hot     2     10.367 V    10.326 V    41 mV        13.05 V
+===========  ====  ==========  ==========  ===========  ==========
+
+model_agreement therefore reads 33.0 mV at tt, 23.6 mV at slow_cold and
+41.0 mV at fast_hot against 250 mV. The last two windows of each chain run
+differ by 28 to 36 mV, and an earlier revision whose chain started below its
+final value extrapolated to the same vpgm within 2 mV at every code. The
+model calibrates the codes that the whole-circuit runs locked (4 at tt, 7
+at slow_cold), with ready at 9.55 and 9.75 us against 9.52 and 9.82 us.
+At fast_hot it locks code 1 against the transistors' 2, because code 1 falls
+short of the replica and divider by only 0.42 uA in the model (section 6.5).
+
+6.3 Ripple
+----------
+
+The ripple law adds the packet of one edge, I / (2 f Cload) with I the
+pump's current at the upper trip, the droop over the loop delay (the falling
+latency of the comparator on the 2.2 mV/ns ramp and half a period for the
+edge), the overshoot over the rising latency and the hysteresis. The law is
+a bound, because the packet and the droop peak at different times. The
+macro (time-stepped, packets at the gated edges) gives the ripple that the
+model expects. The table compares both with the regulation bench on the
+extracted core (Mikap README, section 2.1).
+
+=====================  =========  =========  =========
+Ripple at 100 uA       tt         slow_cold  fast_hot
+=====================  =========  =========  =========
+Law (model)            161.8 mV   120.7 mV   216.4 mV
+Packet term            65.2 mV    40.2 mV    96.8 mV
+Droop term             71.6 mV    56.9 mV    95.4 mV
+Macro (model)          113.0 mV   72.4 mV    150.1 mV
+Regulation, extracted  99.7 mV    95.2 mV    142.9 mV
+=====================  =========  =========  =========
+
+6.4 Comparator noise
+--------------------
+
+The noise is an estimate from .noise (model/noise_bench.py). The regulator
+with its divider and overvoltage string is biased 3 mV under the lower trip
+at vpgm, so above is low and the first stage is within a few mV of balance.
+The estimate is the first stage's differential output noise from 1 kHz to
+10 GHz, divided by its gain from vpgm. The later stages are left out,
+because their noise reaches vpgm divided by the first stage's gain. ngspice
+reads nan for three fully-on switches (the comparator's bias enable, an
+inverter of the bias-ready gate and the overvoltage enable), and those are
+left out of the root sum and counted. The divider's res_high_po units do
+show their thermal noise in this run.
+
+===============================  =========  =========  =========
+Estimate from .noise             tt         slow_cold  fast_hot
+===============================  =========  =========  =========
+Noise at vpgm, rms               1.07 mV    1.04 mV    1.17 mV
+Divider resistors' share, rms    0.33 mV    0.33 mV    0.35 mV
+Gain from vpgm to the stage      1.60       1.47       1.58
+===============================  =========  =========  =========
+
+Six times the rms noise stays within the 20 mV hysteresis at vpgm, which
+is the project's row model_noise (at most 3.3 mV).
+
+6.5 Code just short of the replica
+----------------------------------
+
+At slow_cold the replica exceeds the fuse by only 12 uA at 7.0 V, so a code
+just short of the replica loses vpgm slowly, and an overshoot left by the
+code-15 recharge could carry such a code through its window. In the model
+it does not. The overshoot ends while above is high, and the clock is gated
+then, so vpgm falls at the full replica and divider current (about 2.5 V/us)
+and is back under the lower trip within about 0.1 us, long before the
+8-cycle hold ends. The trial code then climbs from below the lower trip,
+and it can only set reached by lifting vpgm over the upper trip on its own.
+At slow_cold code 6, short by 4.9 uA, peaked at 6.968 V while reached was
+free, 41 mV under the upper trip, and failed. The model bench searches by
+bisection for the largest shortfall at which the calibrated code still
+passes. The table lists the result.
+
+=====================================  ==========  ==========  ==========
+Figure (model)                         tt          slow_cold   fast_hot
+=====================================  ==========  ==========  ==========
+Replica above the fuse at 7.0 V        23.5 uA     12.3 uA     37.3 uA
+Largest shortfall that still passes    0           0           3.3 uA
+Lowest vpgm at 100 uA after ready      6.917 V     6.944 V     6.904 V
+=====================================  ==========  ==========  ==========
+
+At slow_cold no shortfall passes (the search resolves 0.06 uA). At fast_hot
+a packet is 97 mV, so a code whose average settles just under the upper
+trip still crosses it with its last packet, and shortfalls up to 3.3 uA
+pass. That is far inside the 37 uA by which the replica exceeds the fuse
+there, so a code locked this way still holds the fuse.
+
+6.6 Trim word
+-------------
+
+The model programs a 32-bit trim word at the locked code, one 100 uA pulse
+of 3 us a bit (the zap pulse of 1 to 3 us in section II of Self-adjusting
+Fast Trim and Trim Verification Solution for Hi-sensitive Integrated Sensor
+Circuit), with the load off for 1 us between bits, so a word takes 128 us.
+vpgm stayed between 6.916 and 7.045 V at tt, 6.932 and 7.025 V at
+slow_cold, and 6.896 and 7.074 V at fast_hot over every pulse (model, rows
+trim_word_vpgm_min and trim_word_vpgm_max).
+
+6.7 Run time and planted fault
+------------------------------
+
+A model bench run took 5 min 12 s at tt, 5 min 34 s at slow_cold and
+4 min 57 s at fast_hot of one core. The two chain runs take about two
+thirds of it, the oscillator deck most of the rest, and the pump fit and
+the noise run under 5 s together.
+
+The planted fault replica_length_typo types the replica's resistor 181 um
+long instead of 118 um. The replica then draws 74 uA at slow_cold, the
+calibration locks code 4, which holds the replica but not the fuse, and
+the model's vpgm at 100 uA falls to 6.34 V, so model_vpgm_min fails there
+(`signoff sim` on a patched copy). At fast_hot the replica draws 90 uA,
+code 0 still holds the fuse, and the row holds.
