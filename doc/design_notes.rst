@@ -898,8 +898,8 @@ law is linear in its three unknowns, so alpha, Vd at 100 uA and r_d come
 from a least-squares fit of four points at which vpgm is held by a source
 (80 and 160 uA at 8.0 and 6.8 V, the clock placed from a rough law). Each
 point starts from the steady state that the rough law gives and averages the
-output current over 5 cycles after 10 (model/pump_bench.py, about 4 s of
-one core at slow_cold).
+output current over 5 cycles after 10 (model/pump_bench.py, 4.7 s of one
+core at slow_cold).
 
 The table lists the fit at each corner, from `signoff sim
 signoff/mikap.toml model --corner CORNER` on the extracted pump core with
@@ -952,8 +952,9 @@ fast_hot     2     10.367 V    10.326 V    41 mV        13.05 V
 
 model_agreement therefore reads 33.0 mV at tt, 23.6 mV at slow_cold and
 41.0 mV at fast_hot against 250 mV. The last two windows of each chain run
-differ by 28 to 36 mV, and an earlier revision whose chain started below its
-final value extrapolated to the same vpgm within 2 mV at every code. The
+differ by 28 to 36 mV. An earlier revision applied the load from the start,
+so vpgm dipped while the ring started and settled from below, and it
+extrapolated to the same vpgm within 1 mV at every code. The
 model calibrates the codes that the whole-circuit runs locked (4 at tt, 7
 at slow_cold), with ready at 9.55 and 9.75 us against 9.52 and 9.82 us.
 At fast_hot it locks code 1 against the transistors' 2, because code 1 falls
@@ -1051,9 +1052,9 @@ trim_word_vpgm_min and trim_word_vpgm_max).
 ------------------------------
 
 A model bench run took 5 min 12 s at tt, 5 min 34 s at slow_cold and
-4 min 57 s at fast_hot of one core. The two chain runs take about two
-thirds of it, the oscillator deck most of the rest, and the pump fit and
-the noise run under 5 s together.
+4 min 57 s at fast_hot of one core. At slow_cold the two chain runs took
+4 min 18 s, the oscillator deck 49 s, the regulator and replica decks 19 s,
+and the pump fit and the noise run 5 s together.
 
 The planted fault replica_length_typo types the replica's resistor 181 um
 long instead of 118 um. The replica then draws 74 uA at slow_cold, the
