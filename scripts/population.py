@@ -1,0 +1,136 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# population.py : one mismatch sample through the model's calibration
+# ==============================================================================
+
+import math
+import os
+import re
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(os.environ.get("ROOT") or Path(__file__).resolve().parent.parent)
+sys.path.insert(0, str(ROOT))
+
+from model import block_bench
+from model import mikap_model
+from model import pump_bench
+
+FUSE_LOAD_A = 100e-6
+KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+
+# ------------------------------------------------------------------------------
+# Netlist with the pin drivers
+# ------------------------------------------------------------------------------
+
+def netlist_with_buffer(folder, netlist):
+    """The sample decks need the kit's buf_2, which a command's netlist lacks."""
+    text = Path(netlist).read_text()
+    if re.search(r"^\.subckt\s+sky130_fd_sc_hd__buf_2\b", text, re.MULTILINE | re.IGNORECASE):
+        return netlist
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise RuntimeError("PDK_ROOT is not set, so the kit's buf_2 cannot be found")
+    kit = Path(pdk) / KIT_CELLS
+    match = re.search(r"^\.subckt sky130_fd_sc_hd__buf_2 .*?^\.ends", kit.read_text(),
+                      re.MULTILINE | re.DOTALL)
+    if not match:
+        raise RuntimeError(f"no sky130_fd_sc_hd__buf_2 in {kit}")
+    combined = Path(folder) / "cells_with_buffer.spice"
+    combined.write_text(f".include {netlist}\n{match.group(0)}\n")
+    return str(combined)
+
+
+# ------------------------------------------------------------------------------
+# One sample
+# ------------------------------------------------------------------------------
+
+def screen_sample(folder, header, netlist, vcc):
+    """Block decks and pump characterisation, then the calibration."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    started = time.monotonic()
+    cpu_before = os.times()
+
+    blocks = block_bench.characterise(folder / "blocks", header,
+                                      netlist_with_buffer(folder, netlist), ROOT)
+    pump = pump_bench.characterise(str(folder / "pump"), header, netlist, str(ROOT), vcc)
+
+    # The calibration takes no noise figure, and the noise deck's own draws
+    # would not match this sample's trips, so no noise run is made.
+    params = mikap_model.Parameters.from_figures(vcc, pump, blocks, None)
+    result = mikap_model.calibrate(params, load_a=FUSE_LOAD_A)
+
+    cpu_after = os.times()
+    cpu = sum(getattr(cpu_after, name) - getattr(cpu_before, name)
+              for name in ("user", "system", "children_user", "children_system"))
+    return {
+        "blocks": blocks,
+        "params": params,
+        "result": result,
+        "cpu_s": cpu,
+        "block_cpu_s": blocks["cpu_s"],
+        "wall_s": time.monotonic() - started,
+    }
+
+
+def figures(sample):
+    """Printed figures of one sample, in order."""
+    blocks = sample["blocks"]
+    result = sample["result"]
+    calibrated = bool(result.calibrated) and math.isfinite(result.vpgm_min_v)
+    rows = [("calibrated", 1 if calibrated else 0)]
+
+    # A part that does not calibrate has no regulated vpgm, so it is printed as
+    # 0 V and fails the vpgm row as well as the calibration row.
+    rows.append(("vpgm_min_v", result.vpgm_min_v if calibrated else 0.0))
+    rows += [
+        ("vpgm_max_v", result.vpgm_max_v if calibrated else 0.0),
+        ("code", result.code if result.code is not None else -1),
+        ("ready_time_us", result.ready_time_s * 1e6 if result.ready_time_s else -1),
+        ("cal_error", 1 if result.cal_error else 0),
+        ("trip_upper_v", blocks["trip_upper_v"]),
+        ("trip_lower_v", blocks["trip_lower_v"]),
+        ("latency_rise_ns", blocks["latency_rise_s"] * 1e9),
+        ("latency_fall_ns", blocks["latency_fall_s"] * 1e9),
+        ("f_code15_mhz", blocks["frequency_hz"][15] * 1e-6),
+        ("f_code0_mhz", blocks["frequency_hz"][0] * 1e-6),
+        ("replica_ua", blocks["replica_current_a"] * 1e6),
+        ("divider_ua", blocks["divider_current_a"] * 1e6),
+        ("fb_at_7v_v", blocks["fb_at_7v_v"]),
+        ("ref_code15_v", blocks["ref_v"][15]),
+        ("block_cpu_s", sample["block_cpu_s"]),
+        ("cpu_s", sample["cpu_s"]),
+        ("wall_s", sample["wall_s"]),
+    ]
+    return rows
+
+
+def environment():
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_VLOGIC"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise RuntimeError("not set: " + ", ".join(missing))
+    return (os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+            float(os.environ["SIGNOFF_VDD"]))
+
+
+def main():
+    header, netlist, vcc = environment()
+    folder = Path(os.environ.get("SIGNOFF_DIR") or os.getcwd()) / "population"
+    sample = screen_sample(folder, header, netlist, vcc)
+    print(f"seed = {os.environ.get('SIGNOFF_SEED', '-1')}")
+    for name, value in figures(sample):
+        print(f"{name} = {value:.6g}", flush=True)
+    print("trials: " + ", ".join(f"code {code} {'passed' if passed else 'failed'}"
+                                 for code, passed in sample["result"].trials))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except Exception as error:
+        print(f"population bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

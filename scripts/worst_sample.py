@@ -1,0 +1,228 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# worst_sample.py : population screening, then its worst seed on transistors
+# ==============================================================================
+
+import math
+import os
+import re
+import sys
+import time
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+ROOT = Path(os.environ.get("ROOT") or Path(__file__).resolve().parent.parent)
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import population
+from model import block_bench
+
+SEEDS = 200
+WORKERS = 4
+SETTLE_S = 2e-6
+REGULATION_S = 2e-6
+ENABLE_S = 1e-6
+
+
+# ------------------------------------------------------------------------------
+# Seeded header
+# ------------------------------------------------------------------------------
+
+def seeded_header(folder, header, seed):
+    """The corner's header with mismatch on at one seed.
+
+    The deck writes its own seed and MC_MM_SWITCH=1 ahead of the include. The
+    header's own MC_MM_SWITCH=0 line is dropped, because a later .param line
+    would override the earlier one, while for .option seed the first wins.
+    """
+    text = Path(header).read_text()
+    if not re.search(r"^\.param MC_MM_SWITCH=", text, re.MULTILINE):
+        raise RuntimeError(f"{header} sets no MC_MM_SWITCH")
+    body = re.sub(r"^\.param MC_MM_SWITCH=.*$", "* MC_MM_SWITCH set above", text,
+                  flags=re.MULTILINE)
+    path = Path(folder) / f"header_seed{seed}.spice"
+    path.write_text(f"* seed {seed}\n.option seed={seed}\n.param MC_MM_SWITCH=1\n{body}")
+    return str(path)
+
+
+# ------------------------------------------------------------------------------
+# Screening
+# ------------------------------------------------------------------------------
+
+def screen(arguments):
+    folder, header, netlist, vcc, seed = arguments
+    work = Path(folder) / f"seed{seed}"
+    work.mkdir(parents=True, exist_ok=True)
+    sample = population.screen_sample(work, seeded_header(work, header, seed), netlist, vcc)
+    rows = dict(population.figures(sample))
+    rows["divider_ratio"] = sample["blocks"]["divider_ratio"]
+    return seed, rows
+
+
+def worst(results):
+    """Seed with the lowest vpgm_min; a sample that does not calibrate is worst."""
+    def key(item):
+        seed, rows = item
+        return (rows["calibrated"], rows["vpgm_min_v"], seed)
+    return min(results, key=key)
+
+
+# ------------------------------------------------------------------------------
+# Whole circuit at one seed
+# ------------------------------------------------------------------------------
+
+def whole_circuit_deck(header, netlist, seed, stop_s, root=ROOT):
+    bench = (root / "benches" / "whole_circuit.inc").read_text().replace("$ROOT", str(root))
+    return f"""Mikap worst sample on the whole circuit
+* ==============================================================================
+* worst sample deck : whole circuit with the logic at one seed
+* ==============================================================================
+
+.option seed={seed}
+.param MC_MM_SWITCH=1
+.include {header}
+.include {netlist}
+.include {root}/cells/regulator.spice
+.include {root}/cells/oscillator.spice
+.include {root}/cells/mikap.spice
+
+* The stacked MIM pairs have no DC path at their middle node.
+.option rshunt=1e12
+.param vref_ohm = 200
+
+{bench}
+
+* ------------------------------------------------------------------------------
+* Seed check
+* ------------------------------------------------------------------------------
+* vpgm is held at 7.0 V for an operating point that reads the divider ratio,
+* then the source is opened for the run.
+
+vforce  vpgm_force  0  7.0
+rforce  vpgm_force  vpgm  10
+
+.control
+set num_threads=1
+op
+let divider_ratio = v(xmikap.xregulator.fb) / v(vpgm)
+print divider_ratio
+alter rforce = 1e12
+save vpgm ready cal_error enable code0 code1 code2 code3
+tran 0.5n {stop_s:.6g} 0 0.5n
+let t_ready = -1
+meas tran t_en    when v(enable)=0.8 rise=1
+meas tran t_ready when v(ready)=0.8 rise=1
+meas tran error_max max v(cal_error)
+if t_ready le 0
+  echo "worst sample deck: ready never rose"
+else
+  let t_settle = t_ready + {SETTLE_S:.6g}
+  if t_settle ge {stop_s - 0.5e-6:.6g}
+    echo "worst sample deck: ready rose too late for the window"
+  else
+    meas tran vpgm_min min v(vpgm) from=$&t_settle to={stop_s:.6g}
+    meas tran vpgm_max max v(vpgm) from=$&t_settle to={stop_s:.6g}
+    meas tran vpgm_avg avg v(vpgm) from=$&t_settle to={stop_s:.6g}
+    let ready_us = (t_ready - t_en) * 1e6
+    let last = length(time) - 1
+    let code_locked = (v(code0)[last] gt 0.8) + 2*(v(code1)[last] gt 0.8) + 4*(v(code2)[last] gt 0.8) + 8*(v(code3)[last] gt 0.8)
+    echo "vpgm_min_v = $&vpgm_min"
+    echo "vpgm_max_v = $&vpgm_max"
+    echo "vpgm_avg_v = $&vpgm_avg"
+    echo "ready_time_us = $&ready_us"
+    echo "code = $&code_locked"
+    echo "cal_error_v = $&error_max"
+  end
+end
+echo "worst sample deck: done"
+.endc
+
+.end
+"""
+
+
+FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+)\s*$", re.MULTILINE)
+
+
+def parse_whole_circuit(text):
+    for problem in ["ready never rose", "ready rose too late"]:
+        if f"worst sample deck: {problem}" in text:
+            raise RuntimeError(f"whole circuit: {problem}")
+    if "worst sample deck: done" not in text:
+        raise RuntimeError("the whole-circuit deck did not reach its end")
+    values = {name: float(value) for name, value in FIGURE.findall(text)}
+    needed = ["divider_ratio", "vpgm_min_v", "vpgm_max_v", "vpgm_avg_v", "ready_time_us",
+              "code", "cal_error_v"]
+    missing = [name for name in needed if name not in values]
+    if missing:
+        raise RuntimeError("whole circuit figures missing: " + ", ".join(missing))
+    return values
+
+
+# ------------------------------------------------------------------------------
+# Main
+# ------------------------------------------------------------------------------
+
+def main():
+    header, netlist, vcc = population.environment()
+    folder = Path(os.environ.get("SIGNOFF_DIR") or os.getcwd()) / "worst_sample"
+    folder.mkdir(parents=True, exist_ok=True)
+    seeds = int(os.environ.get("WORST_SAMPLE_SEEDS", SEEDS))
+    started = time.monotonic()
+
+    # screening, one single-threaded ngspice a worker
+    jobs = [(folder / "screen", header, netlist, vcc, seed) for seed in range(1, seeds + 1)]
+    with ProcessPoolExecutor(max_workers=WORKERS) as pool:
+        results = list(pool.map(screen, jobs))
+    for seed, rows in results:
+        print(f"screen seed {seed}: calibrated {rows['calibrated']:.0f}, code {rows['code']:.0f}, "
+              f"vpgm_min {rows['vpgm_min_v']:.4f} V, ready {rows['ready_time_us']:.2f} us")
+    seed, rows = worst(results)
+    screen_wall = time.monotonic() - started
+    print(f"screened_seeds = {seeds}")
+    print(f"screen_workers = {WORKERS}")
+    print(f"screen_wall_s = {screen_wall:.1f}")
+    print(f"seed = {seed}")
+    print(f"model_vpgm_min_v = {rows['vpgm_min_v']:.6g}")
+    print(f"model_code = {rows['code']:.0f}")
+    print(f"model_ready_time_us = {rows['ready_time_us']:.6g}")
+
+    # whole circuit at the worst seed
+    work = folder / "whole"
+    work.mkdir(parents=True, exist_ok=True)
+    block_bench.write_spiceinit(work)
+    ready_s = rows["ready_time_us"] * 1e-6 if rows["ready_time_us"] > 0 else 12e-6
+    stop_s = ENABLE_S + ready_s + 1e-6 + SETTLE_S + REGULATION_S
+    deck = work / "whole_circuit.sp"
+    deck.write_text(whole_circuit_deck(seeded_header(work, header, seed),
+                                       population.netlist_with_buffer(work, netlist),
+                                       seed, stop_s))
+    whole_started = time.monotonic()
+    text, cpu = block_bench.run_ngspice(deck, work / "whole_circuit.log")
+    values = parse_whole_circuit(text)
+
+    # the run must be at the screened seed
+    same = math.isclose(values["divider_ratio"], rows["divider_ratio"], rel_tol=1e-7)
+    print(f"divider_ratio_screen = {rows['divider_ratio']:.10g}")
+    print(f"divider_ratio_whole = {values['divider_ratio']:.10g}")
+    print(f"seed_check = {1 if same else 0}")
+    if not same:
+        raise RuntimeError("the whole circuit did not run at the screened seed")
+
+    print(f"vpgm_min_v = {values['vpgm_min_v']:.6g}")
+    print(f"vpgm_max_v = {values['vpgm_max_v']:.6g}")
+    print(f"vpgm_avg_v = {values['vpgm_avg_v']:.6g}")
+    print(f"code = {values['code']:.0f}")
+    print(f"ready_time_us = {values['ready_time_us']:.6g}")
+    print(f"cal_error_v = {values['cal_error_v']:.6g}")
+    print(f"whole_cpu_s = {cpu:.1f}")
+    print(f"whole_wall_s = {time.monotonic() - whole_started:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except Exception as error:
+        print(f"worst_sample bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

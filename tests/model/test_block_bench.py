@@ -1,0 +1,222 @@
+# ==============================================================================
+# test_block_bench.py : sample deck printout, instance order, worst pick
+# ==============================================================================
+
+import os
+import shutil
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "scripts"))
+
+from model import block_bench
+
+import worst_sample
+
+
+# ------------------------------------------------------------------------------
+# Printout
+# ------------------------------------------------------------------------------
+
+FREQUENCIES = [14.8e6 * 1.13 ** code for code in range(16)]
+
+
+def printout(skip=None, replace=None):
+    lines = [
+        "Circuit: Mikap population regulator deck",
+        "fb_at_7v_v = 1.20139",
+        "vsupply             =  2.999964e+00 from=  5.000000e-07 to=  1.001000e-06",
+        "trip_upper_v = 7.01286",
+        "trip_lower_v = 6.99144",
+        "latency_rise_s = 9.73E-09",
+        "latency_fall_s = 1.167e-08",
+        "divider_current_a = 1.30249e-05",
+        "regulator deck: done",
+    ]
+    for code in reversed(range(16)):
+        lines.append(f"ref_code{code}_v = {0.96 + 0.01 * code:.6g}")
+        lines.append(f"frequency_code{code}_hz = {FREQUENCIES[code]:.6g}")
+    lines += [
+        "oscillator deck: done",
+        "replica_current_a = 0.000112394",
+        "divider_ratio = 1.716304173e-01",
+        "replica_ratio = 8.771167424e-03",
+        "operating point deck: done",
+    ]
+    if skip:
+        lines = [line for line in lines if not line.startswith(skip + " ")]
+    if replace:
+        lines = [replace[1] if line.startswith(replace[0] + " ") else line for line in lines]
+    return "\n".join(lines)
+
+
+class Printout(unittest.TestCase):
+
+    def test_known_figures(self):
+        figures = block_bench.parse_printout(printout())
+        self.assertEqual(figures["trip_upper_v"], 7.01286)
+        self.assertEqual(figures["trip_lower_v"], 6.99144)
+        self.assertEqual(figures["latency_rise_s"], 9.73e-9)
+        self.assertEqual(figures["latency_fall_s"], 1.167e-8)
+        self.assertEqual(figures["divider_current_a"], 1.30249e-5)
+        self.assertEqual(figures["replica_current_a"], 1.12394e-4)
+        self.assertEqual(figures["divider_ratio"], 0.1716304173)
+
+    def test_frequencies_in_code_order(self):
+        # the deck runs from code 15 down, the list starts at code 0
+        figures = block_bench.parse_printout(printout())
+        self.assertEqual(len(figures["frequency_hz"]), 16)
+        for code in range(16):
+            self.assertAlmostEqual(figures["frequency_hz"][code], FREQUENCIES[code],
+                                   delta=1e-5 * FREQUENCIES[code])
+        self.assertLess(figures["frequency_hz"][0], figures["frequency_hz"][15])
+
+    def test_missing_figure_raises(self):
+        for name in ["trip_upper_v", "latency_fall_s", "replica_current_a",
+                     "frequency_code7_hz", "divider_ratio"]:
+            with self.subTest(name=name):
+                with self.assertRaises(ValueError):
+                    block_bench.parse_printout(printout(skip=name))
+
+    def test_garbled_figure_raises(self):
+        with self.assertRaises(ValueError):
+            block_bench.parse_printout(printout(replace=("trip_lower_v", "trip_lower_v = 6.9x")))
+        with self.assertRaises(ValueError):
+            block_bench.parse_printout(printout(replace=("divider_current_a",
+                                                         "divider_current_a = ")))
+
+    def test_code_that_did_not_run_raises(self):
+        with self.assertRaises(ValueError):
+            block_bench.parse_printout(printout(replace=("frequency_code3_hz",
+                                                         "frequency_code3_hz = -1")))
+
+    def test_swapped_trips_raise(self):
+        text = printout(replace=("trip_upper_v", "trip_upper_v = 6.98"))
+        with self.assertRaises(ValueError):
+            block_bench.parse_printout(text)
+
+    def test_negative_latency_raises(self):
+        with self.assertRaises(ValueError):
+            block_bench.parse_printout(printout(replace=("latency_rise_s",
+                                                         "latency_rise_s = -2e-09")))
+
+    def test_unfinished_deck_raises(self):
+        with self.assertRaises(ValueError):
+            block_bench.parse_printout(printout(skip="oscillator deck:"))
+
+    def test_event_not_found_raises(self):
+        text = printout() + "\nsample deck: a trip or latency event was not found"
+        with self.assertRaises(ValueError):
+            block_bench.parse_printout(text)
+
+
+# ------------------------------------------------------------------------------
+# Instance order
+# ------------------------------------------------------------------------------
+
+EXPECTED = (["sky130_fd_sc_hd__buf_2"] * 8
+            + ["regulator", "oscillator", "clock_buffers", "enable_switch", "pump_core",
+               "level_up", "replica_load", "level_down"])
+
+
+def deck_order(text):
+    """Subcircuits of the top-level X lines of a deck, in order."""
+    return [subcircuit for _, subcircuit in
+            block_bench.instances(block_bench.spice_lines(text))]
+
+
+class InstanceOrder(unittest.TestCase):
+
+    def test_whole_circuit_order(self):
+        order = block_bench.whole_circuit_order(ROOT)
+        self.assertEqual([subcircuit for _, subcircuit in order], EXPECTED)
+
+    def test_every_deck_is_a_prefix(self):
+        whole = [subcircuit for _, subcircuit in block_bench.whole_circuit_order(ROOT)]
+        for kind, writer in block_bench.DECKS.items():
+            with self.subTest(deck=kind):
+                order = deck_order(writer("header.spice", "cells.spice", 1.62, ROOT))
+                if kind == "regulator":
+                    # the latch that loads above follows the prefix
+                    self.assertEqual(order[-1], "level_down")
+                    order = order[:-1]
+                self.assertEqual(order, whole[:len(order)])
+        operating = deck_order(block_bench.operating_point_deck("h", "n", 1.62, ROOT))
+        self.assertEqual(operating, whole)
+
+    def copy_root(self):
+        folder = Path(tempfile.mkdtemp())
+        self.addCleanup(shutil.rmtree, folder)
+        for part in ["benches/whole_circuit.inc", "cells/mikap.spice"]:
+            (folder / part).parent.mkdir(parents=True, exist_ok=True)
+            shutil.copy(ROOT / part, folder / part)
+        return folder
+
+    def test_reordered_macro_moves_the_decks(self):
+        root = self.copy_root()
+        macro = (root / "cells" / "mikap.spice").read_text()
+        regulator = "xregulator  vpgm vref en enb above over vcc gnd regulator\n"
+        oscillator = "xoscillator code0 code1 code2 code3 pump_en en enb osc vlogic vcc gnd oscillator\n"
+        self.assertIn(regulator, macro)
+        swapped = macro.replace(regulator, "@").replace(oscillator, regulator).replace("@", oscillator)
+        (root / "cells" / "mikap.spice").write_text(swapped)
+        order = deck_order(block_bench.operating_point_deck("h", "n", 1.62, root))
+        self.assertEqual(order[8:10], ["oscillator", "regulator"])
+
+    def test_new_instance_raises(self):
+        root = self.copy_root()
+        macro = (root / "cells" / "mikap.spice").read_text()
+        (root / "cells" / "mikap.spice").write_text(
+            macro.replace(".ends mikap", "xextra vpgm gnd divider\n.ends mikap"))
+        with self.assertRaises(ValueError):
+            block_bench.operating_point_deck("h", "n", 1.62, root)
+
+    def test_missing_macro_raises(self):
+        root = self.copy_root()
+        bench = (root / "benches" / "whole_circuit.inc").read_text()
+        instance = "xmikap code0 code1 code2 code3 pump_en replica_en reached_clear reached\n"
+        continuation = "+      vref vpgm vlogic vcc 0 mikap\n"
+        self.assertIn(instance + continuation, bench)
+        (root / "benches" / "whole_circuit.inc").write_text(bench.replace(instance + continuation, ""))
+        with self.assertRaises(ValueError):
+            block_bench.whole_circuit_order(root)
+
+
+# ------------------------------------------------------------------------------
+# Worst sample
+# ------------------------------------------------------------------------------
+
+def rows(calibrated, vpgm_min):
+    return {"calibrated": calibrated, "vpgm_min_v": vpgm_min}
+
+
+class WorstPick(unittest.TestCase):
+
+    def test_lowest_in_both_orders(self):
+        results = [(3, rows(1, 6.95)), (7, rows(1, 6.91)), (9, rows(1, 6.99))]
+        self.assertEqual(worst_sample.worst(results)[0], 7)
+        self.assertEqual(worst_sample.worst(list(reversed(results)))[0], 7)
+
+    def test_uncalibrated_is_worst(self):
+        results = [(1, rows(1, 6.90)), (2, rows(0, 0.0)), (4, rows(1, 6.85))]
+        self.assertEqual(worst_sample.worst(results)[0], 2)
+        self.assertEqual(worst_sample.worst(list(reversed(results)))[0], 2)
+
+    def test_whole_circuit_missing_figure_raises(self):
+        text = ("divider_ratio = 1.7e-01\nvpgm_min_v = 6.93\nvpgm_max_v = 7.01\n"
+                "vpgm_avg_v = 6.97\nready_time_us = 9.8\ncode = 7\n"
+                "worst sample deck: done\n")
+        with self.assertRaises(RuntimeError):
+            worst_sample.parse_whole_circuit(text)
+        values = worst_sample.parse_whole_circuit(text + "cal_error_v = 0.001\n")
+        self.assertEqual(values["vpgm_min_v"], 6.93)
+        with self.assertRaises(RuntimeError):
+            worst_sample.parse_whole_circuit(text + "worst sample deck: ready never rose\n")
+
+
+if __name__ == "__main__":
+    unittest.main()
