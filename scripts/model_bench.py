@@ -13,6 +13,7 @@ import time
 ROOT = os.environ.get("ROOT") or os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
+from model import block_bench
 from model import mikap_model as mm
 from model import noise_bench
 from model import pump_bench
@@ -54,43 +55,11 @@ def buffer_cell(run_dir, netlist):
 # Block figures
 # ------------------------------------------------------------------------------
 
-DECK_FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = ([-+0-9.eE]+)\s*$", re.MULTILINE)
-
-
-def run_block_deck(run_dir, deck, header, netlist, extra):
-    """One of the project's block decks, with the corner's header and netlist."""
-    os.makedirs(run_dir, exist_ok=True)
-    with open(os.path.join(ROOT, "benches", deck)) as handle:
-        lines = handle.read().splitlines()
-    body = [line.replace("$ROOT", ROOT) for line in lines[1:]]
-    path = os.path.join(run_dir, deck)
-    with open(path, "w") as handle:
-        handle.write("\n".join([lines[0], ".include " + header, ".include " + netlist]
-                               + [".include " + item for item in extra] + body) + "\n")
-    output = pump_bench.run_ngspice(path)
-    return {name: float(value) for name, value in DECK_FIGURE.findall(output)}
-
-
-def block_figures(run_dir, header, netlist, extra):
-    oscillator = run_block_deck(run_dir, "oscillator.sp", header, netlist, extra)
-    regulator = run_block_deck(run_dir, "regulator.sp", header, netlist, extra)
-    replica = run_block_deck(run_dir, "replica.sp", header, netlist, extra)
+def block_figures(run_dir, header, netlist):
     try:
-        figures = {
-            "frequency_hz":      [oscillator["f_code%d_mhz" % code] * 1e6 for code in range(16)],
-            "trip_upper_v":      regulator["trip_up_v"],
-            "trip_lower_v":      regulator["trip_down_v"],
-            "latency_fall_s":    regulator["latency_ramp_fall_ns"] * 1e-9,
-            "latency_rise_s":    regulator["latency_ramp_rise_ns"] * 1e-9,
-            "divider_current_a": regulator["idiv_ua"] * 1e-6,
-            "replica_current_a": replica["replica_ua"] * 1e-6,
-            "overvoltage_v":     regulator["ovp_trip_v"],
-        }
-    except KeyError as missing:
-        raise BenchError("block deck printed no %s" % missing)
-    if min(figures["frequency_hz"]) <= 0:
-        raise BenchError("an oscillator code has no frequency")
-    return figures
+        return block_bench.characterise(run_dir, header, netlist, ROOT)
+    except ValueError as error:
+        raise BenchError("block characterisation: %s" % error)
 
 
 # ------------------------------------------------------------------------------
@@ -108,7 +77,7 @@ def main():
 
     # block characterisation
     kit_cells = buffer_cell(work, netlist)
-    blocks = block_figures(os.path.join(work, "blocks"), header, netlist, kit_cells)
+    blocks = block_figures(os.path.join(work, "blocks"), header, netlist)
     pump = pump_bench.characterise(os.path.join(work, "pump"), header, netlist, ROOT, vcc)
     noise = noise_bench.characterise(os.path.join(work, "noise"), blocks["trip_lower_v"],
                                      header, netlist, ROOT, vcc)
