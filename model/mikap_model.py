@@ -542,22 +542,19 @@ def with_deficit(params, code, deficit_a):
 
 
 def passing_deficit(params, code, step_a=0.25e-6, limit_a=20e-6):
-    """Largest shortfall of a code against the replica at which the
-    calibration still locks it, by bisection; 0 when no shortfall passes."""
+    """Largest shortfall of a code against the replica, on a grid of step_a
+    up to limit_a, at which the calibration still locks it; 0 when none does.
+    Every grid point is run, because a limit cycle of whole packets can pass
+    a larger shortfall and fail a smaller one."""
     if code == 0 or code > 15:
         raise ValueError("code %d has no code below it to lose to" % code)
-    if calibrate(with_deficit(params, code, limit_a)).code == code:
-        return limit_a
-    low, high = 0.0, limit_a
-    if calibrate(with_deficit(params, code, step_a / 4)).code != code:
-        return 0.0
-    while high - low > step_a:
-        middle = 0.5 * (low + high)
-        if calibrate(with_deficit(params, code, middle)).code == code:
-            low = middle
-        else:
-            high = middle
-    return low
+    largest = 0.0
+    steps = int(round(limit_a / step_a))
+    for index in range(1, steps + 1):
+        deficit = index * step_a
+        if calibrate(with_deficit(params, code, deficit)).code == code:
+            largest = deficit
+    return largest
 
 
 # ------------------------------------------------------------------------------

@@ -5,6 +5,7 @@
 
 import json
 import os
+import pathlib
 import re
 import resource
 import sys
@@ -57,7 +58,7 @@ def buffer_cell(run_dir, netlist):
 
 def block_figures(run_dir, header, netlist):
     try:
-        return block_bench.characterise(run_dir, header, netlist, ROOT)
+        return block_bench.characterise(run_dir, header, netlist, pathlib.Path(ROOT))
     except ValueError as error:
         raise BenchError("block characterisation: %s" % error)
 
@@ -77,7 +78,10 @@ def main():
 
     # block characterisation
     kit_cells = buffer_cell(work, netlist)
-    blocks = block_figures(os.path.join(work, "blocks"), header, netlist)
+    combined = os.path.join(work, "cells_with_buffer.spice")
+    with open(combined, "w") as handle:
+        handle.write("".join(".include %s\n" % path for path in [netlist] + kit_cells))
+    blocks = block_figures(os.path.join(work, "blocks"), header, combined)
     pump = pump_bench.characterise(os.path.join(work, "pump"), header, netlist, ROOT, vcc)
     noise = noise_bench.characterise(os.path.join(work, "noise"), blocks["trip_lower_v"],
                                      header, netlist, ROOT, vcc)
