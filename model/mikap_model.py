@@ -51,7 +51,7 @@ class Parameters:
     discharge_resistance_ohm: float = 6.8e3
     noise_vpgm_v: float = 0.0
     vref_v: float = 1.2
-    divider_ratio: float = REGULATION_V / 1.2
+    divider_ratio: float = REGULATION_V / 1.2   # vpgm over fb; the block bench prints fb over vpgm
     fit: dict = field(default_factory=dict)
 
     # --------------------------------------------------------------------------
@@ -87,7 +87,7 @@ class Parameters:
             overvoltage_v        = float(block_figures.get("overvoltage_v", 8.1)),
             noise_vpgm_v         = float(noise.get("noise_vpgm_v", 0.0)),
             vref_v               = float(block_figures.get("vref_v", 1.2)),
-            divider_ratio        = float(block_figures.get("divider_ratio", REGULATION_V / 1.2)),
+            divider_ratio        = 1.0 / float(block_figures.get("divider_ratio", 1.2 / REGULATION_V)),
             fit                  = pump,
         )
 

@@ -270,6 +270,12 @@ class PumpFit(unittest.TestCase):
         self.assertAlmostEqual(params.alpha, 0.92, places=6)
         self.assertEqual(params.noise_vpgm_v, 1e-3)
 
+        # the block bench gives the divider as fb over vpgm
+        blocks["divider_ratio"] = 1.2 / 7.0
+        blocks["trip_upper_v"], blocks["trip_lower_v"] = 7.04, 7.02
+        params = mm.Parameters.from_figures(3.0, self.figures(truth, points), blocks)
+        self.assertAlmostEqual(params.offset_v, 0.03 * 1.2 / 7.0, places=9)
+
 
 if __name__ == "__main__":
     unittest.main()
