@@ -936,29 +936,32 @@ into 50 pF with no regulation. The chain is the oscillator, the clock
 buffers, the enable switch and the extracted pump core, driven through
 logic buffers. vpgm starts at the model's value and settles with a time
 constant of 1 to 3 us, so the settled value is extrapolated from three
-windows 1.5 us apart. The table lists each run. The ideal column is the
-equation above with Vd = 0 and alpha = 1 at the same C and frequency.
+windows 1.5 us apart. The oscillator, comparator, divider and replica
+figures come from the sample decks of the population bench
+(model/block_bench.py), run at the corner without mismatch. The table lists
+each run. The ideal column is the equation above with Vd = 0 and alpha = 1
+at the same C and frequency.
 
 ===========  ====  ==========  ==========  ===========  ==========
 Corner       Code  Model       Chain       Error        Ideal
 ===========  ====  ==========  ==========  ===========  ==========
-tt           4     8.926 V     8.899 V     26 mV        12.09 V
-tt           5     9.396 V     9.363 V     33 mV        12.63 V
-slow_cold    7     8.087 V     8.074 V     13 mV        11.65 V
-slow_cold    8     8.434 V     8.410 V     24 mV        12.06 V
-fast_hot     1     9.754 V     9.735 V     18 mV        12.37 V
-fast_hot     2     10.367 V    10.326 V    41 mV        13.05 V
+tt           4     8.925 V     8.898 V     27 mV        12.09 V
+tt           5     9.399 V     9.363 V     35 mV        12.63 V
+slow_cold    7     8.089 V     8.074 V     15 mV        11.65 V
+slow_cold    8     8.429 V     8.410 V     20 mV        12.06 V
+fast_hot     1     9.762 V     9.735 V     27 mV        12.37 V
+fast_hot     2     10.366 V    10.327 V    39 mV        13.05 V
 ===========  ====  ==========  ==========  ===========  ==========
 
-model_agreement therefore reads 33.0 mV at tt, 23.6 mV at slow_cold and
-41.0 mV at fast_hot against 250 mV. The last two windows of each chain run
+model_agreement therefore reads 35.4 mV at tt, 19.6 mV at slow_cold and
+39.4 mV at fast_hot against 250 mV. The last two windows of each chain run
 differ by 28 to 36 mV. An earlier revision applied the load from the start,
 so vpgm dipped while the ring started and settled from below, and it
 extrapolated to the same vpgm within 1 mV at every code. The
 model calibrates the codes that the whole-circuit runs locked (4 at tt, 7
 at slow_cold), with ready at 9.55 and 9.75 us against 9.52 and 9.82 us.
 At fast_hot it locks code 1 against the transistors' 2, because code 1 falls
-short of the replica and divider by only 0.42 uA in the model (section 6.5).
+short of the replica and divider by only 0.11 uA in the model (section 6.5).
 
 6.3 Ripple
 ----------
@@ -975,10 +978,10 @@ extracted core (Mikap README, section 2.1).
 =====================  =========  =========  =========
 Ripple at 100 uA       tt         slow_cold  fast_hot
 =====================  =========  =========  =========
-Law (model)            161.8 mV   120.7 mV   216.4 mV
-Packet term            65.2 mV    40.2 mV    96.8 mV
-Droop term             71.6 mV    56.9 mV    95.4 mV
-Macro (model)          113.0 mV   72.4 mV    150.1 mV
+Law (model)            159.7 mV   122.5 mV   213.3 mV
+Packet term            65.2 mV    40.3 mV    96.8 mV
+Droop term             71.4 mV    55.2 mV    94.2 mV
+Macro (model)          113.7 mV   72.5 mV    153.9 mV
 Regulation, extracted  99.7 mV    95.2 mV    142.9 mV
 =====================  =========  =========  =========
 
@@ -991,9 +994,10 @@ at vpgm, so above is low and the first stage is within a few mV of balance.
 The estimate is the first stage's differential output noise from 1 kHz to
 10 GHz, divided by its gain from vpgm. The later stages are left out,
 because their noise reaches vpgm divided by the first stage's gain. ngspice
-reads nan for three fully-on switches (the comparator's bias enable, an
-inverter of the bias-ready gate and the overvoltage enable), and those are
-left out of the root sum and counted. The divider's res_high_po units do
+reads nan for three or four fully-on switches (the comparator's bias
+enable, an inverter of the bias-ready gate, the overvoltage enable and, at
+slow_cold, a pull-down of the output gate), and those are left out of the
+root sum and counted. The divider's res_high_po units do
 show their thermal noise in this run.
 
 ===============================  =========  =========  =========
@@ -1002,6 +1006,7 @@ Estimate from .noise             tt         slow_cold  fast_hot
 Noise at vpgm, rms               1.07 mV    1.04 mV    1.17 mV
 Divider resistors' share, rms    0.33 mV    0.33 mV    0.35 mV
 Gain from vpgm to the stage      1.60       1.47       1.58
+Switches left out                3          4          3
 ===============================  =========  =========  =========
 
 Six times the rms noise stays within the 20 mV hysteresis at vpgm, which
@@ -1018,24 +1023,27 @@ then, so vpgm falls at the full replica and divider current (about 2.5 V/us)
 and is back under the lower trip within about 0.1 us, long before the
 8-cycle hold ends. The trial code then climbs from below the lower trip,
 and it can only set reached by lifting vpgm over the upper trip on its own.
-At slow_cold code 6, short by 4.9 uA, peaked at 6.968 V while reached was
-free, 41 mV under the upper trip, and failed. The model bench searches by
-bisection for the largest shortfall at which the calibrated code still
-passes. The table lists the result.
+At slow_cold code 6, short by 4.9 uA, peaked at 6.951 V while reached was
+free, 58 mV under the upper trip, and failed. A code much closer to holding
+can still pass, but by another path. It does not settle at its pump-law
+output but runs in a limit cycle of whole packets, and a peak of that cycle
+crosses the upper trip inside the window. The model bench runs the
+calibration with the replica set so that the calibrated code falls short by
+0.25 to 20 uA in steps of 0.25 uA, and prints the largest shortfall at which
+that code is still locked. The table lists the result.
 
 =====================================  ==========  ==========  ==========
 Figure (model)                         tt          slow_cold   fast_hot
 =====================================  ==========  ==========  ==========
 Replica above the fuse at 7.0 V        23.5 uA     12.3 uA     37.3 uA
-Largest shortfall that still passes    0           0           3.3 uA
-Lowest vpgm at 100 uA after ready      6.917 V     6.944 V     6.904 V
+Largest shortfall that still passes    2.0 uA      0.25 uA     4.25 uA
+Lowest vpgm at 100 uA after ready      6.915 V     6.948 V     6.899 V
 =====================================  ==========  ==========  ==========
 
-At slow_cold no shortfall passes (the search resolves 0.06 uA). At fast_hot
-a packet is 97 mV, so a code whose average settles just under the upper
-trip still crosses it with its last packet, and shortfalls up to 3.3 uA
-pass. That is far inside the 37 uA by which the replica exceeds the fuse
-there, so a code locked this way still holds the fuse.
+The shortfall that passes grows with the packet, which is 40 mV at
+slow_cold, 65 mV at tt and 97 mV at fast_hot. At every corner it stays far
+inside the margin by which the replica exceeds the fuse (0.25 against
+12.3 uA at slow_cold), so a code locked this way still holds the fuse.
 
 6.6 Trim word
 -------------
@@ -1044,17 +1052,17 @@ The model programs a 32-bit trim word at the locked code, one 100 uA pulse
 of 3 us a bit (the zap pulse of 1 to 3 us in section II of Self-adjusting
 Fast Trim and Trim Verification Solution for Hi-sensitive Integrated Sensor
 Circuit), with the load off for 1 us between bits, so a word takes 128 us.
-vpgm stayed between 6.916 and 7.045 V at tt, 6.932 and 7.025 V at
-slow_cold, and 6.896 and 7.074 V at fast_hot over every pulse (model, rows
+vpgm stayed between 6.913 and 7.045 V at tt, 6.942 and 7.021 V at
+slow_cold, and 6.902 and 7.072 V at fast_hot over every pulse (model, rows
 trim_word_vpgm_min and trim_word_vpgm_max).
 
 6.7 Run time and planted fault
 ------------------------------
 
-A model bench run took 5 min 12 s at tt, 5 min 34 s at slow_cold and
-4 min 57 s at fast_hot of one core. At slow_cold the two chain runs took
-4 min 18 s, the oscillator deck 49 s, the regulator and replica decks 19 s,
-and the pump fit and the noise run 5 s together.
+A model bench run took 4 min 42 s at tt, 5 min 19 s at slow_cold and
+4 min 19 s at fast_hot of one core. At slow_cold the two chain runs took
+4 min 43 s, the block decks about 30 s, and the pump fit and the noise run
+5 s together.
 
 The planted fault replica_length_typo types the replica's resistor 181 um
 long instead of 118 um. The replica then draws 74 uA at slow_cold, the
