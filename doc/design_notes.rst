@@ -1061,7 +1061,7 @@ trim_word_vpgm_min and trim_word_vpgm_max).
 
 A model bench run took 4 min 42 s at tt, 5 min 19 s at slow_cold and
 4 min 19 s at fast_hot of one core. At slow_cold the two chain runs took
-4 min 43 s, the block decks about 30 s, and the pump fit and the noise run
+4 min 40 s, the block decks 27 s, and the pump fit and the noise run
 5 s together.
 
 The planted fault replica_length_typo types the replica's resistor 181 um
