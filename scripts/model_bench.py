@@ -110,6 +110,7 @@ def main():
     emit("overvoltage_v", params.overvoltage_v)
     emit("divider_ua", params.divider_current_a, 1e6)
     emit("replica_ua", params.replica_current_a, 1e6)
+    print("noise figures below are an estimate from .noise at the lower trip")
     emit("noise_vpgm_mv", params.noise_vpgm_v, 1e3)
     emit("noise_divider_mv", noise["noise_divider_vpgm_v"], 1e3)
     emit("noise_first_stage_gain", noise["noise_gain"])
