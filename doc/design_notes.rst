@@ -1059,14 +1059,14 @@ trim_word_vpgm_min and trim_word_vpgm_max).
 6.7 Run time and planted fault
 ------------------------------
 
-A model bench run took 4 min 42 s at tt, 5 min 19 s at slow_cold and
-4 min 19 s at fast_hot of one core. At slow_cold the two chain runs took
-4 min 40 s, the block decks 27 s, and the pump fit and the noise run
-5 s together.
+A model bench run took 4 min 46 s at tt, 5 min 44 s at slow_cold and
+4 min 20 s at fast_hot of one core. At slow_cold the two chain runs took
+5 min 6 s, the block decks 28 s, and the pump fit and the noise run 5 s
+together.
 
 The planted fault replica_length_typo types the replica's resistor 181 um
 long instead of 118 um. The replica then draws 74 uA at slow_cold, the
 calibration locks code 4, which holds the replica but not the fuse, and
 the model's vpgm at 100 uA falls to 6.34 V, so model_vpgm_min fails there
-(`signoff sim` on a patched copy). At fast_hot the replica draws 90 uA,
+(`signoff sim` on a patched copy of this revision). At fast_hot the replica draws 90 uA,
 code 0 still holds the fuse, and the row holds.
