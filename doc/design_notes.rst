@@ -891,9 +891,10 @@ node divides the plate swing by alpha and also stores charge, so
   Vpgm = Vin + N (alpha vcc - V_drive) - (N+1) Vd - N alpha I / (f C)
 
 with Vd = Vd(100 uA) + r_d (I - 100 uA) for each diode. C is the stage
-capacitance of both branches from the netlist, the harmonic mean of the four
-stages, each unit at the corner's capacitance as an instance of the same
-size draws it in the same run. Vin and V_drive are read from the run. The
+capacitance of both branches, taken from the MIM units of the netlist as
+the harmonic mean of the four stages. The value of one unit at the corner
+is measured in the same run on a spare unit of the same size driven by a
+ramp. Vin and V_drive are read from the run. The
 law is linear in its three unknowns, so alpha, Vd at 100 uA and r_d come
 from a least-squares fit of four points at which vpgm is held by a source
 (80 and 160 uA at 8.0 and 6.8 V, the clock placed from a rough law). Each
