@@ -9,7 +9,8 @@ BUILD   := build
 RTL     := rtl/mikap_cal.sv
 VVP     := $(BUILD)/rtl/mikap_cal_cosim.vvp
 
-.PHONY: all rtl gds extracted layout-png run check check-pump-core logic-reset logic-sequence clean
+.PHONY: all rtl gds extracted layout-png run check check-pump-core logic-reset logic-sequence \
+        flow flow-png test-logic logic-bench clean
 
 all: rtl
 
@@ -28,6 +29,23 @@ logic-reset:
 
 logic-sequence:
 	@bash tests/logic/run_sequence.sh
+
+test-logic:
+	python3 -m unittest discover -s tests/logic -p 'test_*.py'
+
+# ------------------------------------------------------------------------------
+# Logic flow
+# ------------------------------------------------------------------------------
+# The stock flow runs in build/logic_flow and leaves $(FLOW_HOME) untouched.
+
+FLOW_RESULTS := $(BUILD)/logic_flow/flow/results/sky130hd/mikap_cal/base
+
+flow:
+	python3 scripts/logic_flow.py
+
+flow-png: flow
+	klayout -zz -r flow/layout_png.py -rd gds=$(FLOW_RESULTS)/6_final.gds \
+	    -rd png=doc/mikap_cal_layout.png
 
 # ------------------------------------------------------------------------------
 # Layout

@@ -1,0 +1,65 @@
+# ==============================================================================
+# constraint.sdc : timing constraints of mikap_cal
+# ==============================================================================
+
+current_design mikap_cal
+
+# ------------------------------------------------------------------------------
+# Clock
+# ------------------------------------------------------------------------------
+
+set period 100.0
+
+create_clock -name clk -period $period [get_ports clk]
+set_clock_uncertainty 0.2 [get_clocks clk]
+
+# On-chip variation
+set_timing_derate -early 0.95
+set_timing_derate -late  1.05
+
+# ------------------------------------------------------------------------------
+# Ports
+# ------------------------------------------------------------------------------
+
+set synchronous [get_ports {rst_n reached}]
+set outputs     [all_outputs]
+
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {rst_n enable reached}]
+set_load 0.01 $outputs
+
+set_input_delay  -clock clk -max 20.0 $synchronous
+set_input_delay  -clock clk -min  2.0 $synchronous
+set_output_delay -clock clk -max 20.0 $outputs
+set_output_delay -clock clk -min  0.0 $outputs
+
+# ------------------------------------------------------------------------------
+# Enable pin
+# ------------------------------------------------------------------------------
+# enable is asynchronous to clk, so it is timed from a virtual clock of its
+# own. Its fall must take pump_en and replica_en down through the AND gates
+# even with clk stopped, so that path is held to 5 ns pin to pin.
+
+create_clock -name enable_pin -period $period
+
+set_input_delay  -clock enable_pin 0.0 [get_ports enable]
+set_output_delay -clock enable_pin 0.0 -add_delay [get_ports {pump_en replica_en}]
+
+set_max_delay 5.0 -from [get_clocks enable_pin] -to [get_clocks enable_pin]
+
+# ------------------------------------------------------------------------------
+# Asynchronous crossings
+# ------------------------------------------------------------------------------
+
+# enable clears the enable synchroniser through rst_n & enable, and its
+# release is resynchronised by the same two flops. The crossing keeps a bound
+# of one period, and its removal check means nothing.
+set_max_delay $period -ignore_clock_latency -from [get_clocks enable_pin] -to [get_clocks clk]
+set_false_path -hold -from [get_clocks enable_pin] -to [get_clocks clk]
+
+# The registered halves of pump_en and replica_en are clocked by clk and are
+# already held by their output delay against clk.
+set_false_path -from [get_clocks clk] -to [get_clocks enable_pin]
+
+# reached comes from the analog latch at any time and passes its own two-flop
+# synchroniser, so the first flop's hold check means nothing.
+set_false_path -hold -from [get_ports reached]
