@@ -10,7 +10,7 @@ RTL     := rtl/mikap_cal.sv
 VVP     := $(BUILD)/rtl/mikap_cal_cosim.vvp
 
 .PHONY: all rtl gds extracted layout-png run check check-pump-core logic-reset logic-sequence \
-        flow flow-png test-logic logic-bench clean
+        test-model test-logic flow flow-png logic-bench clean
 
 all: rtl
 
@@ -102,6 +102,9 @@ check: rtl extracted check-pump-core
 
 check-pump-core: extracted
 	$(SIGNOFF) run signoff/pump_core.toml
+
+test-model:
+	python3 -m unittest discover -s tests/model
 
 clean:
 	rm -rf $(BUILD)
