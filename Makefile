@@ -10,7 +10,7 @@ RTL     := rtl/mikap_cal.sv
 VVP     := $(BUILD)/rtl/mikap_cal_cosim.vvp
 
 .PHONY: all rtl gds extracted layout-png run check check-pump-core logic-reset logic-sequence \
-        test-model test-logic flow flow-png logic-bench clean
+        test-model test-logic flow flow-png logic-bench venv clean
 
 all: rtl
 
@@ -46,6 +46,13 @@ flow:
 flow-png: flow
 	klayout -zz -r flow/layout_png.py -rd gds=$(FLOW_RESULTS)/6_final.gds \
 	    -rd png=doc/mikap_cal_layout.png
+
+# ------------------------------------------------------------------------------
+# Logic bench
+# ------------------------------------------------------------------------------
+
+logic-bench: $(BUILD)/venv/installed
+	$(BUILD)/venv/bin/python tests/logic/cocotb/run_bench.py
 
 # ------------------------------------------------------------------------------
 # Layout
@@ -87,6 +94,8 @@ run: rtl extracted $(VENV)/installed
 	mkdir -p $(BUILD)/run
 	$(VENV)/bin/python scripts/plot_regulation.py \
 	    $(RUN_DIR)/regulation_waves.txt $(BUILD)/run/regulation_tt.png
+
+venv: $(VENV)/installed
 
 $(VENV)/installed: requirements.txt
 	python3 -m venv $(VENV)
