@@ -95,6 +95,49 @@ enable offsets (10)      0           10 (9) at every offset
 clock stopped            0           10 (9)
 =======================  ==========  ===================================
 
+1.5 Trial passed by the packet ripple of a short code
+-----------------------------------------------------
+
+The cocotb bench runs mikap_cal in Icarus against the model's macro, with
+parts copied from the model bench at tt, slow_cold and fast_hot
+(`signoff sim signoff/mikap.toml logic_bench --corner tt`). Two of its cases
+lock a code one below the lowest holding code of the pump law. The fast part
+locks code 1, whose unregulated vpgm under the replica and the divider lies
+22 mV under the upper trip (0.42 uA short). A copy of the tt part whose
+replica is raised until code 3 is 1 uA short locks code 3, whose pump-law
+output lies 46 mV under the trip.
+
+The cause is the pass rule of a trial, one crossing of the upper trip while
+reached is free. A code this close to holding does not settle at its
+pump-law output. It runs in a limit cycle of whole packets (97 mV at code 1
+of the fast part, 70 mV at code 3 of the tt part), and the peaks of that
+cycle cross the trip inside the LOOK window. The recharge overshoot plays no
+part, since it has decayed before the latch is freed. The model's own
+calibration shows the same. The model bench printed calibrated_code = 1
+against lowest_holding_code = 2 at fast_hot, and `calibrate` on the tt part
+with code 3 short by 0.5, 1, 2, 4 and 8 uA (`with_deficit`) passed code 3 at
+0.5 and 1 uA and failed it from 2 uA on.
+
+Both parts still keep vpgm above 6.8 V at the fuse load after ready, because
+the replica draws 24 to 37 uA more than the fuse. The logic is not changed,
+the two cases stay in the bench as listed misses, and the logic_bench row
+stays open in the pending list.
+
+1.6 Enable bound charged with the port delays
+---------------------------------------------
+
+The first stock flow run ended with a worst setup slack of -36.06 ns. The
+5 ns bound from enable to pump_en and replica_en was written as
+set_max_delay between the ports, and OpenSTA still added the 20 ns input
+delay and the 20 ns output delay that both ports carry against clk. The fix
+times enable from a virtual clock of its own (enable_pin) with no external
+delay, applies the 5 ns bound from that clock to itself, bounds the crossing
+from enable_pin into clk by one period and drops its removal check, and cuts
+the registered halves of pump_en and replica_en from the virtual clock,
+since their output delay against clk already holds them. The flow then
+closed with 3.74 ns of setup slack, set by the enable path, and 0.092 ns of
+hold slack.
+
 2. Pump core
 ============
 

@@ -14,7 +14,8 @@ export SDC_FILE           = $(MIKAP_ROOT)/flow/constraint.sdc
 # Corners
 # ------------------------------------------------------------------------------
 # The flow repairs only the corners it is given, so both extremes are loaded
-# and hold is repaired with a margin against the sign-off extraction.
+# and hold is repaired with a margin. The kit has no slow Liberty at the slow
+# corner's 1.62 V, so its 1.60 V view stands in, and 1.95 V for the fast 1.98 V.
 
 LIB_DIR := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 

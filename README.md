@@ -49,8 +49,8 @@ capacitor, Mikap design notes, section 2.3), and every other cell from its
 hand-written schematic with estimated wire loads. The corners are tt (3.3 V,
 27 C), slow_cold (ss, 3.0 V, -10 C, MIM low, res high) and fast_hot (ff,
 3.6 V, 90 C, MIM high, res low). Rows of the specification that are not met
-or not built stand in signoff/pending. No figure here comes from the model,
-which is not built yet.
+or not built stand in signoff/pending. Only the logic bench of section 2.5 runs
+against the model.
 
 ### 2.1 Whole circuit
 
@@ -120,6 +120,10 @@ each corner.
 | oscillator_f15_slow_cold (own) | at least 70 MHz, 30 samples | | 81.5 to 96.4 MHz | | oscillator |
 | logic_reset | no unknown output | 0 | | | logic_reset (Icarus) |
 | sequence_* (own, 9 cases) | no failed check | 0 in each | | | logic_sequence (Icarus) |
+| logic_bench | no failed check | 3 (11 cases, see 2.5) | | | logic_bench (cocotb, model) |
+| logic_setup_slack | at least 0 ns, slow and fast, 5% derate | 3.740 ns | | | logic_flow (routed layout) |
+| logic_hold_slack | at least 0 ns, slow and fast, 5% derate | 0.092 ns | | | logic_flow (routed layout) |
+| logic_route_violations | none | 0 | | | logic_flow (routed layout) |
 
 ### 2.3 Drawn pump core
 
@@ -140,7 +144,60 @@ The picture is drawn from the GDS by `make layout-png`. Branch a lies left
 of the axis and branch b is its mirror image, each with its diode column at
 the axis, its 26 capacitor units in seven rows and its drivers outside.
 
-### 2.4 Regulation at tt
+### 2.4 Calibration logic
+
+The logic rows come from `signoff sim signoff/mikap.toml logic_bench --corner
+tt` and `signoff sim signoff/mikap.toml logic_flow --corner tt` on this
+branch. The flow runs mikap_cal through the stock OpenROAD flow on
+sky130_fd_sc_hd with the slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V,
+-40 C) Liberty loaded together and a 5% derate in flow/constraint.sdc, and
+times the routed layout with OpenROAD's own extraction. It took 1 min 29 s
+of wall time and 114 s of CPU on two cores. The table gives its other
+figures.
+
+| Figure | Value |
+|---|---|
+| core_area_um2 | 4,723 um2 |
+| cell_count | 213, without fill, tap and decap cells |
+| drc_violations, antenna_violations | 0, 0 |
+
+![routed mikap_cal](doc/mikap_cal_layout.png)
+
+The picture is drawn from the flow's final GDS by `make flow-png`.
+
+### 2.5 Logic bench
+
+The cocotb bench (tests/logic/cocotb) runs mikap_cal in Icarus against the
+model's macro, stepped every 2 ns, with the part parameters of
+tests/cases/logic_bench_parts.json, copied from the model bench at tt
+(nominal part), fast_hot (fast part) and slow_cold (slow part). A holding
+code is one whose pump-law output under the replica and the divider reaches
+the upper trip. A part passes when it locks its lowest holding code or the
+next, raises ready within 15 us of enable with no cal_error, and keeps vpgm
+above 6.8 V at the 100 uA fuse load after ready. The bench took 10.6 s of
+wall time. Each case printed the number of its failed checks below.
+
+| Case | Failures | Result |
+|---|---|---|
+| nominal_part | 0 | code 4 (lowest holding 4), ready 9.57 us |
+| fast_part | 1 | code 1 (lowest holding 2), ready 9.30 us |
+| slow_part | 0 | code 7 (lowest holding 7), ready 9.70 us |
+| pulses_20ns (latch sees 20 ns of each high phase of above) | 0 | code 4 |
+| comparator_stuck_high | 0 | cal_error, pump_en low |
+| vref_zero (both trips lowered by 7.0 V) | 0 | cal_error, pump_en low |
+| latch_set_at_power_up | 0 | code 4 |
+| second_enable (no reset between) | 0 | code 4 twice |
+| enable_offsets (0 to 90 ns after a clock edge) | 0 | code 4 at every offset |
+| clock_stopped (enable falls 20 ns after the stop) | 0 | pump_en and replica_en low 5 ns later |
+| code_short_of_replica (code 3 of the nominal part 1 uA short) | 2 | code 3 (lowest holding 4) |
+
+The two misses share one cause. The packet ripple of a code just short of
+the replica carries vpgm over the upper trip inside the trial window, so the
+trial passes (Mikap design notes, section 1.5). Both parts still hold vpgm
+above 6.8 V at the fuse load, and the logic_bench row stays in
+signoff/pending.
+
+### 2.6 Regulation at tt
 
 ![vpgm, ready and the code at tt](doc/regulation_tt.png)
 
@@ -155,7 +212,8 @@ then on.
 ## 3. Use
 
 The project needs these tools on the machine: ngspice 45, Icarus Verilog 13,
-Magic, Netgen and KLayout with the sky130A kit under $PDK_ROOT, GNU make,
+Magic, Netgen and KLayout with the sky130A kit under $PDK_ROOT, the stock
+OpenROAD flow under $FLOW_HOME with Yosys and OpenROAD, GNU make,
 patch, Python 3 with venv, and `signoff`, the sign-off command of this
 machine. `signoff` judges every row of the specification, and only a run
 whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
@@ -168,6 +226,11 @@ The commands below do all the set-up on a fresh machine.
 | `make gds` | draws the pump core with layout/pump_core.tcl in Magic and writes build/gds/pump_core.gds |
 | `make extracted` | extracts the drawn core through `signoff extract` and writes the netlist that is simulated, build/extracted/pump_core_own.spice (scripts/pump_core_netlist.py) |
 | `make layout-png` | draws doc/pump_core_layout.png from the GDS |
+| `make venv` | makes the Python venv in build/venv from requirements.txt (cocotb, matplotlib, NumPy) |
+| `make flow` | runs mikap_cal through the stock OpenROAD flow in build/logic_flow and prints its slack, violations, area and cells (scripts/logic_flow.py) |
+| `make flow-png` | runs the flow and draws doc/mikap_cal_layout.png from its GDS |
+| `make logic-bench` | runs the cocotb bench of mikap_cal against the model |
+| `make test-logic` | runs the unit tests of the flow script's report parser |
 | `make run` | builds the logic and the extracted core, simulates the whole circuit at tt, prints its figures and writes build/run/regulation_tt.png (vpgm, ready and the code) |
 | `make check` | builds the logic and the extracted core, then runs `signoff run signoff/pump_core.toml` and `signoff run signoff/mikap.toml`, which run every bench, the Icarus reset and sequence tests and the planted faults (what `.ci/run` calls) |
 | `runs/crossings.sh` | runs each block's shortest bench at the four crossing corners of runs/crossings.toml and records them in runs/crossings |
@@ -193,7 +256,8 @@ The table lists where each part lives.
 | layout/ | the Magic script that draws the pump core, and the script of its picture |
 | benches/ | plain ngspice decks, one a bench |
 | rtl/ | mikap_cal and its d_cosim wrapper |
-| tests/logic/ | Icarus reset and sequence tests |
+| flow/ | stock flow settings, timing constraints, the timing report script and the script of the layout picture |
+| tests/logic/ | Icarus reset and sequence tests, the parser tests of the flow script, and the cocotb bench (cocotb/) |
 | tests/faults/ | planted faults, each a deliberate test bug applied to a copy |
 | tests/cases/ | inputs that the project writes for its benches and review runs (the open divider unit, the reduced deck of the diode sidewall stall) |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
