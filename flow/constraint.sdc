@@ -27,6 +27,8 @@ set outputs     [all_outputs]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {rst_n enable reached}]
 set_load 0.01 $outputs
 
+# rst_n asserts the flops asynchronously, but the bench releases it from clk,
+# so its release keeps recovery and removal checks like a data input.
 set_input_delay  -clock clk -max 20.0 $synchronous
 set_input_delay  -clock clk -min  2.0 $synchronous
 set_output_delay -clock clk -max 20.0 $outputs
