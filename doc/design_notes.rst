@@ -104,22 +104,23 @@ parts copied from the model bench at tt, slow_cold and fast_hot
 lock a code one below the lowest holding code of the pump law. The fast part
 locks code 1, whose unregulated vpgm under the replica and the divider lies
 22 mV under the upper trip (0.42 uA short). A copy of the tt part whose
-replica is raised until code 3 is 1 uA short locks code 3, whose pump-law
-output lies 46 mV under the trip.
+replica is lowered from 123.5 to 116.3 uA, so that code 3 is 1 uA short,
+locks code 3, whose pump-law output lies 46 mV under the trip.
 
 The cause is the pass rule of a trial, one crossing of the upper trip while
 reached is free. A code this close to holding does not settle at its
 pump-law output. It runs in a limit cycle of whole packets (97 mV at code 1
-of the fast part, 70 mV at code 3 of the tt part), and the peaks of that
-cycle cross the trip inside the LOOK window. The recharge overshoot plays no
-part, since it has decayed before the latch is freed. The model's own
+of the fast part, 66 mV at code 3 of the changed tt part), and the peaks of
+that cycle cross the trip inside the LOOK window. The recharge overshoot is
+not needed for this. Code 3 of the changed part, run alone in the macro for
+20 us with the replica on, spans 6.897 to 7.028 V. The model's own
 calibration shows the same. The model bench printed calibrated_code = 1
 against lowest_holding_code = 2 at fast_hot, and `calibrate` on the tt part
 with code 3 short by 0.5, 1, 2, 4 and 8 uA (`with_deficit`) passed code 3 at
 0.5 and 1 uA and failed it from 2 uA on.
 
 Both parts still keep vpgm above 6.8 V at the fuse load after ready, because
-the replica draws 24 to 37 uA more than the fuse. The logic is not changed,
+the replica draws 16 to 37 uA more than the fuse. The logic is not changed,
 the two cases stay in the bench as listed misses, and the logic_bench row
 stays open in the pending list.
 

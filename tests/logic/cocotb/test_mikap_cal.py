@@ -425,8 +425,9 @@ async def clock_stopped(dut):
 
 @cocotb.test()
 async def code_short_of_replica(dut):
-    """The replica is raised until the code below the nominal part's lowest
-    holding code falls 1 uA short of it and of the divider."""
+    """The replica is set so that the code below the nominal part's lowest
+    holding code falls 1 uA short of it and of the divider (116.3 uA, down
+    from 123.5 uA)."""
     checks = Checks(dut, "code_short_of_replica")
     nominal = load_part("nominal")
     boundary = lowest_holding(nominal)
