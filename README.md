@@ -147,12 +147,12 @@ the axis, its 26 capacitor units in seven rows and its drivers outside.
 ### 2.4 Calibration logic
 
 The logic rows come from `signoff sim signoff/mikap.toml logic_bench --corner
-tt` and `signoff sim signoff/mikap.toml logic_flow --corner tt` on this
-branch. The flow runs mikap_cal through the stock OpenROAD flow on
+tt` and `signoff sim signoff/mikap.toml logic_flow --corner tt` at
+f208401. The flow runs mikap_cal through the stock OpenROAD flow on
 sky130_fd_sc_hd with the slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V,
 -40 C) Liberty loaded together and a 5% derate in flow/constraint.sdc, and
-times the routed layout with OpenROAD's own extraction. It took 1 min 29 s
-of wall time and 114 s of CPU on two cores. The table gives its other
+times the routed layout with OpenROAD's own extraction. It took 1 min 37 s
+of wall time and 124 s of CPU on two cores. The table gives its other
 figures.
 
 | Figure | Value |
@@ -174,7 +174,7 @@ tests/cases/logic_bench_parts.json, copied from the model bench at tt
 code is one whose pump-law output under the replica and the divider reaches
 the upper trip. A part passes when it locks its lowest holding code or the
 next, raises ready within 15 us of enable with no cal_error, and keeps vpgm
-above 6.8 V at the 100 uA fuse load after ready. The bench took 10.6 s of
+above 6.8 V at the 100 uA fuse load after ready. The bench took 10.1 s of
 wall time. Each case printed the number of its failed checks below.
 
 | Case | Failures | Result |
