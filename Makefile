@@ -106,7 +106,7 @@ $(VENV)/installed: requirements.txt
 # Checks
 # ------------------------------------------------------------------------------
 
-check: rtl extracted check-pump-core
+check: rtl extracted venv test-model test-logic check-pump-core
 	$(SIGNOFF) run $(CONFIG)
 
 check-pump-core: extracted
