@@ -57,6 +57,7 @@ def screen(arguments):
     sample = population.screen_sample(work, seeded_header(work, header, seed), netlist, vcc)
     rows = dict(population.figures(sample))
     rows["divider_ratio"] = sample["blocks"]["divider_ratio"]
+    rows["ref_v"] = sample["blocks"]["ref_v"]
     return seed, rows
 
 
@@ -72,8 +73,70 @@ def worst(results):
 # Whole circuit at one seed
 # ------------------------------------------------------------------------------
 
-def whole_circuit_deck(header, netlist, seed, stop_s, root=ROOT):
+def whole_circuit_deck(header, netlist, seed, stop_s, root=ROOT, check=False):
+    """The regulation bench's whole circuit at one seed.
+
+    With check set, the logic is replaced by sources and vpgm is held at
+    7.0 V for one operating point that reads the divider ratio. Icarus in
+    d_cosim cannot run a second analysis, so this check is a deck of its own,
+    with the same seed lines, header and instances.
+    """
     bench = (root / "benches" / "whole_circuit.inc").read_text().replace("$ROOT", str(root))
+    if check:
+        kept = []
+        skipping = False
+        for line in bench.splitlines():
+            word = line.split()[0].lower() if line.split() else ""
+            if not line.startswith("+"):
+                skipping = word.startswith("a") or word == ".model"
+            if not skipping:
+                kept.append(line)
+        pins = [("l_code0", "{vlogic}"), ("l_code1", "{vlogic}"), ("l_code2", "{vlogic}"),
+                ("l_code3", "{vlogic}"), ("l_pump_en", "0"), ("l_replica_en", "0"),
+                ("l_clear", "0"), ("ready", "0"), ("cal_error", "0")]
+        bench = "\n".join(kept + [""] + [f"v{name:<13} {name:<13} 0  {level}"
+                                          for name, level in pins]
+                          + ["vforce         vpgm_force    0  7.0",
+                             "rforce         vpgm_force    vpgm  10"])
+        control = """op
+let divider_ratio = v(xmikap.xregulator.fb) / v(vpgm)
+print divider_ratio
+echo \"worst sample deck: done\""""
+    else:
+        control = f"""save vpgm ready cal_error enable code0 code1 code2 code3 xmikap.xregulator.fb
++    xmikap.xoscillator.ref
+tran 0.5n {stop_s:.6g} 0 0.5n
+let t_ready = -1
+meas tran t_en    when v(enable)=0.8 rise=1
+meas tran t_ready when v(ready)=0.8 rise=1
+meas tran error_max max v(cal_error)
+if t_ready le 0
+  echo "worst sample deck: ready never rose"
+else
+  let t_settle = t_ready + {SETTLE_S:.6g}
+  if t_settle ge {stop_s - 0.5e-6:.6g}
+    echo "worst sample deck: ready rose too late for the window"
+  else
+    meas tran vpgm_min min v(vpgm) from=$&t_settle to={stop_s:.6g}
+    meas tran vpgm_max max v(vpgm) from=$&t_settle to={stop_s:.6g}
+    meas tran vpgm_avg avg v(vpgm) from=$&t_settle to={stop_s:.6g}
+    meas tran fb_avg avg v(xmikap.xregulator.fb) from=$&t_settle to={stop_s:.6g}
+    meas tran ref_avg avg v(xmikap.xoscillator.ref) from=$&t_settle to={stop_s:.6g}
+    let ready_us = (t_ready - t_en) * 1e6
+    let ratio_avg = fb_avg / vpgm_avg
+    let last = length(time) - 1
+    let code_locked = (v(code0)[last] gt 0.8) + 2*(v(code1)[last] gt 0.8) + 4*(v(code2)[last] gt 0.8) + 8*(v(code3)[last] gt 0.8)
+    echo "vpgm_min_v = $&vpgm_min"
+    echo "vpgm_max_v = $&vpgm_max"
+    echo "vpgm_avg_v = $&vpgm_avg"
+    echo "ready_time_us = $&ready_us"
+    echo "code = $&code_locked"
+    echo "cal_error_v = $&error_max"
+    echo "running_divider_ratio = $&ratio_avg"
+    echo "running_ref_v = $&ref_avg"
+  end
+end
+echo \"worst sample deck: done\""""
     return f"""Mikap worst sample on the whole circuit
 * ==============================================================================
 * worst sample deck : whole circuit with the logic at one seed
@@ -93,49 +156,9 @@ def whole_circuit_deck(header, netlist, seed, stop_s, root=ROOT):
 
 {bench}
 
-* ------------------------------------------------------------------------------
-* Seed check
-* ------------------------------------------------------------------------------
-* vpgm is held at 7.0 V for an operating point that reads the divider ratio,
-* then the source is opened for the run.
-
-vforce  vpgm_force  0  7.0
-rforce  vpgm_force  vpgm  10
-
 .control
 set num_threads=1
-op
-let divider_ratio = v(xmikap.xregulator.fb) / v(vpgm)
-print divider_ratio
-alter rforce = 1e12
-save vpgm ready cal_error enable code0 code1 code2 code3
-tran 0.5n {stop_s:.6g} 0 0.5n
-let t_ready = -1
-meas tran t_en    when v(enable)=0.8 rise=1
-meas tran t_ready when v(ready)=0.8 rise=1
-meas tran error_max max v(cal_error)
-if t_ready le 0
-  echo "worst sample deck: ready never rose"
-else
-  let t_settle = t_ready + {SETTLE_S:.6g}
-  if t_settle ge {stop_s - 0.5e-6:.6g}
-    echo "worst sample deck: ready rose too late for the window"
-  else
-    meas tran vpgm_min min v(vpgm) from=$&t_settle to={stop_s:.6g}
-    meas tran vpgm_max max v(vpgm) from=$&t_settle to={stop_s:.6g}
-    meas tran vpgm_avg avg v(vpgm) from=$&t_settle to={stop_s:.6g}
-    let ready_us = (t_ready - t_en) * 1e6
-    let last = length(time) - 1
-    let code_locked = (v(code0)[last] gt 0.8) + 2*(v(code1)[last] gt 0.8) + 4*(v(code2)[last] gt 0.8) + 8*(v(code3)[last] gt 0.8)
-    echo "vpgm_min_v = $&vpgm_min"
-    echo "vpgm_max_v = $&vpgm_max"
-    echo "vpgm_avg_v = $&vpgm_avg"
-    echo "ready_time_us = $&ready_us"
-    echo "code = $&code_locked"
-    echo "cal_error_v = $&error_max"
-  end
-end
-echo "worst sample deck: done"
+{control}
 .endc
 
 .end
@@ -145,6 +168,15 @@ echo "worst sample deck: done"
 FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+)\s*$", re.MULTILINE)
 
 
+def parse_seed_check(text):
+    if "worst sample deck: done" not in text:
+        raise RuntimeError("the seed check deck did not reach its end")
+    values = {name: float(value) for name, value in FIGURE.findall(text)}
+    if "divider_ratio" not in values:
+        raise RuntimeError("the seed check printed no divider ratio")
+    return values["divider_ratio"]
+
+
 def parse_whole_circuit(text):
     for problem in ["ready never rose", "ready rose too late"]:
         if f"worst sample deck: {problem}" in text:
@@ -152,7 +184,7 @@ def parse_whole_circuit(text):
     if "worst sample deck: done" not in text:
         raise RuntimeError("the whole-circuit deck did not reach its end")
     values = {name: float(value) for name, value in FIGURE.findall(text)}
-    needed = ["divider_ratio", "vpgm_min_v", "vpgm_max_v", "vpgm_avg_v", "ready_time_us",
+    needed = ["vpgm_min_v", "vpgm_max_v", "vpgm_avg_v", "ready_time_us",
               "code", "cal_error_v"]
     missing = [name for name in needed if name not in values]
     if missing:
@@ -192,23 +224,32 @@ def main():
     work = folder / "whole"
     work.mkdir(parents=True, exist_ok=True)
     block_bench.write_spiceinit(work)
+    header_seed = seeded_header(work, header, seed)
+    netlist_buffer = population.netlist_with_buffer(work, netlist)
     ready_s = rows["ready_time_us"] * 1e-6 if rows["ready_time_us"] > 0 else 12e-6
     stop_s = ENABLE_S + ready_s + 1e-6 + SETTLE_S + REGULATION_S
+
+    # the seed check must read the screened draws
+    check = work / "seed_check.sp"
+    check.write_text(whole_circuit_deck(header_seed, netlist_buffer, seed, stop_s, check=True))
+    text, _ = block_bench.run_ngspice(check, work / "seed_check.log")
+    ratio = parse_seed_check(text)
+    same = math.isclose(ratio, rows["divider_ratio"], rel_tol=1e-7)
+    print(f"divider_ratio_screen = {rows['divider_ratio']:.10g}")
+    print(f"divider_ratio_whole = {ratio:.10g}")
+    print(f"seed_check = {1 if same else 0}")
+    if not same:
+        raise RuntimeError("the whole circuit does not draw as the screened seed")
+
     deck = work / "whole_circuit.sp"
-    deck.write_text(whole_circuit_deck(seeded_header(work, header, seed),
-                                       population.netlist_with_buffer(work, netlist),
-                                       seed, stop_s))
+    deck.write_text(whole_circuit_deck(header_seed, netlist_buffer, seed, stop_s))
     whole_started = time.monotonic()
     text, cpu = block_bench.run_ngspice(deck, work / "whole_circuit.log")
     values = parse_whole_circuit(text)
-
-    # the run must be at the screened seed
-    same = math.isclose(values["divider_ratio"], rows["divider_ratio"], rel_tol=1e-7)
-    print(f"divider_ratio_screen = {rows['divider_ratio']:.10g}")
-    print(f"divider_ratio_whole = {values['divider_ratio']:.10g}")
-    print(f"seed_check = {1 if same else 0}")
-    if not same:
-        raise RuntimeError("the whole circuit did not run at the screened seed")
+    print(f"running_divider_ratio = {values.get('running_divider_ratio', -1):.6g}")
+    print(f"running_ref_v = {values.get('running_ref_v', -1):.6g}")
+    code = int(values["code"])
+    print(f"screen_ref_code{code}_v = {rows['ref_v'][code]:.6g}")
 
     print(f"vpgm_min_v = {values['vpgm_min_v']:.6g}")
     print(f"vpgm_max_v = {values['vpgm_max_v']:.6g}")
