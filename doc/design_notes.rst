@@ -1061,3 +1061,80 @@ calibration locks code 4, which holds the replica but not the fuse, and
 the model's vpgm at 100 uA falls to 6.34 V, so model_vpgm_min fails there
 (`signoff sim` on a patched copy). At fast_hot the replica draws 90 uA,
 code 0 still holds the fuse, and the row holds.
+
+7. Population
+=============
+
+7.1 Sample decks
+----------------
+
+The population row needs each mismatch sample's own comparator trips and
+latency, divider current, replica current and oscillator frequency at every
+code, with the draws that the whole circuit gets at the same seed. ngspice
+draws mismatch in the order of the instances, so model/block_bench.py reads
+the instance list of the whole-circuit benches (the eight
+sky130_fd_sc_hd__buf_2 pin drivers, then the children of mikap in their
+order) and places the same subcircuits at the top level in the same order.
+A block's draws depend only on the instances ahead of it, so each deck
+holds a prefix of that list, with any load that it needs placed after the
+prefix. A new or missing instance in mikap stops the deck generator, and a
+moved one moves the decks with it.
+
+The table below lists the three decks that each sample runs.
+
+===================  =======================  =========================================
+Deck                 Instances                Figures
+===================  =======================  =========================================
+regulator            drivers, regulator       trips on 50 mV/us ramps, latency on 240 mV
+                                              ramps at 2.2 mV/ns, divider current at 7.0 V
+oscillator           drivers to clock buffers frequency at each code, clock gate held shut
+operating point      all                      replica current at 7.0 V, draw check figures
+===================  =======================  =========================================
+
+Each oscillator code runs from its own operating point, with the bias
+already settled and the ring kicked by an initial condition on its first
+node. The period from the second to the third rising edge of osc is timed.
+At seed 1 and slow_cold it lies within 0.05% of the fourth and fifth
+periods at codes 15, 7 and 0, and the window of each code is sized from the
+period of the code above it. With 300 steps a window the frequency reads
+0.25% low at code 15 and within 0.01% at code 0 against a run with 2000
+steps a window.
+
+7.2 Sample deck too slow as one deck
+------------------------------------
+
+The first sample deck held every block in one circuit (2337 equations) and
+ran the regulator ramps and the sixteen codes in it. It took 199 s of one
+core a sample at slow_cold, because the idle pump core, enable switch and
+replica were evaluated at every step of the ring. The deck was split into
+the three prefix decks above, the regulator ramps were shortened to
+6.85 to 7.20 V at 50 mV/us, and the code windows were cut to about 3.6
+periods. A sample now takes about 28 s of one core (section 7.4).
+
+7.3 Draw-order check
+--------------------
+
+scripts/draw_check.py builds the operating point deck and a deck made from
+benches/whole_circuit.inc itself, with the logic's outputs replaced by
+sources and vpgm held at 7.0 V through 10 Ohm, and compares at two seeds a
+figure from the start, the middle and the end of the instance list. vcc is
+held through 1 uOhm in both, so the ring and clock buffer states cannot
+move the bias. The table gives the figures of
+`python3 scripts/draw_check.py HEADER NETLIST DIR 1 2` at slow_cold
+(schematic blocks, extracted pump core).
+
+====  =====================  ==============  ==============
+Seed  Figure                 Sample deck     Whole circuit
+====  =====================  ==============  ==============
+1     fb / vpgm              0.1716304173    0.1716304173
+1     ref at code 15         1.116463147 V   1.116463147 V
+1     replica sink / vpgm    0.008771167     0.008771162
+2     fb / vpgm              0.1713765618    0.1713765618
+2     ref at code 15         1.123944986 V   1.123944986 V
+2     replica sink / vpgm    0.008710982     0.008710977
+====  =====================  ==============  ==============
+
+The divider ratio and the oscillator bias agree to every printed digit. The
+replica figure differs by 6 parts in 10^7 because vpgm sits 1.1 mV lower
+in the whole circuit, which also feeds the divider, while the two seeds
+differ by 0.7%.
