@@ -107,31 +107,30 @@ WIRING = {
 
 DECK_ENDS = {"regulator": "xregulator", "oscillator": "xclock", "operating_point": None}
 
-# vpgm at the regulator, in (s, V). Held at 7.0 V for the divider current,
+# vpgm at the regulator. Held at 7.0 V for the divider current,
 # then slow ramps through both trips, then ramps of 240 mV at the regulation
 # slope of 2.2 mV/ns through each trip.
-SLOW_LOW_V = 6.85
-SLOW_HIGH_V = 7.20
-SLOW_SLOPE = 50e-3 / 1e-6
-FAST_LOW_V = 6.88
-FAST_HIGH_V = 7.12
-FAST_SLOPE = 2.2e-3 / 1e-9
-T_HOLD_END = 1.0e-6
-T_SLOW_START = 1.3e-6
-T_SLOW_TOP = T_SLOW_START + (SLOW_HIGH_V - SLOW_LOW_V) / SLOW_SLOPE
-T_SLOW_END = T_SLOW_TOP + (SLOW_HIGH_V - SLOW_LOW_V) / SLOW_SLOPE
-T_FAST_RISE = T_SLOW_END + 0.5e-6
-T_FAST_TOP = T_FAST_RISE + (FAST_HIGH_V - FAST_LOW_V) / FAST_SLOPE
-T_FAST_FALL = T_FAST_TOP + 0.5e-6
-T_FAST_END = T_FAST_FALL + (FAST_HIGH_V - FAST_LOW_V) / FAST_SLOPE
+SLOW_LOW_V       = 6.85
+SLOW_HIGH_V      = 7.20
+SLOW_SLOPE       = 50e-3 / 1e-6
+FAST_LOW_V       = 6.88
+FAST_HIGH_V      = 7.12
+FAST_SLOPE       = 2.2e-3 / 1e-9
+T_HOLD_END       = 1.0e-6
+T_SLOW_START     = 1.3e-6
+T_SLOW_TOP       = T_SLOW_START + (SLOW_HIGH_V - SLOW_LOW_V) / SLOW_SLOPE
+T_SLOW_END       = T_SLOW_TOP + (SLOW_HIGH_V - SLOW_LOW_V) / SLOW_SLOPE
+T_FAST_RISE      = T_SLOW_END + 0.5e-6
+T_FAST_TOP       = T_FAST_RISE + (FAST_HIGH_V - FAST_LOW_V) / FAST_SLOPE
+T_FAST_FALL      = T_FAST_TOP + 0.5e-6
+T_FAST_END       = T_FAST_FALL + (FAST_HIGH_V - FAST_LOW_V) / FAST_SLOPE
 T_REGULATOR_STOP = T_FAST_END + 0.5e-6
-
 
 # The code runs go downwards from code 15. Each window holds about 3.6 periods
 # of the code above it, enough for the third rising edge of a code up to 20%
 # slower, and a code that misses it runs once more with twice the window.
-FIRST_PERIOD_S = 1 / 60e6
-WINDOW_PERIODS = 3.6
+FIRST_PERIOD_S   = 1 / 60e6
+WINDOW_PERIODS   = 3.6
 STEPS_PER_WINDOW = 300
 
 
