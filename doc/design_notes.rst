@@ -1138,3 +1138,53 @@ The divider ratio and the oscillator bias agree to every printed digit. The
 replica figure differs by 6 parts in 10^7 because vpgm sits 1.1 mV lower
 in the whole circuit, which also feeds the divider, while the two seeds
 differ by 0.7%.
+
+7.4 Cost of a sample
+--------------------
+
+The table gives the CPU time of one sample at slow_cold, from the runs of
+`signoff sim signoff/mikap.toml population --corner slow_cold --samples 3`
+(seeds 1 to 3) and, for the split between the decks, a run of the decks
+alone at seed 1.
+
+=============================  ==============
+Part                           CPU of one core
+=============================  ==============
+regulator deck                 1.2 to 1.7 s
+oscillator deck (16 codes)     19.1 s
+operating point deck           1.5 s
+pump fit (model/pump_bench.py) about 4.5 s
+Whole sample                   27.6 to 28.7 s
+=============================  ==============
+
+The oscillator deck sets the cost. Halving its steps saved only 14% of its
+time, because each code solves its own operating point, and moved the
+frequencies by up to 0.8%, so 300 steps a window were kept. The population
+row therefore costs about 5,600 s of one core (200 samples), and the
+worst_sample bench as much again for its screening, which runs in 4
+single-threaded workers, plus its whole-circuit run.
+
+7.5 Noise deck at another sample's trip
+---------------------------------------
+
+The population first called the noise characterisation of the model bench
+with the sample's lower trip, and seed 1 stopped with "above is high at the
+noise operating point". The noise deck places its instances in an order of
+its own, so at the same seed its comparator gets other draws and another
+trip, and a vpgm 3 mV under this sample's trip can lie above it. The
+calibration takes no noise figure, so the population makes no noise run and
+its parameters carry no noise estimate.
+
+7.6 Seed check beside the logic
+-------------------------------
+
+The whole-circuit deck of worst_sample first held vpgm at 7.0 V through
+10 Ohm for an operating point that read the divider ratio, then opened that
+source and ran the transient. Icarus in d_cosim cannot run a second
+analysis ("This VVP simulation has already run and can not be reused"), so
+the logic took no inputs in the transient. The ratio is now read from a deck
+of its own with the same seed lines, header and instances, the logic's
+outputs replaced by sources, and the run stops unless it equals the
+screened sample's ratio. The transient itself prints the average of fb over
+vpgm and of the oscillator bias after ready, which follow the draws only
+approximately, next to the screened figures.
