@@ -1188,3 +1188,28 @@ outputs replaced by sources, and the run stops unless it equals the
 screened sample's ratio. The transient itself prints the average of fb over
 vpgm and of the oscillator bias after ready, which follow the draws only
 approximately, next to the screened figures.
+
+7.7 Population at slow_cold
+---------------------------
+
+The worst_sample bench screened seeds 1 to 200 at slow_cold with the
+population's computation (`signoff sim signoff/mikap.toml worst_sample
+--corner slow_cold`, on 3 cores of this machine, extracted pump core and
+schematic blocks, figures from the model). The population bench itself was
+run for seeds 1 to 3 and 1 to 40, and printed the same figures as the
+screening for each of those seeds. The table sums up the 200 samples.
+
+==================================  ===========================================
+Figure                              200 samples
+==================================  ===========================================
+Calibrated                          200
+Locked code                         4 (1), 5 (3), 6 (42), 7 (114), 8 (36), 9 (4)
+Lowest vpgm after ready (model)     6.8937 V (seed 102) to 6.9917 V
+Mean and sigma of that figure       6.9414 V, 18.8 mV
+Ready after enable (model)          9.65 to 9.95 us
+==================================  ===========================================
+
+Every sample calibrates and stays above the specification's 6.8 V, with
+94 mV to spare at the worst one. Seed 48 comes within 1 mV of seed 102, at
+code 6. The screening took 2,260 s of wall time in 4 workers on 3 cores,
+which is about 12 minutes on 8 cores.
