@@ -1213,3 +1213,32 @@ Every sample calibrates and stays above the specification's 6.8 V, with
 94 mV to spare at the worst one. Seed 48 comes within 1 mV of seed 102, at
 code 6. The screening took 2,260 s of wall time in 4 workers on 3 cores,
 which is about 12 minutes on 8 cores.
+
+7.8 Worst sample on transistors
+-------------------------------
+
+The same run of worst_sample then simulated the whole circuit at seed 102
+(extracted pump core, schematic blocks, mikap_cal in d_cosim, 100 uA fuse
+load at ready, 50 pF) until 15.75 us. Its seed check read a divider ratio
+of 0.1715505305 in the whole circuit, equal to the screened sample's to
+every printed digit. In the transient, the average of fb over vpgm after
+ready was 0.171551 and the oscillator bias at code 7 averaged 1.02655 V
+against 1.02657 V in the sample's oscillator deck. The table compares the
+transistors with the model for this sample, which was held out of the
+model's fit (the model takes its figures from the block decks only).
+
+=============================  ===========  ===========
+Figure                         Model        Transistors
+=============================  ===========  ===========
+Locked code                    7            7
+Ready after enable             9.75 us      9.82 us
+Lowest vpgm after ready        6.8937 V     6.8798 V
+Highest vpgm after ready       6.9666 V     6.9759 V
+cal_error                      0            0
+=============================  ===========  ===========
+
+The model takes the lowest vpgm from 1 to 4 us after ready and the
+transistor run from 2 us after ready to the end (2.9 us). The model reads
+the lowest vpgm 14 mV high, and the worst sample keeps 80 mV above the
+specification's 6.8 V on transistors. The whole-circuit run took 908 s of
+one core.

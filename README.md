@@ -152,6 +152,29 @@ cycles. The code then steps through the code-15 recharges and the trials 7,
 already within 2% of its average. The fuse load of 100 uA is applied from
 then on.
 
+### 2.5 Population at slow_cold
+
+Each mismatch sample at 3.0 V, ss, -10 C runs its comparator, divider,
+replica and oscillator on transistors in the whole circuit's instance order,
+so that they get the whole circuit's draws at the same seed, and the model
+then calibrates the sample at 100 uA (Mikap design notes, section 7). The
+table gives the figures of one run of `signoff sim signoff/mikap.toml
+worst_sample --corner slow_cold`, which screens seeds 1 to 200 with the
+population's computation and then runs the whole circuit with the logic at
+the worst seed (extracted pump core).
+
+| Row | Limit | Result | Source |
+|---|---|---|---|
+| population_calibrated | every sample calibrates | 200 of 200 | model, 200 seeds of the screening |
+| population_vpgm | at least 6.8 V, every sample | 6.8937 V at seed 102 (mean 6.9414 V, sigma 18.8 mV) | model, 200 seeds of the screening |
+| worst_sample | at least 6.8 V | 6.8798 V at seed 102, code 7, ready 9.82 us | whole circuit on transistors with the logic |
+
+The population bench itself was run for seeds 1 to 40 (lowest 6.9047 V at
+seed 21, all calibrated), with the same figures as the screening. The
+screening took 2,260 s of wall time on 3 cores and the whole-circuit run
+908 s of one core. A sample costs about 28 s of one core, so the two benches
+together need about 3.3 hours of one core, about 26 minutes on 8 cores.
+
 ## 3. Use
 
 The project needs these tools on the machine: ngspice 45, Icarus Verilog 13,
