@@ -1162,7 +1162,9 @@ time, because each code solves its own operating point, and moved the
 frequencies by up to 0.8%, so 300 steps a window were kept. The population
 row therefore costs about 5,600 s of one core (200 samples), and the
 worst_sample bench as much again for its screening, which runs in 4
-single-threaded workers, plus its whole-circuit run.
+single-threaded workers, plus its whole-circuit run. While working, the
+environment variable WORST_SAMPLE_SEEDS sets a smaller count of seeds for
+the screening.
 
 7.5 Noise deck at another sample's trip
 ---------------------------------------

@@ -60,6 +60,6 @@ def main(header, netlist, folder, seeds):
 
 if __name__ == "__main__":
     if len(sys.argv) < 5:
-        print(__doc__ or "usage: draw_check.py HEADER NETLIST FOLDER SEED...")
+        print("usage: draw_check.py HEADER NETLIST FOLDER SEED...")
         sys.exit(2)
     sys.exit(main(sys.argv[1], sys.argv[2], sys.argv[3], [int(seed) for seed in sys.argv[4:]]))

@@ -173,7 +173,7 @@ The population bench itself was run for seeds 1 to 40 (lowest 6.9047 V at
 seed 21, all calibrated), with the same figures as the screening. The
 screening took 2,260 s of wall time on 3 cores and the whole-circuit run
 908 s of one core. A sample costs about 28 s of one core, so the two benches
-together need about 3.3 hours of one core, about 26 minutes on 8 cores.
+together need about 3.4 hours of one core, about 25 minutes on 8 cores.
 
 ## 3. Use
 
