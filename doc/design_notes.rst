@@ -1082,14 +1082,14 @@ moved one moves the decks with it.
 
 The table below lists the three decks that each sample runs.
 
-===================  =======================  =========================================
-Deck                 Instances                Figures
-===================  =======================  =========================================
-regulator            drivers, regulator       trips on 50 mV/us ramps, latency on 240 mV
-                                              ramps at 2.2 mV/ns, divider current at 7.0 V
-oscillator           drivers to clock buffers frequency at each code, clock gate held shut
-operating point      all                      replica current at 7.0 V, draw check figures
-===================  =======================  =========================================
+===================  =========================  =========================================
+Deck                 Instances                  Figures
+===================  =========================  =========================================
+regulator            drivers, regulator         trips on 50 mV/us ramps, latency on 240 mV
+                                                ramps at 2.2 mV/ns, divider current at 7.0 V
+oscillator           drivers to clock buffers   frequency at each code, clock gate held shut
+operating point      all                        replica current at 7.0 V, draw check figures
+===================  =========================  =========================================
 
 Each oscillator code runs from its own operating point, with the bias
 already settled and the ring kicked by an initial condition on its first
@@ -1147,15 +1147,15 @@ The table gives the CPU time of one sample at slow_cold, from the runs of
 (seeds 1 to 3) and, for the split between the decks, a run of the decks
 alone at seed 1.
 
-=============================  ==============
-Part                           CPU of one core
-=============================  ==============
-regulator deck                 1.2 to 1.7 s
-oscillator deck (16 codes)     19.1 s
-operating point deck           1.5 s
-pump fit (model/pump_bench.py) about 4.5 s
-Whole sample                   27.6 to 28.7 s
-=============================  ==============
+================================  ===============
+Part                              CPU of one core
+================================  ===============
+regulator deck                    1.2 to 1.7 s
+oscillator deck (16 codes)        19.1 s
+operating point deck              1.5 s
+pump fit (model/pump_bench.py)    about 4.5 s
+Whole sample                      27.6 to 28.7 s
+================================  ===============
 
 The oscillator deck sets the cost. Halving its steps saved only 14% of its
 time, because each code solves its own operating point, and moved the
