@@ -1206,9 +1206,9 @@ approximately, next to the screened figures.
 
 The worst_sample bench screened seeds 1 to 200 at slow_cold with the
 population's computation (`signoff sim signoff/mikap.toml worst_sample
---corner slow_cold`, on 3 cores of this machine, extracted pump core and
-schematic blocks, figures from the model). The population bench itself was
-run for seeds 1 to 3 and 1 to 40, and printed the same figures as the
+--corner slow_cold` on 1a57b8d, on 3 cores of this machine, extracted pump
+core and schematic blocks, figures from the model). The population bench
+itself was run for seeds 1 to 3 and 1 to 40 on the same code, and printed the same figures as the
 screening for each of those seeds. The table sums up the 200 samples.
 
 ==================================  ===========================================

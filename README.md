@@ -159,7 +159,7 @@ replica and oscillator on transistors in the whole circuit's instance order,
 so that they get the whole circuit's draws at the same seed, and the model
 then calibrates the sample at 100 uA (Mikap design notes, section 7). The
 table gives the figures of one run of `signoff sim signoff/mikap.toml
-worst_sample --corner slow_cold`, which screens seeds 1 to 200 with the
+worst_sample --corner slow_cold` on 1a57b8d, which screens seeds 1 to 200 with the
 population's computation and then runs the whole circuit with the logic at
 the worst seed (extracted pump core).
 
