@@ -222,4 +222,5 @@ The table lists where each part lives.
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | doc/ | design review table, design notes and the figures of the results |
 | runs/ | recorded runs for the design review, outside CI, each with its command |
-| scripts/ | the generator of the simulated pump core netlist and the plot script of `make run` |
+| scripts/ | the generator of the simulated pump core netlist, the plot script of `make run`, the commands of the model, population and worst_sample benches, and the draw-order check of the sample decks |
+| model/ | the Python model and its characterisation decks, among them the population's sample decks (block_bench.py) |
