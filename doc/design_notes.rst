@@ -1115,3 +1115,186 @@ calibration locks code 4, which holds the replica but not the fuse, and
 the model's vpgm at 100 uA falls to 6.34 V, so model_vpgm_min fails there
 (`signoff sim` on a patched copy of this revision). At fast_hot the replica draws 90 uA,
 code 0 still holds the fuse, and the row holds.
+
+7. Population
+=============
+
+7.1 Sample decks
+----------------
+
+The population row needs each mismatch sample's own comparator trips and
+latency, divider current, replica current and oscillator frequency at every
+code, with the draws that the whole circuit gets at the same seed. ngspice
+draws mismatch in the order of the instances, so model/block_bench.py reads
+the instance list of the whole-circuit benches (the eight
+sky130_fd_sc_hd__buf_2 pin drivers, then the children of mikap in their
+order) and places the same subcircuits at the top level in the same order.
+A block's draws depend only on the instances ahead of it, so each deck
+holds a prefix of that list, with any load that it needs placed after the
+prefix. A new or missing instance in mikap stops the deck generator, and a
+moved one moves the decks with it.
+
+The table below lists the three decks that each sample runs.
+
+===================  =========================  =========================================
+Deck                 Instances                  Figures
+===================  =========================  =========================================
+regulator            drivers, regulator         trips on 50 mV/us ramps, latency on 240 mV
+                                                ramps at 2.2 mV/ns, divider current at 7.0 V
+oscillator           drivers to clock buffers   frequency at each code, clock gate held shut
+operating point      all                        replica current at 7.0 V, draw check figures
+===================  =========================  =========================================
+
+Each oscillator code runs from its own operating point, with the bias
+already settled and the ring kicked by an initial condition on its first
+node. The period from the second to the third rising edge of osc is timed.
+At seed 1 and slow_cold it lies within 0.05% of the fourth and fifth
+periods at codes 15, 7 and 0, and the window of each code is sized from the
+period of the code above it. With 300 steps a window the frequency reads
+0.25% low at code 15 and within 0.01% at code 0 against a run with 2000
+steps a window.
+
+7.2 Sample deck too slow as one deck
+------------------------------------
+
+The first sample deck held every block in one circuit (2337 equations) and
+ran the regulator ramps and the sixteen codes in it. It took 199 s of one
+core a sample at slow_cold, because the idle pump core, enable switch and
+replica were evaluated at every step of the ring. The deck was split into
+the three prefix decks above, the regulator ramps were shortened to
+6.85 to 7.20 V at 50 mV/us, and the code windows were cut to about 3.6
+periods. A sample now takes about 28 s of one core (section 7.4).
+
+7.3 Draw-order check
+--------------------
+
+scripts/draw_check.py builds the operating point deck and a deck made from
+benches/whole_circuit.inc itself, with the logic's outputs replaced by
+sources and vpgm held at 7.0 V through 10 Ohm, and compares at two seeds a
+figure from the start, the middle and the end of the instance list. vcc is
+held through 1 uOhm in both, so the ring and clock buffer states cannot
+move the bias. The table gives the figures of
+`python3 scripts/draw_check.py HEADER NETLIST DIR 1 2` at slow_cold
+(schematic blocks, extracted pump core).
+
+====  =====================  ==============  ==============
+Seed  Figure                 Sample deck     Whole circuit
+====  =====================  ==============  ==============
+1     fb / vpgm              0.1716304173    0.1716304173
+1     ref at code 15         1.116463147 V   1.116463147 V
+1     replica sink / vpgm    0.008771167     0.008771162
+2     fb / vpgm              0.1713765618    0.1713765618
+2     ref at code 15         1.123944986 V   1.123944986 V
+2     replica sink / vpgm    0.008710982     0.008710977
+====  =====================  ==============  ==============
+
+The divider ratio and the oscillator bias agree to every printed digit. The
+replica figure differs by 6 parts in 10^7 because vpgm sits 1.1 mV lower
+in the whole circuit, which also feeds the divider, while the two seeds
+differ by 0.7%.
+
+7.4 Cost of a sample
+--------------------
+
+The table gives the CPU time of one sample at slow_cold, from the runs of
+`signoff sim signoff/mikap.toml population --corner slow_cold --samples 3`
+(seeds 1 to 3) and, for the split between the decks, a run of the decks
+alone at seed 1.
+
+================================  ===============
+Part                              CPU of one core
+================================  ===============
+regulator deck                    1.2 to 1.7 s
+oscillator deck (16 codes)        19.1 s
+operating point deck              1.5 s
+pump fit (model/pump_bench.py)    about 4.5 s
+Whole sample                      27.6 to 28.7 s
+================================  ===============
+
+The oscillator deck sets the cost. Halving its steps saved only 14% of its
+time, because each code solves its own operating point, and moved the
+frequencies by up to 0.8%, so 300 steps a window were kept. The population
+row therefore costs about 5,600 s of one core (200 samples), and the
+worst_sample bench as much again for its screening, which runs in 4
+single-threaded workers, plus its whole-circuit run. While working, the
+environment variable WORST_SAMPLE_SEEDS sets a smaller count of seeds for
+the screening.
+
+7.5 Noise deck at another sample's trip
+---------------------------------------
+
+The population first called the noise characterisation of the model bench
+with the sample's lower trip, and seed 1 stopped with "above is high at the
+noise operating point". The noise deck places its instances in an order of
+its own, so at the same seed its comparator gets other draws and another
+trip, and a vpgm 3 mV under this sample's trip can lie above it. The
+calibration takes no noise figure, so the population makes no noise run and
+its parameters carry no noise estimate.
+
+7.6 Seed check beside the logic
+-------------------------------
+
+The whole-circuit deck of worst_sample first held vpgm at 7.0 V through
+10 Ohm for an operating point that read the divider ratio, then opened that
+source and ran the transient. Icarus in d_cosim cannot run a second
+analysis ("This VVP simulation has already run and can not be reused"), so
+the logic took no inputs in the transient. The ratio is now read from a deck
+of its own with the same seed lines, header and instances, the logic's
+outputs replaced by sources, and the run stops unless it equals the
+screened sample's ratio. The transient itself prints the average of fb over
+vpgm and of the oscillator bias after ready, which follow the draws only
+approximately, next to the screened figures.
+
+7.7 Population at slow_cold
+---------------------------
+
+The worst_sample bench screened seeds 1 to 200 at slow_cold with the
+population's computation (`signoff sim signoff/mikap.toml worst_sample
+--corner slow_cold` on 1a57b8d, on 3 cores of this machine, extracted pump
+core and schematic blocks, figures from the model). The population bench
+itself was run for seeds 1 to 3 and 1 to 40 on the same code, and printed the same figures as the
+screening for each of those seeds. The table sums up the 200 samples.
+
+==================================  ===========================================
+Figure                              200 samples
+==================================  ===========================================
+Calibrated                          200
+Locked code                         4 (1), 5 (3), 6 (42), 7 (114), 8 (36), 9 (4)
+Lowest vpgm after ready (model)     6.8937 V (seed 102) to 6.9917 V
+Mean and sigma of that figure       6.9414 V, 18.8 mV
+Ready after enable (model)          9.65 to 9.95 us
+==================================  ===========================================
+
+Every sample calibrates and stays above the specification's 6.8 V, with
+94 mV to spare at the worst one. Seed 48 comes within 1 mV of seed 102, at
+code 6. The screening took 2,260 s of wall time in 4 workers on 3 cores,
+which is about 12 minutes on 8 cores.
+
+7.8 Worst sample on transistors
+-------------------------------
+
+The same run of worst_sample then simulated the whole circuit at seed 102
+(extracted pump core, schematic blocks, mikap_cal in d_cosim, 100 uA fuse
+load at ready, 50 pF) until 15.75 us. Its seed check read a divider ratio
+of 0.1715505305 in the whole circuit, equal to the screened sample's to
+every printed digit. In the transient, the average of fb over vpgm after
+ready was 0.171551 and the oscillator bias at code 7 averaged 1.02655 V
+against 1.02657 V in the sample's oscillator deck. The table compares the
+transistors with the model for this sample, which was held out of the
+model's fit (the model takes its figures from the block decks only).
+
+=============================  ===========  ===========
+Figure                         Model        Transistors
+=============================  ===========  ===========
+Locked code                    7            7
+Ready after enable             9.75 us      9.82 us
+Lowest vpgm after ready        6.8937 V     6.8798 V
+Highest vpgm after ready       6.9666 V     6.9759 V
+cal_error                      0            0
+=============================  ===========  ===========
+
+The model takes the lowest vpgm from 1 to 4 us after ready and the
+transistor run from 2 us after ready to the end (2.9 us). The model reads
+the lowest vpgm 14 mV high, and the worst sample keeps 80 mV above the
+specification's 6.8 V on transistors. The whole-circuit run took 908 s of
+one core.
