@@ -1298,3 +1298,30 @@ transistor run from 2 us after ready to the end (2.9 us). The model reads
 the lowest vpgm 14 mV high, and the worst sample keeps 80 mV above the
 specification's 6.8 V on transistors. The whole-circuit run took 908 s of
 one core.
+
+7.9 Screening too slow for CI
+-----------------------------
+
+At about 28 s of one core a sample, the population row and a screening of
+all 200 seeds with the same computation came to about 3 hours of one core,
+which would have taken CI far past its 30 minutes. Two changes cut it.
+
+The population bench measures the oscillator only at the codes that the
+calibration visits. The first oscillator deck runs codes 0, 3, 7, 11 and 15,
+and when the model's sequence asks for a code not yet run, a second deck
+runs that code and its two neighbours, which covers the last trial and the
+lock. Seed 1 at slow_cold measured 8 codes, locked code 7 and gave the same
+lowest vpgm as the run of all 16 codes (6.9521 V). The time of a code grows
+with the periods in its window, so the saving is about 4 s a sample.
+
+worst_sample now screens in two passes. The first pass runs only the
+regulator deck of each seed (about 1.7 s of one core) and calibrates the
+model with that seed's trips, latencies and divider current and with the
+oscillator, replica and pump of one nominal run. The second pass runs the
+population's own computation on the 12 seeds with the lowest first-pass
+figure, and the worst of those is simulated on transistors. Against the
+full screening of section 7.7, the first pass of all 200 seeds ranked seed
+102 first and 48 second, as the full screening does, and its 12 lowest
+seeds hold 9 of the full screening's 12 lowest (seeds 45, 21, 173, 16, 57,
+144, 113 and 84 among them). The first pass of 200 seeds took 104 s of
+wall time on 6 cores, nominal run included.

@@ -132,6 +132,7 @@ T_REGULATOR_STOP = T_FAST_END + 0.5e-6
 FIRST_PERIOD_S   = 1 / 60e6
 WINDOW_PERIODS   = 3.6
 STEPS_PER_WINDOW = 300
+PERIOD_STEP      = 1.14
 
 
 def vpgm_pwl():
@@ -275,16 +276,22 @@ echo "regulator deck: done"
 """
 
 
-def oscillator_deck(header, netlist, vlogic, root=ROOT):
+def oscillator_deck(header, netlist, vlogic, root=ROOT, codes=CODES):
     order = deck_instances("oscillator", root)
     runs = [f"set period_guess = {FIRST_PERIOD_S:.6g}"]
-    for code in sorted(CODES, reverse=True):
+    previous = 16
+    for code in sorted(codes, reverse=True):
         levels = code_levels(code, vlogic)
         alters = "\n".join(f"alter vcode{bit} dc = {levels[bit]:.6g}" for bit in range(4))
+
+        # A skipped code stretches the period guess by one step of the code
+        # table for each code skipped.
+        stretch = PERIOD_STEP ** (previous - code - 1)
+        previous = code
         runs.append(f"""
 * code {code}
 {alters}
-let window_v = {WINDOW_PERIODS} * $period_guess
+let window_v = {WINDOW_PERIODS} * {stretch:.6g} * $period_guess
 set window = "$&window_v"
 set found = 0
 foreach attempt 1 2
@@ -482,8 +489,17 @@ SCALARS = ["trip_upper_v", "trip_lower_v", "latency_rise_s", "latency_fall_s",
            "divider_current_a", "replica_current_a"]
 
 
-def parse_printout(text):
-    """Figures of the sample deck. Raises on a missing or garbled figure."""
+DECK_SCALARS = {
+    "regulator":       ["trip_upper_v", "trip_lower_v", "latency_rise_s", "latency_fall_s",
+                        "divider_current_a"],
+    "oscillator":      [],
+    "operating_point": ["replica_current_a", "divider_ratio"],
+}
+
+
+def parse_printout(text, kinds=None, codes=CODES):
+    """Figures of the sample decks of kinds, with the frequencies of codes.
+    Raises on a missing or garbled figure."""
     values = {}
     for line in text.splitlines():
         line = line.strip()
@@ -494,32 +510,36 @@ def parse_printout(text):
             raise ValueError(f"garbled figure: {line}")
     if "sample deck: a trip or latency event was not found" in text:
         raise ValueError("a trip or latency event was not found")
-    for kind in DECKS:
+    kinds = list(DECKS) if kinds is None else list(kinds)
+    if "oscillator" not in kinds:
+        codes = []
+    for kind in kinds:
         if f"{kind.replace('_', ' ')} deck: done" not in text:
             raise ValueError(f"the {kind} deck did not reach its end")
 
-    missing = [name for name in SCALARS if name not in values]
-    missing += [f"frequency_code{code}_hz" for code in CODES
+    scalars = [name for kind in kinds for name in DECK_SCALARS[kind]]
+    missing = [name for name in scalars if name not in values]
+    missing += [f"frequency_code{code}_hz" for code in codes
                 if f"frequency_code{code}_hz" not in values]
     if missing:
         raise ValueError(f"figures missing: {', '.join(missing)}")
 
-    figures = {name: values[name] for name in SCALARS}
-    figures["frequency_hz"] = [values[f"frequency_code{code}_hz"] for code in CODES]
+    figures = {name: values[name] for name in scalars}
+    figures["frequency_hz"] = [values[f"frequency_code{code}_hz"] if code in codes else None
+                               for code in CODES]
 
     # sanity of signs and orders
-    if min(figures["frequency_hz"]) <= 0:
+    measured = [value for value in figures["frequency_hz"] if value is not None]
+    if measured and min(measured) <= 0:
         raise ValueError("an oscillator code did not run: " +
                          str(figures["frequency_hz"]))
-    if not figures["trip_upper_v"] > figures["trip_lower_v"] > 0:
+    if "regulator" in kinds and not figures["trip_upper_v"] > figures["trip_lower_v"] > 0:
         raise ValueError("trip points out of order")
     for name in ["latency_rise_s", "latency_fall_s", "divider_current_a",
                  "replica_current_a"]:
-        if figures[name] <= 0:
+        if name in figures and figures[name] <= 0:
             raise ValueError(f"{name} is not positive: {figures[name]}")
 
-    if "divider_ratio" not in values:
-        raise ValueError("figures missing: divider_ratio")
     for name in ["fb_at_7v_v", "divider_ratio", "replica_ratio"]:
         if name in values:
             figures[name] = values[name]
@@ -563,8 +583,10 @@ def write_spiceinit(folder):
         "set numdgt=10\nset ngbehavior=hsa\n")
 
 
-def characterise(folder, header=None, netlist=None, root=ROOT):
-    """Runs the sample decks in folder and returns their figures."""
+def characterise(folder, header=None, netlist=None, root=ROOT, kinds=None, codes=CODES,
+                 tag=""):
+    """Runs the sample decks of kinds (all by default) in folder, the
+    oscillator at codes, and returns their figures."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     header = header or os.environ.get("SIGNOFF_HEADER")
@@ -576,16 +598,21 @@ def characterise(folder, header=None, netlist=None, root=ROOT):
 
     printouts = []
     timing = {}
-    for kind, writer in DECKS.items():
-        deck = folder / f"{kind}.sp"
-        deck.write_text(writer(header, netlist, vlogic, root))
+    kinds = list(DECKS) if kinds is None else list(kinds)
+    for kind in kinds:
+        writer = DECKS[kind]
+        deck = folder / f"{kind}{tag}.sp"
+        if kind == "oscillator":
+            deck.write_text(writer(header, netlist, vlogic, root, codes))
+        else:
+            deck.write_text(writer(header, netlist, vlogic, root))
         start = time.monotonic()
-        text, cpu = run_ngspice(deck, folder / f"{kind}.log")
+        text, cpu = run_ngspice(deck, folder / f"{kind}{tag}.log")
         timing[f"{kind}_cpu_s"] = cpu
         timing[f"{kind}_wall_s"] = time.monotonic() - start
         printouts.append(text)
 
-    figures = parse_printout("\n".join(printouts))
+    figures = parse_printout("\n".join(printouts), kinds, codes)
     figures.update(timing)
     figures["cpu_s"] = sum(value for name, value in timing.items() if name.endswith("cpu_s"))
     return figures

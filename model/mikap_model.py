@@ -456,7 +456,7 @@ def lowest_holding_code(params):
     return None
 
 
-def calibrate(params, load_a=100e-6, settle_s=4e-6, timeout_s=30e-6):
+def calibrate(params, load_a=100e-6, settle_s=4e-6, timeout_s=30e-6, find_lowest_holding=True):
     """Runs mikap_cal against the macro from enable, then regulates at load_a
     after ready and takes the lowest and highest vpgm over the last 3 us."""
     macro = Macro(params)
@@ -526,7 +526,7 @@ def calibrate(params, load_a=100e-6, settle_s=4e-6, timeout_s=30e-6):
         ready_time_s        = ready_time,
         trials              = list(sequencer.trials),
         trial_records       = records,
-        lowest_holding_code = lowest_holding_code(params),
+        lowest_holding_code = lowest_holding_code(params) if find_lowest_holding else None,
     )
 
 

@@ -47,21 +47,79 @@ def netlist_with_buffer(folder, netlist):
 # One sample
 # ------------------------------------------------------------------------------
 
+class MissingFrequency(LookupError):
+    def __init__(self, code):
+        super().__init__(f"code {code} is not measured")
+        self.code = code
+
+
+class MeasuredFrequencies(list):
+    """Frequencies by code, None where the oscillator deck has not run yet."""
+
+    def __getitem__(self, code):
+        value = super().__getitem__(code)
+        if value is None:
+            raise MissingFrequency(code)
+        return value
+
+
+# The calibration starts at code 0 (precheck) and 15 (precharge), and its
+# first two trials test 7 and then 3 or 11. A later trial at code c is
+# followed by c - 1 or c + 1, which the same deck measures.
+FIRST_CODES = (0, 3, 7, 11, 15)
+
+
+def next_codes(code, measured):
+    return sorted({value for value in (code - 1, code, code + 1)
+                   if 0 <= value <= 15 and list.__getitem__(measured, value) is None})
+
+
+def calibrate_measuring(folder, header, netlist, params, blocks):
+    """The model's calibration, with each oscillator code measured on
+    transistors when the sequence first needs it."""
+    frequencies = MeasuredFrequencies(blocks["frequency_hz"])
+    params.frequency_hz = frequencies
+    cpu = 0.0
+    batch = 0
+    while True:
+        try:
+            return mikap_model.calibrate(params, load_a=FUSE_LOAD_A,
+                                         find_lowest_holding=False), cpu
+        except MissingFrequency as missing:
+            codes = next_codes(missing.code, frequencies)
+            batch += 1
+            if batch > 4 or not codes:
+                raise RuntimeError(f"the calibration still lacks code {missing.code}")
+            more = block_bench.characterise(folder, header, netlist, ROOT, kinds=["oscillator"],
+                                            codes=codes, tag=f"_batch{batch}")
+            cpu += more["cpu_s"]
+            for code in codes:
+                frequencies[code] = more["frequency_hz"][code]
+                blocks["frequency_hz"][code] = more["frequency_hz"][code]
+                blocks["ref_v"][code] = more["ref_v"][code]
+
+
 def screen_sample(folder, header, netlist, vcc):
-    """Block decks and pump characterisation, then the calibration."""
+    """Block decks and pump characterisation, then the calibration, with the
+    oscillator measured only at the codes that the calibration visits."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     started = time.monotonic()
     cpu_before = os.times()
 
-    blocks = block_bench.characterise(folder / "blocks", header,
-                                      netlist_with_buffer(folder, netlist), ROOT)
+    netlist_buffer = netlist_with_buffer(folder, netlist)
+    blocks = block_bench.characterise(folder / "blocks", header, netlist_buffer, ROOT,
+                                      codes=FIRST_CODES)
     pump = pump_bench.characterise(str(folder / "pump"), header, netlist, str(ROOT), vcc)
 
     # The calibration takes no noise figure, and the noise deck's own draws
     # would not match this sample's trips, so no noise run is made.
-    params = mikap_model.Parameters.from_figures(vcc, pump, blocks, None)
-    result = mikap_model.calibrate(params, load_a=FUSE_LOAD_A)
+    placeholder = dict(blocks, frequency_hz=[value or 1.0 for value in blocks["frequency_hz"]])
+    params = mikap_model.Parameters.from_figures(vcc, pump, placeholder, None)
+    result, more_cpu = calibrate_measuring(folder / "blocks", header, netlist_buffer,
+                                           params, blocks)
+    blocks["cpu_s"] += more_cpu
+    blocks["codes_measured"] = sum(value is not None for value in blocks["frequency_hz"])
 
     cpu_after = os.times()
     cpu = sum(getattr(cpu_after, name) - getattr(cpu_before, name)
@@ -95,6 +153,7 @@ def figures(sample):
         ("trip_lower_v", blocks["trip_lower_v"]),
         ("latency_rise_ns", blocks["latency_rise_s"] * 1e9),
         ("latency_fall_ns", blocks["latency_fall_s"] * 1e9),
+        ("codes_measured", blocks["codes_measured"]),
         ("f_code15_mhz", blocks["frequency_hz"][15] * 1e-6),
         ("f_code0_mhz", blocks["frequency_hz"][0] * 1e-6),
         ("replica_ua", blocks["replica_current_a"] * 1e6),

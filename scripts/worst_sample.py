@@ -15,11 +15,16 @@ ROOT = Path(os.environ.get("ROOT") or Path(__file__).resolve().parent.parent)
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "scripts"))
 
+import dataclasses
+
 import population
 from model import block_bench
+from model import mikap_model
+from model import pump_bench
 
 SEEDS = 200
 WORKERS = 4
+SHORTLIST = 12
 SETTLE_S = 2e-6
 REGULATION_S = 2e-6
 ENABLE_S = 1e-6
@@ -59,6 +64,38 @@ def screen(arguments):
     rows["divider_ratio"] = sample["blocks"]["divider_ratio"]
     rows["ref_v"] = sample["blocks"]["ref_v"]
     return seed, rows
+
+
+def regulator_sample(arguments):
+    """First pass: the sample's own comparator and divider, from the regulator deck."""
+    folder, header, netlist, seed = arguments
+    work = Path(folder) / f"seed{seed}"
+    work.mkdir(parents=True, exist_ok=True)
+    figures = block_bench.characterise(work, seeded_header(work, header, seed), netlist, ROOT,
+                                       kinds=["regulator"])
+    return seed, figures
+
+
+def first_pass_estimate(nominal, figures):
+    """The model's lowest vpgm with the sample's trips, latencies and divider
+    current, and the nominal oscillator, replica and pump."""
+    params = dataclasses.replace(
+        nominal,
+        trip_upper_v      = figures["trip_upper_v"],
+        trip_lower_v      = figures["trip_lower_v"],
+        latency_rise_s    = figures["latency_rise_s"],
+        latency_fall_s    = figures["latency_fall_s"],
+        divider_current_a = figures["divider_current_a"])
+    result = mikap_model.calibrate(params, load_a=population.FUSE_LOAD_A,
+                                   find_lowest_holding=False)
+    calibrated = bool(result.calibrated) and math.isfinite(result.vpgm_min_v)
+    return (1 if calibrated else 0, result.vpgm_min_v if calibrated else 0.0)
+
+
+def shortlist(estimates, count):
+    """Seeds of the count lowest first-pass figures; an uncalibrated one first."""
+    ranked = sorted(estimates.items(), key=lambda item: (item[1][0], item[1][1], item[0]))
+    return [seed for seed, _ in ranked[:count]]
 
 
 def worst(results):
@@ -203,8 +240,27 @@ def main():
     seeds = int(os.environ.get("WORST_SAMPLE_SEEDS", SEEDS))
     started = time.monotonic()
 
-    # screening, one single-threaded ngspice a worker
-    jobs = [(folder / "screen", header, netlist, vcc, seed) for seed in range(1, seeds + 1)]
+    # nominal blocks and pump, mismatch off as the corner's header has it
+    nominal_folder = folder / "nominal"
+    nominal_folder.mkdir(parents=True, exist_ok=True)
+    netlist_buffer = population.netlist_with_buffer(nominal_folder, netlist)
+    nominal_blocks = block_bench.characterise(nominal_folder / "blocks", header,
+                                              netlist_buffer, ROOT)
+    nominal_pump = pump_bench.characterise(str(nominal_folder / "pump"), header, netlist,
+                                           str(ROOT), vcc)
+    nominal = mikap_model.Parameters.from_figures(vcc, nominal_pump, nominal_blocks, None)
+
+    # first pass, every seed's regulator deck, one single-threaded ngspice a worker
+    jobs = [(folder / "first", header, netlist_buffer, seed) for seed in range(1, seeds + 1)]
+    with ProcessPoolExecutor(max_workers=WORKERS) as pool:
+        first = dict(pool.map(regulator_sample, jobs))
+    estimates = {seed: first_pass_estimate(nominal, figures) for seed, figures in first.items()}
+    chosen = shortlist(estimates, SHORTLIST)
+    print(f"first pass: lowest estimates " + ", ".join(
+        f"seed {seed} {estimates[seed][1]:.4f} V" for seed in chosen))
+
+    # second pass, the population's own computation on the shortlist
+    jobs = [(folder / "screen", header, netlist, vcc, seed) for seed in chosen]
     with ProcessPoolExecutor(max_workers=WORKERS) as pool:
         results = list(pool.map(screen, jobs))
     for seed, rows in results:
@@ -213,6 +269,8 @@ def main():
     seed, rows = worst(results)
     screen_wall = time.monotonic() - started
     print(f"screened_seeds = {seeds}")
+    print(f"shortlist_seeds = {len(chosen)}")
+    print(f"first_pass_rank = {chosen.index(seed) + 1}")
     print(f"screen_workers = {WORKERS}")
     print(f"screen_wall_s = {screen_wall:.1f}")
     print(f"seed = {seed}")
