@@ -1322,6 +1322,6 @@ population's own computation on the 12 seeds with the lowest first-pass
 figure, and the worst of those is simulated on transistors. Against the
 full screening of section 7.7, the first pass of all 200 seeds ranked seed
 102 first and 48 second, as the full screening does, and its 12 lowest
-seeds hold 9 of the full screening's 12 lowest (seeds 45, 21, 173, 16, 57,
-144, 113 and 84 among them). The first pass of 200 seeds took 104 s of
+seeds hold 10 of the full screening's 12 lowest (all but seeds 176 and
+89). The first pass of 200 seeds took 104 s of
 wall time on 6 cores, nominal run included.
