@@ -67,9 +67,12 @@ xdriveen  pump_en_in 0 0 vlogic vlogic pump_en  sky130_fd_sc_hd__buf_2
 * ------------------------------------------------------------------------------
 * Comparator flags
 * ------------------------------------------------------------------------------
-* above is high from 0.35 to 0.5 us, at code 15. over stays low.
+* above is high from 0.35 to 0.5 us, at code 15, for the gate test. It is
+* high again from 0.55 us on, so the clock buffers stand still while the
+* sweep times the ring, which keeps the 30-sample runs short. over stays low.
 
-vabove    above_source   0  pwl(0 0 0.35u 0 0.3505u {vdd} 0.5u {vdd} 0.5005u 0)
+vabove    above_source   0  pwl(0 0 0.35u 0 0.3505u {vdd} 0.5u {vdd} 0.5005u 0
++                               0.55u 0 0.5505u {vdd})
 rabove    above_source   above  500
 vover     over_source    0  0
 rover     over_source    over   500

@@ -67,12 +67,16 @@ set num_threads=1
 save vpgm en vcc_source vvcc_meas#branch vrep_meas#branch
 tran 1n 10u 0 2n
 
-* A level never reached leaves t_low at the end of the run, so the figure
-* fails the budget instead of keeping a stale value.
+* A level never reached after enable falls leaves t_low at the end of the
+* run, so the figure fails the budget instead of keeping a stale value. vpgm
+* must still hold its 7.0 V start when enable falls.
 let t_low = 10e-6
 let half = 0.5 * v(vcc_source)[0]
 meas tran t_fall when v(en)=$&half fall=1
-meas tran t_low  when v(vpgm)=0.5 fall=1
+meas tran vpgm_at_fall find v(vpgm) at=$&t_fall
+if vpgm_at_fall ge 6.5
+  meas tran t_low when v(vpgm)=0.5 fall=1 td=$&t_fall
+end
 let t_discharge_us = (t_low - t_fall) * 1e6
 
 meas tran ivcc_off  avg vvcc_meas#branch from=9u   to=10u
@@ -82,6 +86,7 @@ let ivcc_off_ua     = ivcc_off * 1e6
 let ireplica_ua     = irep_on * 1e6
 let ireplica_off_na = irep_off * 1e9
 
+echo "vpgm_at_fall_v = $&vpgm_at_fall"
 echo "t_discharge_us = $&t_discharge_us"
 echo "ivcc_off_ua = $&ivcc_off_ua"
 echo "ireplica_ua = $&ireplica_ua"

@@ -104,3 +104,156 @@ precheck that sees reached high (a stuck comparator or vref at 0 V), or a
 recharge that does not reach the trip point within 40 cycles, raises
 cal_error and drops pump_en. Enable low drops pump_en and replica_en at once
 and discharges vpgm.
+
+The timing of one pass follows from the counts. The precheck takes 1.0 us,
+the precharge about 1.3 to 1.6 us, each trial about 1.8 to 2.0 us and the
+lock about 1.2 us, so ready rises 9.4 to 9.9 us after enable at the three
+corners (table 5.1).
+
+5. Electrical characteristics
+=============================
+
+5.1 Rows of the specification and of the project
+-------------------------------------------------
+
+The table below lists every row that the sign-off judges, with its limit
+and its figure at each corner. The source column says where the figure
+comes from: the whole circuit on the extracted pump core (extracted), a
+block on its hand-written schematic (schematic), the Python model (model),
+the model with each mismatch sample's blocks on transistors (model,
+transistor blocks), or the logic tools. A row with samples gives the worst
+sample, or the range where the limit has two sides. A row judged at fewer
+corners than three is blank at the others. The figures come from
+RUN_NAME.
+
+.. include:: datasheet_characteristics.rst
+
+Rows that are not met stand in signoff/pending with their reasons and are
+repeated here: logic_bench (3 failed checks of the cocotb bench, section
+6.3), and the project's own figures replica_crossings,
+oscillator_step_crossings and pump_core_area, which are judged outside the
+sign-off corners or against the architecture's budget.
+
+6. Calibration
+==============
+
+6.1 Population at 3.0 V, slow, -10 C
+------------------------------------
+
+Each of 200 mismatch samples (seeds 1 to 200) runs its comparator, divider,
+replica and oscillator on transistors, in the whole circuit's instance order
+so that each block gets the draws that it has in the whole circuit at the
+same seed, and the model then calibrates the sample and regulates it at
+100 uA. The histogram shows the lowest vpgm after ready of each sample
+(RUN_NAME).
+
+.. image:: population_vpgm.png
+
+POPULATION_TEXT
+
+6.2 Worst sample on transistors
+-------------------------------
+
+WORST_TEXT
+
+6.3 Trial resolution
+--------------------
+
+A trial passes when vpgm crosses the upper trip point during LOOK. The
+code-15 recharge overshoot has drained before LOOK at every corner, because
+the clock is gated while above is high and vpgm then falls at the full
+replica current. A code within a few uA of the replica can still pass on its
+own packet ripple. The model finds that the largest shortfall that still
+passes is 2.0 uA at tt, 0.25 uA at slow_cold and 4.25 uA at fast_hot,
+against a replica that exceeds the fuse load by 23.5, 12.3 and 37.3 uA
+(Mikap design notes, section 6.5), so a code locked this way still holds
+the fuse. The cocotb logic bench lists two such parts as misses: its fast
+part locks code 1, which is 0.42 uA short, and a part whose code 3 is 1 uA
+short locks code 3. Both keep vpgm above 6.8 V at the fuse load.
+
+7. Model
+========
+
+7.1 Pump law
+------------
+
+The model (model/mikap_model.py) holds the Dickson law with the stage
+parasitics,
+
+  Vpgm = Vin + N (alpha vcc - V_drive) - (N+1) Vd - N alpha I / (f C)
+
+with N = 4, Vd = Vd(100 uA) + r_d (I - 100 uA), C the stage capacitance of
+both branches from the MIM area at the corner, and alpha, Vd and r_d fitted
+to four points at which the transistor pump's output is held by a source.
+The table gives the fit at each corner (model bench, RUN_NAME).
+
+FIT_TABLE
+
+The circuit departs from the ideal law (N+1) vcc - N I / (f C) mainly in
+its open-circuit voltage. The parasitics at each pumping node take 10 to
+15% of the plate swing (alpha), and the five diodes drop 1.7 to 2.3 V
+together, so the open-circuit vpgm is 3.2 to 4.1 V lower than (N+1) vcc.
+The output resistance is lower than N / (f C) by alpha, because the same
+parasitics hold charge, and the diodes add about 1.1 kOhm.
+
+7.2 Model against the transistors
+---------------------------------
+
+The figure shows the model's unregulated vpgm at 100 uA against the code
+(top) and against the load at the fit frequencies (bottom), with the
+transistor chain (oscillator, clock buffers, enable switch and extracted
+pump core, 100 uA into 50 pF, no regulation) at the calibrated code and the
+next code up, which the fit did not use, and the fit points themselves.
+
+.. image:: model_vs_transistors.png
+
+AGREEMENT_TABLE
+
+7.3 Ripple
+----------
+
+The ripple law adds the packet of one edge, I / (2 f Cload), the droop over
+the loop delay (the comparator's falling latency on the regulation ramp and
+half a clock period), the overshoot over the rising latency and the
+hysteresis referred to vpgm. It is a bound, because the packet and the
+droop peak at different times. The model's macro, which steps the packets
+at the gated edges, gives the ripple that the model expects.
+
+RIPPLE_TABLE
+
+7.4 Comparator noise
+--------------------
+
+The comparator's noise is an estimate from .noise at its operating point
+3 mV under the lower trip, integrated from 1 kHz to 10 GHz at the first
+stage's output and referred to vpgm by that stage's gain. ngspice has no
+periodic noise analysis, so the clocked loop's own noise is not simulated.
+
+NOISE_TABLE
+
+Six times the rms estimate stays within the 20 mV hysteresis at vpgm, so
+noise alone cannot toggle the comparator.
+
+7.5 Trim word
+-------------
+
+The model programs a 32-bit trim word at the locked code, one 100 uA pulse
+of 3 us a bit, the longest zap pulse in section II of Self-adjusting Fast
+Trim and Trim Verification Solution for Hi-sensitive Integrated Sensor
+Circuit, with the load off for 1 us between bits. A word takes 128 us.
+
+TRIM_TABLE
+
+8. Supply current
+=================
+
+SUPPLY_TEXT
+
+9. Area
+=======
+
+AREA_TEXT
+
+.. image:: pump_core_layout.png
+
+.. image:: mikap_cal_layout.png

@@ -30,8 +30,11 @@ yet.
        hysteresis (160 mV at fast_hot), with the loop latency under half a
        period.
      - ripple row on the regulation bench at every corner, on the extracted
-       core (review finding V4 below). The model's ripple law is not built
-       yet (pending).
+       core (review finding V4 below). The model bench prints the ripple law
+       and the model's own regulated ripple at every corner beside it (Mikap
+       design notes, section 6); the law adds its terms as worst cases and
+       reads 213 mV at fast_hot, against 154 mV from the model's macro and
+       143 mV on the extracted whole circuit, so no row is set on the law.
    * - R2
      - Device stress. Stage 3 MIM sees 5.1 V and stage 4 6.2 V at fast_hot,
        and interior diodes 2 Vphi - Vd = 6.1 V, against 5.0 V and the 5.5 V of
@@ -72,22 +75,27 @@ yet.
      - pump bench at slow_cold and 152 uA (runs/pump_slow_cold_code15.txt):
        vpgm 8.96 V at 70 MHz and 9.44 V at 89 MHz, the oscillator bench's
        code 15 at slow_cold, against the 7.0 V trip (schematic). The
-       population rows are not built yet (pending).
+       rows population_vpgm and population_calibrated (200 model samples at
+       slow_cold with each sample's comparator, divider, replica and
+       oscillator on transistors) and worst_sample (the lowest of them on the
+       whole circuit with the logic).
    * - R5
      - The comparator flag is high for only 0 to 55 ns a regulation cycle, so
        the 10 MHz synchroniser misses it and good parts raise cal_error.
      - serious
      - level_down holds a set-reset latch that the comparator sets and
        reached_clear clears.
-     - regulator bench (latch_ok with a 5 ns pulse), regulation bench. The
-       cocotb logic bench with 20 ns pulses is not built yet (pending).
+     - regulator bench (latch_ok with a 5 ns pulse), regulation bench, and
+       the 20 ns pulse case of the cocotb logic bench (logic_bench).
    * - R6
      - A lock after failing trials starts from a sagged vpgm, ready comes at
        15.5 us at fast_hot, and a code that stops just short of the trip hangs.
      - serious
      - Every trial and the lock start with a code-15 recharge to the trip
        point, with a 40-cycle timeout that raises cal_error.
-     - ready_time row, Icarus sequence test (pump too weak).
+     - ready_time row, Icarus sequence test (pump too weak), the cocotb logic
+       bench's code short of the replica case, which misses 2 checks
+       (section 1.5 of the Mikap design notes, pending).
    * - R7
      - A broken loop. With vref open or a divider leg open, code 15 runs on
        and vpgm reaches about 12 V at fast_hot. With vref at 0 V every trial
@@ -107,13 +115,17 @@ yet.
        With the divider's upper leg open, rows divider_open_vpgm_peak,
        divider_open_mim_stress, divider_open_diode_stress and
        divider_open_drain_stress on the divider_open bench at every corner.
+       The comparator stuck high and vref at 0 V cases of the cocotb logic
+       bench.
    * - R8
      - A trial cannot tell codes apart, because the replica drains 50 pF at
        only 2.8 mV/us.
      - rejected
      - None. 142 uA on 50 pF drains 2.8 mV/ns, so a 14% shortfall of 120 uA
        loses 0.34 V/us and shows within 1 us.
-     - regulation bench
+     - regulation bench. The model prints the largest shortfall that still
+       passes a trial (2.0 uA at tt, 0.25 uA at slow_cold, 4.25 uA at
+       fast_hot), all well within the replica's margin over the fuse load.
    * - R9
      - Precharge overshoots by whole packets, because the 20 ns latency
        exceeds the 14 ns period of code 15 at fast_hot. The peak is about
@@ -137,7 +149,12 @@ yet.
        overshoot decays, then reached is released, and only a crossing in the
        last 5 cycles passes the trial.
      - Icarus sequence test (locked code within one of the lowest holding code,
-       vpgm above 6.9 V with the fuse load), regulation bench
+       vpgm above 6.9 V with the fuse load), regulation bench. The model shows
+       that the recharge overshoot has drained before the LOOK window at every
+       corner (Mikap design notes, section 6), and the cocotb logic bench's
+       nominal, fast and slow parts and code short of the replica case hold
+       it; a code within about 1 uA of the replica can still pass on its own
+       packet ripple, which the fast part and that case list as misses.
    * - S2
      - Nothing clears the reached latch before precharge, so a second enable,
        or a latch that powers up set, ends in cal_error.
@@ -145,8 +162,8 @@ yet.
      - reached_clear is high in reset and while enable is low, and is released
        one cycle into precharge.
      - Icarus reset test (reset values), Icarus sequence test (latch set at
-       power-up, second enable). The cocotb logic bench is not built yet
-       (pending).
+       power-up, second enable), and the same cases in the cocotb logic
+       bench.
 
 2. Review of the first whole-circuit landing
 ============================================
