@@ -8,7 +8,11 @@ pump clock, an overvoltage sense on a string of its own stops the clock if
 the loop breaks, and a calibration block in SystemVerilog picks, on each part
 at enable, the lowest oscillator code that holds regulation against an
 on-chip replica of the fuse current. The pump core is drawn, and the whole
-circuit is judged on its extraction.
+circuit is judged on its extraction. A Python model, whose parameters come
+from block simulations at each corner, carries the 200-sample mismatch
+population and the long records. The datasheet (doc/datasheet.rst) gives
+the pins, the operating conditions, every row with its figure at each
+corner, the calibration sequence, the model and the area.
 
 ## 1. Block diagram
 
@@ -49,8 +53,10 @@ capacitor, Mikap design notes, section 2.3), and every other cell from its
 hand-written schematic with estimated wire loads. The corners are tt (3.3 V,
 27 C), slow_cold (ss, 3.0 V, -10 C, MIM low, res high) and fast_hot (ff,
 3.6 V, 90 C, MIM high, res low). Rows of the specification that are not met
-or not built stand in signoff/pending. Only the logic bench of section 2.5 runs
-against the model.
+stand in signoff/pending. The population, the model's own rows and the
+cocotb logic bench come from the Python model (section 2.4).
+
+MAIN_TABLE
 
 ### 2.1 Whole circuit
 
@@ -144,7 +150,30 @@ The picture is drawn from the GDS by `make layout-png`. Branch a lies left
 of the axis and branch b is its mirror image, each with its diode column at
 the axis, its 26 capacitor units in seven rows and its drivers outside.
 
-### 2.4 Calibration logic
+### 2.4 Model and population at slow_cold
+
+Each mismatch sample at 3.0 V, ss, -10 C runs its comparator, divider,
+replica and oscillator on transistors in the whole circuit's instance order,
+so that they get the whole circuit's draws at the same seed, and the model
+then calibrates the sample at 100 uA (Mikap design notes, section 7). The
+table gives the figures of one run of `signoff sim signoff/mikap.toml
+worst_sample --corner slow_cold` on 1a57b8d, which screens seeds 1 to 200 with the
+population's computation and then runs the whole circuit with the logic at
+the worst seed (extracted pump core).
+
+| Row | Limit | Result | Source |
+|---|---|---|---|
+| population_calibrated | every sample calibrates | 200 of 200 | model, 200 seeds of the screening |
+| population_vpgm | at least 6.8 V, every sample | 6.8937 V at seed 102 (mean 6.9414 V, sigma 18.8 mV) | model, 200 seeds of the screening |
+| worst_sample | at least 6.8 V | 6.8798 V at seed 102, code 7, ready 9.82 us | whole circuit on transistors with the logic |
+
+The population bench itself was run for seeds 1 to 40 (lowest 6.9047 V at
+seed 21, all calibrated), with the same figures as the screening. The
+screening took 2,260 s of wall time on 3 cores and the whole-circuit run
+908 s of one core. A sample costs about 28 s of one core, so the two benches
+together need about 3.4 hours of one core, about 25 minutes on 8 cores.
+
+### 2.5 Calibration logic
 
 The logic rows come from `signoff sim signoff/mikap.toml logic_bench --corner
 tt` and `signoff sim signoff/mikap.toml logic_flow --corner tt` at
@@ -165,7 +194,7 @@ figures.
 
 The picture is drawn from the flow's final GDS by `make flow-png`.
 
-### 2.5 Logic bench
+### 2.6 Logic bench
 
 The cocotb bench (tests/logic/cocotb) runs mikap_cal in Icarus against the
 model's macro, stepped every 2 ns, with the part parameters of
@@ -197,7 +226,7 @@ trial passes (Mikap design notes, section 1.5). Both parts still hold vpgm
 above 6.8 V at the fuse load, and the logic_bench row stays in
 signoff/pending.
 
-### 2.6 Regulation at tt
+### 2.7 Regulation at tt
 
 ![vpgm, ready and the code at tt](doc/regulation_tt.png)
 
@@ -208,29 +237,6 @@ cycles. The code then steps through the code-15 recharges and the trials 7,
 3, 5 and 4, code 4 is locked, and ready rises 9.5 us after enable, with vpgm
 already within 2% of its average. The fuse load of 100 uA is applied from
 then on.
-
-### 2.5 Population at slow_cold
-
-Each mismatch sample at 3.0 V, ss, -10 C runs its comparator, divider,
-replica and oscillator on transistors in the whole circuit's instance order,
-so that they get the whole circuit's draws at the same seed, and the model
-then calibrates the sample at 100 uA (Mikap design notes, section 7). The
-table gives the figures of one run of `signoff sim signoff/mikap.toml
-worst_sample --corner slow_cold` on 1a57b8d, which screens seeds 1 to 200 with the
-population's computation and then runs the whole circuit with the logic at
-the worst seed (extracted pump core).
-
-| Row | Limit | Result | Source |
-|---|---|---|---|
-| population_calibrated | every sample calibrates | 200 of 200 | model, 200 seeds of the screening |
-| population_vpgm | at least 6.8 V, every sample | 6.8937 V at seed 102 (mean 6.9414 V, sigma 18.8 mV) | model, 200 seeds of the screening |
-| worst_sample | at least 6.8 V | 6.8798 V at seed 102, code 7, ready 9.82 us | whole circuit on transistors with the logic |
-
-The population bench itself was run for seeds 1 to 40 (lowest 6.9047 V at
-seed 21, all calibrated), with the same figures as the screening. The
-screening took 2,260 s of wall time on 3 cores and the whole-circuit run
-908 s of one core. A sample costs about 28 s of one core, so the two benches
-together need about 3.4 hours of one core, about 25 minutes on 8 cores.
 
 ## 3. Use
 
