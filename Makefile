@@ -10,7 +10,7 @@ RTL     := rtl/mikap_cal.sv
 VVP     := $(BUILD)/rtl/mikap_cal_cosim.vvp
 
 .PHONY: all rtl gds extracted layout-png run check check-pump-core logic-reset logic-sequence \
-        test-model test-logic flow flow-png logic-bench venv clean
+        test-model test-logic flow flow-png logic-bench venv datasheet clean
 
 all: rtl
 
@@ -114,6 +114,20 @@ check-pump-core: extracted
 
 test-model:
 	python3 -m unittest discover -s tests/model
+	python3 -m unittest discover -s tests/doc
+
+# ------------------------------------------------------------------------------
+# Datasheet
+# ------------------------------------------------------------------------------
+# Tables and plots from the last sign-off run of the macro (make check).
+
+SIGNOFF_RUN := $(BUILD)/signoff/mikap
+RUN_NAME    ?= the last make check
+
+datasheet: $(VENV)/installed
+	python3 scripts/datasheet_tables.py $(CONFIG) $(SIGNOFF_RUN)/spec/values.csv \
+	    "$(RUN_NAME)" > doc/datasheet_characteristics.rst
+	$(VENV)/bin/python scripts/datasheet_plots.py $(SIGNOFF_RUN) doc
 
 clean:
 	rm -rf $(BUILD)

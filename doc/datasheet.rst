@@ -124,7 +124,7 @@ the model with each mismatch sample's blocks on transistors (model,
 transistor blocks), or the logic tools. A row with samples gives the worst
 sample, or the range where the limit has two sides. A row judged at fewer
 corners than three is blank at the others. The figures come from
-RUN_NAME.
+the fresh-clone ``.ci/run`` of revision 3c7168f.
 
 .. include:: datasheet_characteristics.rst
 
@@ -145,11 +145,18 @@ replica and oscillator on transistors, in the whole circuit's instance order
 so that each block gets the draws that it has in the whole circuit at the
 same seed, and the model then calibrates the sample and regulates it at
 100 uA. The histogram shows the lowest vpgm after ready of each sample
-(RUN_NAME).
+(the fresh-clone ``.ci/run`` of revision 3c7168f).
 
 .. image:: population_vpgm.png
 
-POPULATION_TEXT
+All 200 samples calibrate (population_calibrated), and the lowest vpgm
+after ready at 100 uA lies between 6.893 V (seed 102) and 6.992 V, with a
+mean of 6.941 V and a sigma of 18.6 mV (population_vpgm, at least 6.8 V).
+The samples lock code 4 (1 sample), 5 (3), 6 (41), 7 (114), 8 (37) and 9
+(4), and raise ready 9.65 to 9.95 us after enable. Each sample measures the
+oscillator only at the codes that the calibration visits (8 of 16). A sample
+takes about 26 s of one core, so the 200 samples take about 88 minutes of
+one core.
 
 6.2 Worst sample on transistors
 -------------------------------
@@ -185,9 +192,19 @@ parasitics,
 with N = 4, Vd = Vd(100 uA) + r_d (I - 100 uA), C the stage capacitance of
 both branches from the MIM area at the corner, and alpha, Vd and r_d fitted
 to four points at which the transistor pump's output is held by a source.
-The table gives the fit at each corner (model bench, RUN_NAME).
+The table gives the fit at each corner (model bench, the fresh-clone ``.ci/run`` of revision 3c7168f).
 
-FIT_TABLE
+============================  =========  =========  =========
+Figure (model fit)            tt         slow_cold  fast_hot
+============================  =========  =========  =========
+C, both branches              3.996 pF   3.526 pF   4.494 pF
+alpha                         0.880      0.855      0.899
+Vd at 100 uA                  0.415 V    0.454 V    0.337 V
+r_d                           221 Ohm    217 Ohm    240 Ohm
+Vin drop, V_drive             28, 2 mV   25, 2 mV   34, 2 mV
+Open-circuit vpgm at 100 uA   12.80 V    10.95 V    14.81 V
+Largest residual of the fit   0.35 mV    0.33 mV    3.2 mV
+============================  =========  =========  =========
 
 The circuit departs from the ideal law (N+1) vcc - N I / (f C) mainly in
 its open-circuit voltage. The parasitics at each pumping node take 10 to
@@ -207,7 +224,20 @@ next code up, which the fit did not use, and the fit points themselves.
 
 .. image:: model_vs_transistors.png
 
-AGREEMENT_TABLE
+The table gives the comparison that the row model_agreement judges, the
+largest difference at each corner against 250 mV (model bench). The ideal
+column is the law with Vd = 0 and alpha = 1 at the same C and frequency.
+
+===========  ====  ==========  ==========  ==========  ==========
+Corner       Code  Model       Chain       Error       Ideal
+===========  ====  ==========  ==========  ==========  ==========
+tt           4     8.925 V     8.898 V     27 mV       12.09 V
+tt           5     9.399 V     9.363 V     35 mV       12.63 V
+slow_cold    7     8.089 V     8.074 V     15 mV       11.65 V
+slow_cold    8     8.429 V     8.410 V     20 mV       12.06 V
+fast_hot     1     9.762 V     9.735 V     27 mV       12.37 V
+fast_hot     2     10.366 V    10.327 V    39 mV       13.05 V
+===========  ====  ==========  ==========  ==========  ==========
 
 7.3 Ripple
 ----------
@@ -219,7 +249,24 @@ hysteresis referred to vpgm. It is a bound, because the packet and the
 droop peak at different times. The model's macro, which steps the packets
 at the gated edges, gives the ripple that the model expects.
 
-RIPPLE_TABLE
+The table compares the law and the macro with the regulation bench on the
+extracted whole circuit (all at 100 uA, 50 pF).
+
+=============================  =========  =========  =========
+Ripple at 100 uA               tt         slow_cold  fast_hot
+=============================  =========  =========  =========
+Law (model)                    159.7 mV   122.5 mV   213.3 mV
+Packet term                    65.2 mV    40.3 mV    96.8 mV
+Droop term                     71.4 mV    55.2 mV    94.2 mV
+Macro (model)                  113.7 mV   72.5 mV    153.9 mV
+Regulation bench (extracted)   99.7 mV    95.2 mV    142.9 mV
+=============================  =========  =========  =========
+
+The law is above the 200 mV limit at fast_hot because it adds its terms as
+worst cases, so no row is set on it. The model's calibrated regulation at
+100 uA stays between 6.915 and 7.028 V at tt, 6.948 and 7.020 V at
+slow_cold, and 6.899 and 7.053 V at fast_hot (rows model_vpgm_min and
+model_vpgm_max).
 
 7.4 Comparator noise
 --------------------
@@ -229,7 +276,19 @@ The comparator's noise is an estimate from .noise at its operating point
 stage's output and referred to vpgm by that stage's gain. ngspice has no
 periodic noise analysis, so the clocked loop's own noise is not simulated.
 
-NOISE_TABLE
+===============================  =========  =========  =========
+Estimate from .noise             tt         slow_cold  fast_hot
+===============================  =========  =========  =========
+Noise at vpgm, rms               1.06 mV    1.04 mV    1.17 mV
+Divider resistors' share, rms    0.33 mV    0.33 mV    0.35 mV
+Gain from vpgm to the stage      1.60       1.47       1.58
+Fully-on switches left out       3          4          3
+===============================  =========  =========  =========
+
+ngspice reads nan for the noise of a fully-on g5v0d10v5 switch, so those
+switches are left out of the root sum and counted. The divider's
+res_high_po units make thermal noise in the same run, which the row
+model_noise_divider checks.
 
 Six times the rms estimate stays within the 20 mV hysteresis at vpgm, so
 noise alone cannot toggle the comparator.
@@ -242,17 +301,50 @@ of 3 us a bit, the longest zap pulse in section II of Self-adjusting Fast
 Trim and Trim Verification Solution for Hi-sensitive Integrated Sensor
 Circuit, with the load off for 1 us between bits. A word takes 128 us.
 
-TRIM_TABLE
+=======================================  =========  =========  =========
+Trim word at the locked code (model)     tt         slow_cold  fast_hot
+=======================================  =========  =========  =========
+Lowest vpgm over the 32 pulses           6.913 V    6.942 V    6.902 V
+Highest vpgm over the 32 pulses          7.045 V    7.021 V    7.072 V
+Time to program the word                 128 us     128 us     128 us
+=======================================  =========  =========  =========
+
+The model bench prints the lowest and highest vpgm of each pulse
+(trim_pulseNN_min_v and trim_pulseNN_max_v), and the rows
+trim_word_vpgm_min and trim_word_vpgm_max judge the word at slow_cold and
+fast_hot.
 
 8. Supply current
 =================
 
-SUPPLY_TEXT
+The regulation bench draws 0.972 mA from vcc at tt on the extracted whole
+circuit with the 100 uA fuse load (row supply_current, at most 2.2 mA;
+stretch 1.2 mA). The table breaks it down by block. It is an estimate, from
+block benches of the same run and the pump law, because the macro has one
+vcc pin.
+
+==========================================  ==========  =====================================
+Part at tt                                  Current     Source
+==========================================  ==========  =====================================
+Pump, (N+1)(100 uA + 14.4 uA) from vin      0.572 mA    pump law, divider current of the model bench
+Comparator                                  0.112 mA    comparator bench
+Oscillator ring and bias, code 15           0.047 mA    oscillator bench
+Clock buffers at code 4                     0.049 mA    oscillator bench at code 15 (0.200 mA), scaled by f(4)/f(15)
+Plate parasitics, drivers and the rest      0.192 mA    remainder of the total
+Total                                       0.972 mA    regulation bench, extracted
+==========================================  ==========  =====================================
+
+With enable low the supply draws 0.028 uA at 3.3 V and 90 C on the fast
+corner (row off_current, at most 2 uA).
 
 9. Area
 =======
 
-AREA_TEXT
+The pump core is drawn (layout/pump_core.tcl) and takes 58,796 um2
+(312.7 x 188.1 um) by LVS of its own configuration, against the
+architecture's budget of 40,000 um2, which is not met. The logic mikap_cal
+takes a core of 4,723 um2 (213 cells) in the stock OpenROAD flow. The other
+analog blocks are not drawn, so the macro's area is not known.
 
 .. image:: pump_core_layout.png
 
