@@ -105,10 +105,11 @@ recharge that does not reach the trip point within 40 cycles, raises
 cal_error and drops pump_en. Enable low drops pump_en and replica_en at once
 and discharges vpgm.
 
-The timing of one pass follows from the counts. The precheck takes 1.0 us,
-the precharge about 1.3 to 1.6 us, each trial about 1.8 to 2.0 us and the
-lock about 1.2 us, so ready rises 9.4 to 9.9 us after enable at the three
-corners (table 5.1).
+A pass runs five code-15 recharges, four HOLD and LOOK windows of 1.3 us
+and the 0.8 us lock, so its length is set mostly by the counts. On the
+extracted whole circuit ready rises 9.42 to 9.82 us after enable at the
+three corners (row ready_time, section 5.1), and over the 200 mismatch
+samples of the model at slow_cold 9.65 to 9.95 us.
 
 5. Electrical characteristics
 =============================
@@ -124,7 +125,7 @@ the model with each mismatch sample's blocks on transistors (model,
 transistor blocks), or the logic tools. A row with samples gives the worst
 sample, or the range where the limit has two sides. A row judged at fewer
 corners than three is blank at the others. The figures come from
-the fresh-clone ``.ci/run`` of revision 3c7168f.
+the fresh-clone ``.ci/run`` of revision d3b298e.
 
 .. include:: datasheet_characteristics.rst
 
@@ -145,7 +146,7 @@ replica and oscillator on transistors, in the whole circuit's instance order
 so that each block gets the draws that it has in the whole circuit at the
 same seed, and the model then calibrates the sample and regulates it at
 100 uA. The histogram shows the lowest vpgm after ready of each sample
-(the fresh-clone ``.ci/run`` of revision 3c7168f).
+(the fresh-clone ``.ci/run`` of revision d3b298e).
 
 .. image:: population_vpgm.png
 
@@ -161,7 +162,26 @@ one core.
 6.2 Worst sample on transistors
 -------------------------------
 
-WORST_TEXT
+worst_sample screens every seed's regulator deck, runs the population's
+computation on the 12 seeds with the lowest first figure, and simulates the
+lowest of those on the whole circuit with the logic in d_cosim and the
+extracted pump core (Mikap design notes, sections 7.8 and 7.9). In the
+same run this was seed 102, also the population's worst sample. The table
+compares the transistors with the model for it.
+
+=============================  ===========  ===========
+Seed 102 at slow_cold          Model        Transistors
+=============================  ===========  ===========
+Locked code                    7            7
+Ready after enable             9.75 us      9.82 us
+Lowest vpgm after ready        6.893 V      6.880 V
+Highest vpgm after ready       6.966 V      6.976 V
+=============================  ===========  ===========
+
+The whole circuit read the screened sample's divider ratio to ten digits
+(0.1715505305), so its draws are the sample's. The model reads the lowest
+vpgm 13 mV high, and the worst sample keeps 80 mV above the specification's
+6.8 V on transistors.
 
 6.3 Trial resolution
 --------------------
@@ -192,7 +212,7 @@ parasitics,
 with N = 4, Vd = Vd(100 uA) + r_d (I - 100 uA), C the stage capacitance of
 both branches from the MIM area at the corner, and alpha, Vd and r_d fitted
 to four points at which the transistor pump's output is held by a source.
-The table gives the fit at each corner (model bench, the fresh-clone ``.ci/run`` of revision 3c7168f).
+The table gives the fit at each corner (model bench, the fresh-clone ``.ci/run`` of revision d3b298e).
 
 ============================  =========  =========  =========
 Figure (model fit)            tt         slow_cold  fast_hot

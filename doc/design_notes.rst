@@ -124,6 +124,20 @@ the replica draws 16 to 37 uA more than the fuse. The logic is not changed,
 the two cases stay in the bench as listed misses, and the logic_bench row
 stays open in the pending list.
 
+Three longer trial windows were tried in the model, which runs the same
+sequence as mikap_cal (runs/trial_window_attempts.py, record in
+runs/trial_window_attempts.txt): LOOK of 10 cycles, LOOK of 20 cycles, and
+HOLD of 16 with LOOK of 10. None rejects a code just short of the replica.
+The largest shortfall that still passes stays at 2.0 to 2.25 uA at tt and
+3.0 to 4.75 uA at fast_hot and grows from 0.25 to 1.0 uA at slow_cold,
+because a longer window gives the packet cycle more chances to cross the
+trip, while ready moves from 9.5 to 11.5 us with LOOK 10 and past the 15 us
+limit with LOOK 20 (15.55 us at tt). A window rule cannot resolve a shortfall
+much below the packet charge over the window (about 50 pF times 40 to
+100 mV over 0.5 us, several uA), so the bench's expectation of the lowest
+holding code within 1 uA is out of reach of this sequence, and the replica's
+margin over the fuse covers it.
+
 1.6 Enable bound charged with the port delays
 ---------------------------------------------
 
@@ -1325,3 +1339,47 @@ full screening of section 7.7, the first pass of all 200 seeds ranked seed
 seeds hold 10 of the full screening's 12 lowest (all but seeds 176 and
 89). The first pass of 200 seeds took 104 s of
 wall time on 6 cores, nominal run included.
+
+8. Sign-off run time
+====================
+
+8.1 Short runs queued behind the whole circuit
+----------------------------------------------
+
+The first fresh-clone `.ci/run` with the model, the population and the
+logic's flow and bench (revision 085f9cc, stopped after 45 minutes) showed
+where the time goes. signoff starts the runs in the order of the rows, so
+the seven whole-circuit runs of the regulation and disable benches took
+seven of the eight cores for their first 17 minutes, and the 90 comparator
+samples crept through on the eighth. The 200 population samples then took
+5,290 s of one core (26 s a sample, 8 oscillator codes each), and the
+oscillator bench's 90 samples about 50 s each. The three divider_open runs,
+whose rows came last, would have started only after every block bench, and
+the planted discharge fault would have run the disable bench's whole
+circuit three more times after that.
+
+Three changes shorten the tail without dropping a row. The divider_open
+rows now come first among the project's own rows, so their whole-circuit
+runs start beside the population. The discharge fault is aimed at a new row
+of the project's own, enable_discharge_time on the pump enable bench (the
+enable switch and the idle pump core, vpgm from 7.0 V into 50 pF), which
+takes about 6 s of one core and fails under the fault with 9.0 us, because
+the switch gated by en has drained vpgm before enable falls (`signoff sim`
+at tt on a patched copy). The whole circuit's discharge_time row is judged
+as before. The oscillator bench holds the clock gate shut from 0.55 us, so
+the clock buffers stand still while the code sweep times the ring. Its
+figures at slow_cold did not move by more than 0.1% at any code (code 9
+reads 43.638 against 43.615 MHz).
+
+8.2 Run time after the changes
+------------------------------
+
+The fresh-clone `.ci/run` of d3b298e, with the three changes of section
+8.1, took 50 min 34 s of wall time and exited 0. The rows of the macro took
+2336 s and its three planted faults 633 s, most of it the model bench at
+three corners under the replica fault, whose chain runs at the fault's
+lower codes are slower. The divider_open runs started 20 minutes into the
+run, beside the population. CI stays over its 30-minute aim, because the
+population and the oscillator samples alone need about 150 minutes of one
+core. A cheaper oscillator deck for both (one transient for all codes, or
+fewer periods a code) is the next step, and it is not taken here.

@@ -328,3 +328,9 @@ finer time steps, and the extracted pump core carries more nodes, so the
 same deck on the extracted core took 16 min of wall time at tt and 14.5 min
 at fast_hot, with twelve simulations sharing the 8 cores (main at 707f6ce).
 The regulation bench at slow_cold is the longest run of a CI run.
+
+With the model, the 200-sample population, worst_sample, the logic's flow
+and its cocotb bench, the fresh-clone ``.ci/run`` of d3b298e took 50 min
+34 s on 8 cores, over the 30 minutes that CI aims at. The population takes
+about 88 minutes of one core and the oscillator bench's 90 samples about
+60 (Mikap design notes, section 8).

@@ -12,11 +12,22 @@ from pathlib import Path
 ROOT    = Path(__file__).resolve().parents[1]
 CORNERS = ["tt", "slow_cold", "fast_hot"]
 
-# Benches whose figures come from the Python model, and those that run no
-# transistor corner
-MODEL_BENCHES   = {"model": "model", "population": "model, transistor blocks"}
-LOGIC_BENCHES   = {"logic_reset": "Icarus", "logic_sequence": "Icarus",
-                   "logic_bench": "cocotb, model", "logic_flow": "OpenROAD"}
+# Source of each bench's figures. signoff's values name every netlist of a
+# configuration of kind models "schematic", so the benches that hold the
+# drawn pump core, which is simulated from its extraction, are listed here.
+BENCH_SOURCES = {
+    "model":        "model",
+    "population":   "model, transistor blocks",
+    "worst_sample": "extracted, with the logic",
+    "regulation":   "extracted, with the logic",
+    "disable":      "extracted, with the logic",
+    "divider_open": "extracted, with the logic",
+    "pump_enable":  "extracted core",
+    "logic_reset":  "Icarus",
+    "logic_sequence": "Icarus",
+    "logic_bench":  "cocotb, model",
+    "logic_flow":   "OpenROAD",
+}
 
 
 class TableError(Exception):
@@ -71,7 +82,7 @@ def load_values(path):
         if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
             raise TableError(f"{path} has no row, where and value columns")
         for record in reader:
-            corner = record["where"].split()[0] if record["where"] else "tt"
+            corner = record["where"].split()[0].rstrip(",") if record["where"] else "tt"
             try:
                 value = float(record["value"])
             except ValueError:
@@ -94,18 +105,16 @@ def figure_text(row, numbers):
         return ""
     if len(numbers) == 1 or row.get("statistic"):
         return f"{numbers[0]:.4g}"
-    low, high = min(numbers), max(numbers)
+    low, high = f"{min(numbers):.4g}", f"{max(numbers):.4g}"
     if row.get("min") is not None and row.get("max") is not None:
-        return f"{low:.4g} to {high:.4g}"
+        return low if low == high else f"{low} to {high}"
     return f"{worst(row, numbers):.4g}"
 
 
 def source_text(row, netlists):
     bench = row["figure"].split(".")[0]
-    if bench in MODEL_BENCHES:
-        return MODEL_BENCHES[bench]
-    if bench in LOGIC_BENCHES:
-        return LOGIC_BENCHES[bench]
+    if bench in BENCH_SOURCES:
+        return BENCH_SOURCES[bench]
     kinds = {name for name in netlists.get(row["name"], set()) if name}
     if "layout" in kinds:
         return "extracted"

@@ -52,6 +52,12 @@ class Values(unittest.TestCase):
         self.assertEqual(values["ripple"]["fast_hot"], [142.9])
         self.assertEqual(netlists["ripple"], {"layout"})
 
+    def test_sample_statistic_keeps_its_corner(self):
+        path = self.write("row,where,value,unit,netlist\n"
+                          'comparator_offset,"slow_cold, sigma of 30 samples",2.95,mV,schematic\n')
+        values, _ = tables.load_values(path)
+        self.assertEqual(values["comparator_offset"]["slow_cold"], [2.95])
+
     def test_garbled_value_raises(self):
         path = self.write("row,where,value,unit,netlist\nripple,tt,ninety,mV,layout\n")
         with self.assertRaises(tables.TableError):

@@ -57,7 +57,7 @@ stand in signoff/pending. The population, the model's own rows and the
 cocotb logic bench come from the Python model (section 2.4).
 
 The table gives every row of the specification, from the fresh-clone
-`.ci/run` of revision 3c7168f. The datasheet lists the project's own rows as
+`.ci/run` of revision d3b298e. The datasheet lists the project's own rows as
 well (doc/datasheet.rst, section 5).
 
 | Row | Limit | tt | slow_cold | fast_hot | Source |
@@ -67,7 +67,7 @@ well (doc/datasheet.rst, section 5).
 | comparator_offset | sigma at most 4 mV, 30 samples | 2.80 mV | 2.95 mV | 2.80 mV | schematic |
 | population_calibrated | every one of 200 samples | | 200 of 200 | | model, transistor blocks |
 | population_vpgm | at least 6.8 V, every one of 200 samples | | 6.893 V (seed 102) | | model, transistor blocks |
-| worst_sample | at least 6.8 V | | WORST_V | | extracted, with the logic |
+| worst_sample | at least 6.8 V | | 6.880 V (seed 102) | | extracted, with the logic |
 | ready_time | at most 15 us | 9.52 us | 9.82 us | 9.42 us | extracted |
 | supply_current | at most 2.2 mA at tt | 0.972 mA | | | extracted |
 | discharge_time | at most 5 us | 0.905 us | 1.001 us | 0.908 us | extracted |
@@ -87,8 +87,8 @@ passes its trial on its own packet ripple (section 2.6).
 
 ### 2.1 Whole circuit
 
-The table below gives each row on the extracted core (ext), from `.ci/run`
-on this revision, beside the same circuit with the pump core's earlier
+The table below gives each row on the extracted core (ext), from the same
+`.ci/run`, beside the same circuit with the pump core's earlier
 hand-written schematic (sch), which carries each diode's sidewall as a linear
 capacitor, estimated wire loads and the deep n-well capacitors. The schematic
 figures come from `signoff sim signoff/mikap.toml BENCH --corner CORNER` on
@@ -134,8 +134,9 @@ that carries a deep n-well, over each whole-circuit run (extracted core):
 ### 2.2 Blocks, matching and logic
 
 The rows below come from block benches on the schematic and from the Icarus
-tests, in `.ci/run` on this revision. Rows with samples draw seeds 1 to 30 at
-each corner.
+tests, in the same `.ci/run`. Rows with samples draw seeds 1 to 30 at each
+corner. The oscillator rows come from the bench with its clock gate held shut
+during the code sweep (Mikap design notes, section 8.1).
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
@@ -149,8 +150,13 @@ each corner.
 | replica_current (own) | 110 to 140 uA, every one of 30 samples | 122.9 to 124.3 uA | 111.7 to 113.0 uA | 136.5 to 138.1 uA | replica |
 | replica_off_current (own) | at most 100 nA | 0.045 nA | 0.015 nA | 2.43 nA | replica |
 | oscillator_monotonic (own) | 1 in every one of 30 samples | 30 of 30 | 30 of 30 | 30 of 30 | oscillator |
-| oscillator_step_min (own) | above 0%, 30 samples | 11.9 to 13.6% | 10.6 to 12.3% | 12.5 to 13.9% | oscillator |
+| oscillator_step_min (own) | above 0%, 30 samples | 12.0 to 13.5% | 10.5 to 12.5% | 12.5 to 13.9% | oscillator |
 | oscillator_f15_slow_cold (own) | at least 70 MHz, 30 samples | | 81.5 to 96.4 MHz | | oscillator |
+| enable_discharge_time (own) | at most 5 us, enable switch and idle extracted core | 0.853 us | 0.950 us | 0.871 us | pump_enable |
+| model_vpgm_min, model_vpgm_max (own) | 6.8 V and 7.2 V, model's calibrated regulation at 100 uA | 6.915 to 7.028 V | 6.948 to 7.020 V | 6.899 to 7.053 V | model |
+| model_noise (own) | at most 3.3 mV rms at vpgm, estimate from .noise | 1.06 mV | 1.04 mV | 1.17 mV | model |
+| model_noise_divider (own) | at least 0.1 mV, the divider's share | 0.33 mV | 0.33 mV | 0.35 mV | model |
+| trim_word_vpgm_min, trim_word_vpgm_max (own) | 6.8 V and 7.2 V over a 32-bit word | | 6.942 to 7.021 V | 6.902 to 7.072 V | model |
 | logic_reset | no unknown output | 0 | | | logic_reset (Icarus) |
 | sequence_* (own, 9 cases) | no failed check | 0 in each | | | logic_sequence (Icarus) |
 | logic_bench | no failed check | 3 (11 cases, see 2.5) | | | logic_bench (cocotb, model) |
@@ -161,7 +167,7 @@ each corner.
 ### 2.3 Drawn pump core
 
 `signoff run signoff/pump_core.toml` (kind analog) judges the drawn core on
-its own. Its last line in `.ci/run` was SIGNOFF PASS pump_core: 6 passed; not applicable: lef, rebuilt, goals.
+its own. Its last line in the `.ci/run` of d3b298e was SIGNOFF PASS pump_core: 5 passed; not applicable: lock, lef, rebuilt, goals (a clone has no ../shared/lock beside it).
 
 | Item | Result |
 |---|---|
@@ -198,7 +204,13 @@ circuit at the same seed, and the model then calibrates the sample at
 calibrated, and the lowest vpgm after ready was 6.893 V at seed 102 (mean
 6.941 V, sigma 18.6 mV). worst_sample screens every seed's regulator deck,
 runs the population's computation on the 12 lowest, and simulates the worst
-of them on the whole circuit with the logic: WORST_TEXT
+of them on the whole circuit with the logic. Seed 102 was also the worst
+sample of the population, and on transistors it locked code 7, raised ready
+9.82 us after enable and kept vpgm between 6.880 and 6.976 V at 100 uA
+(worst_sample), against 6.893 V from the model for the same sample. The
+whole circuit read the screened divider ratio to ten digits, so it ran with
+the sample's draws. The screening took 315 s of wall time in 4 workers and
+the whole-circuit run 908 s.
 
 ### 2.5 Calibration logic
 
@@ -287,20 +299,27 @@ The commands below do all the set-up on a fresh machine.
 | `make flow-png` | runs the flow and draws doc/mikap_cal_layout.png from its GDS |
 | `make logic-bench` | runs the cocotb bench of mikap_cal against the model |
 | `make test-logic` | runs the unit tests of the flow script's report parser |
+| `make test-model` | runs the unit tests of the model, of the parsers of its decks, of the population's screening and of the datasheet table script |
+| `make datasheet` | writes doc/datasheet_characteristics.rst, doc/population_vpgm.png and doc/model_vs_transistors.png from the last `make check` (scripts/datasheet_tables.py and scripts/datasheet_plots.py) |
 | `make run` | builds the logic and the extracted core, simulates the whole circuit at tt, prints its figures and writes build/run/regulation_tt.png (vpgm, ready and the code) |
-| `make check` | builds the logic and the extracted core, then runs `signoff run signoff/pump_core.toml` and `signoff run signoff/mikap.toml`, which run every bench, the Icarus reset and sequence tests and the planted faults (what `.ci/run` calls) |
+| `make check` | builds the logic and the extracted core and the venv, runs the unit tests, then `signoff run signoff/pump_core.toml` and `signoff run signoff/mikap.toml`, which run every bench, the model, the population, the Icarus and cocotb tests, the flow and the planted faults (what `.ci/run` calls) |
 | `runs/crossings.sh` | runs each block's shortest bench at the four crossing corners of runs/crossings.toml and records them in runs/crossings |
 
 `.ci/run` installs the packages it uses and then calls `make check`.
 
-On this machine (8 cores), `.ci/run` in a fresh clone with an empty HOME took
-26 min 45 s of wall time, 1603 s of it in `make check`: about 1 minute for
-the pump core's build and sign-off, 1361 s for the rows of the macro, whose
-longest run is the regulation bench at slow_cold, and 203 s for its planted
-faults. Its last lines were SIGNOFF PASS for the pump core and SIGNOFF OPEN
-for the macro: the macro is not signed off, and every item that failed
-stands in signoff/pending (the rows of the model, the population, the logic
-bench and the flow, which are not built yet).
+On this machine (8 cores), `.ci/run` in a fresh clone of d3b298e with an
+empty HOME took 50 min 34 s of wall time, 3031 s of it in `make check`:
+about 1 minute for the pump core, 2336 s for the rows of the macro and
+633 s for its planted faults, most of it the model bench's three corners
+under the replica fault. This is over the 30 minutes that CI aims at. The
+200 population samples alone take about 88 minutes of one core, the
+oscillator bench's 90 samples about 60, and each of the ten whole-circuit
+runs (regulation, disable, divider_open and worst_sample) 15 to 20 minutes
+of one core (Mikap design notes, section 8). Its last lines were SIGNOFF
+PASS for the pump core and SIGNOFF OPEN for the macro: 54 of 55 rows met,
+the open one is logic_bench, which stands in signoff/pending, and all three
+planted faults of the macro and the layout fault of the pump core were
+caught.
 
 ## 4. Files
 
@@ -319,5 +338,6 @@ The table lists where each part lives.
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | doc/ | design review table, design notes and the figures of the results |
 | runs/ | recorded runs for the design review, outside CI, each with its command |
-| scripts/ | the generator of the simulated pump core netlist, the plot script of `make run`, the commands of the model, population and worst_sample benches, and the draw-order check of the sample decks |
+| scripts/ | the generator of the simulated pump core netlist, the plot script of `make run`, the commands of the model, population, worst_sample and logic_flow benches, the draw-order check of the sample decks, and the datasheet's table and plot scripts |
+| tests/model/, tests/doc/ | unit tests of the model, its deck parsers, the screening and the datasheet table script |
 | model/ | the Python model and its characterisation decks, among them the population's sample decks (block_bench.py) |
