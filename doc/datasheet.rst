@@ -155,9 +155,8 @@ after ready at 100 uA lies between 6.893 V (seed 102) and 6.992 V, with a
 mean of 6.941 V and a sigma of 18.6 mV (population_vpgm, at least 6.8 V).
 The samples lock code 4 (1 sample), 5 (3), 6 (41), 7 (114), 8 (37) and 9
 (4), and raise ready 9.65 to 9.95 us after enable. Each sample measures the
-oscillator only at the codes that the calibration visits (8 of 16). A sample
-takes about 26 s of one core, so the 200 samples take about 88 minutes of
-one core.
+oscillator only at the codes that the calibration visits (8 of 16). The 200
+samples took 4,678 s of one core in that run, 23 s a sample.
 
 6.2 Worst sample on transistors
 -------------------------------

@@ -1353,7 +1353,7 @@ the seven whole-circuit runs of the regulation and disable benches took
 seven of the eight cores for their first 17 minutes, and the 90 comparator
 samples crept through on the eighth. The 200 population samples then took
 5,290 s of one core (26 s a sample, 8 oscillator codes each), and the
-oscillator bench's 90 samples about 50 s each. The three divider_open runs,
+oscillator bench's 90 samples about a minute each under that load. The three divider_open runs,
 whose rows came last, would have started only after every block bench, and
 the planted discharge fault would have run the disable bench's whole
 circuit three more times after that.
@@ -1380,6 +1380,6 @@ The fresh-clone `.ci/run` of d3b298e, with the three changes of section
 three corners under the replica fault, whose chain runs at the fault's
 lower codes are slower. The divider_open runs started 20 minutes into the
 run, beside the population. CI stays over its 30-minute aim, because the
-population and the oscillator samples alone need about 150 minutes of one
-core. A cheaper oscillator deck for both (one transient for all codes, or
+population samples alone took 4,678 s of one core in it, and the 90
+oscillator samples each took about a minute of wall time under its load. A cheaper oscillator deck for both (one transient for all codes, or
 fewer periods a code) is the next step, and it is not taken here.

@@ -331,6 +331,5 @@ The regulation bench at slow_cold is the longest run of a CI run.
 
 With the model, the 200-sample population, worst_sample, the logic's flow
 and its cocotb bench, the fresh-clone ``.ci/run`` of d3b298e took 50 min
-34 s on 8 cores, over the 30 minutes that CI aims at. The population takes
-about 88 minutes of one core and the oscillator bench's 90 samples about
-60 (Mikap design notes, section 8).
+34 s on 8 cores, over the 30 minutes that CI aims at. The population took
+4,678 s of one core in it (Mikap design notes, section 8).

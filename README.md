@@ -312,10 +312,11 @@ empty HOME took 50 min 34 s of wall time, 3031 s of it in `make check`:
 about 1 minute for the pump core, 2336 s for the rows of the macro and
 633 s for its planted faults, most of it the model bench's three corners
 under the replica fault. This is over the 30 minutes that CI aims at. The
-200 population samples alone take about 88 minutes of one core, the
-oscillator bench's 90 samples about 60, and each of the ten whole-circuit
-runs (regulation, disable, divider_open and worst_sample) 15 to 20 minutes
-of one core (Mikap design notes, section 8). Its last lines were SIGNOFF
+200 population samples alone took 78 minutes of one core, each of the 90
+oscillator samples about a minute of wall time under the load of the run,
+and each of the eleven whole-circuit runs (regulation, disable, divider_open
+and worst_sample) about 15 minutes of one core or more (Mikap design notes,
+section 8). Its last lines were SIGNOFF
 PASS for the pump core and SIGNOFF OPEN for the macro: 54 of 55 rows met,
 the open one is logic_bench, which stands in signoff/pending, and all three
 planted faults of the macro and the layout fault of the pump core were
