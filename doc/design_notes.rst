@@ -1383,3 +1383,35 @@ run, beside the population. CI stays over its 30-minute aim, because the
 population samples alone took 4,678 s of one core in it, and the 90
 oscillator samples each took about a minute of wall time under its load. A cheaper oscillator deck for both (one transient for all codes, or
 fewer periods a code) is the next step, and it is not taken here.
+
+8.3 Three attempts at a cheaper run
+-----------------------------------
+
+Three changes to the numerics were tried after section 8.2, each on a copy
+of the project beside the others, and none is taken.
+
+- Whole-circuit time step. The regulation bench at tt with its largest step
+  at 0.5 ns (as committed), 1 ns and 2 ns, three `signoff sim
+  signoff/mikap.toml regulation --corner tt` runs at once, took 684, 681 and
+  711 s of CPU. The edges of the ring and of the pump clocks set the step,
+  not the cap, so the cap buys nothing. The figures barely moved
+  (vpgm_avg_v 6.978, 6.977 and 6.976 V; ripple 99.7, 102.8 and 102.5 mV).
+- Sparse solver. The oscillator bench's deck at slow_cold, seed 1, with
+  `.option klu` needed true gmin stepping for its operating point and had
+  reached 69 ns of its 4.05 us after about a minute, when it was stopped.
+  The same deck with the default solver (Sparse 1.3) ran to its end in 32 s.
+- Oscillator time step. The same deck with its largest step at 0.5 ns in
+  place of 0.25 ns took 25.1 s of CPU against 35.1 s, 28% less, but the
+  frequencies moved by up to 0.6% (code 13 read 70.81 against 71.25 MHz),
+  the smallest step from 11.40 to 11.28% and the clock's rise from 0.386
+  to 0.434 ns. The bench's figures would move with the step, so it stays at
+  0.25 ns. Over the 90 samples it would have saved about 900 s of one core,
+  about 2 minutes on 8 cores, against the 20 minutes that CI is over.
+
+The rest of the time is the work of the rows themselves: the ten
+whole-circuit runs (regulation, disable and divider_open at three corners,
+and worst_sample) at 11 to 17 minutes of one core each, the 200 population
+samples at about 17 s of one core each, the 90 oscillator samples at 35 to
+46 s each, and the model bench at three corners. None of them can be left
+out or made shorter without a row losing what it measures, so the
+30-minute aim stays unmet and stands in signoff/pending.
