@@ -10,6 +10,7 @@ import re
 import resource
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 
 ROOT = os.environ.get("ROOT") or os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
@@ -160,14 +161,19 @@ def main():
               % (trial.code, "passed" if trial.passed else "failed", shortfall * 1e6,
                  trial.window_vpgm_max_v, trial.look_vpgm_max_v))
 
-    # transistor chain at the calibrated code and the next one up
+    # transistor chain at the calibrated code and the next one up; the two
+    # decks are independent, so they run side by side, one ngspice each
     extra = [os.path.join(ROOT, "cells", "oscillator.spice")] + kit_cells
     codes = [code, code + 1] if code < 15 else [14, 15]
+    predictions = [mm.unregulated_vpgm(params, chain_code, FUSE_LOAD) for chain_code in codes]
+    with ThreadPoolExecutor(max_workers=len(codes)) as pool:
+        chains = list(pool.map(
+            lambda job: pump_bench.chain_vpgm(os.path.join(work, "chain"), job[1], FUSE_LOAD,
+                                              predictions[job[0]], header, netlist, vcc, extra,
+                                              job[0]),
+            enumerate(codes)))
     errors = []
-    for index, chain_code in enumerate(codes):
-        predicted = mm.unregulated_vpgm(params, chain_code, FUSE_LOAD)
-        chain = pump_bench.chain_vpgm(os.path.join(work, "chain"), chain_code, FUSE_LOAD, predicted,
-                                      header, netlist, vcc, extra, index)
+    for chain_code, predicted, chain in zip(codes, predictions, chains):
         errors.append(abs(predicted - chain["vpgm_v"]))
         emit("code%d_model_v" % chain_code, predicted)
         emit("code%d_transistor_v" % chain_code, chain["vpgm_v"])
