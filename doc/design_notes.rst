@@ -1406,12 +1406,74 @@ of the project beside the others, and none is taken.
   the smallest step from 11.40 to 11.28% and the clock's rise from 0.386
   to 0.434 ns. The bench's figures would move with the step, so it stays at
   0.25 ns. Over the 90 samples it would have saved about 900 s of one core,
-  about 2 minutes on 8 cores, against the 20 minutes that CI is over.
+  about 2 minutes on 8 cores.
 
-The rest of the time is the work of the rows themselves: the ten
-whole-circuit runs (regulation, disable and divider_open at three corners,
-and worst_sample) at 11 to 17 minutes of one core each, the 200 population
-samples at about 17 s of one core each, the 90 oscillator samples at 35 to
-46 s each, and the model bench at three corners. None of them can be left
-out or made shorter without a row losing what it measures, so the
-30-minute aim stays unmet and stands in signoff/pending.
+8.4 Chain runs side by side, and the run time now
+-------------------------------------------------
+
+The fresh-clone `.ci/run` of c6dfa25, on the benches of d3b298e (nothing
+that CI runs changed between them but the datasheet table script and its
+test), took 34 min 36 s of wall time and exited 0. Its vpgm_average,
+ripple, ready_time and worst_sample figures, the ones compared, read as in
+the README's table from d3b298e.
+It was timed with `/usr/bin/time` around `.ci/run`, which counted 13,760 s
+of CPU (user and system), so 8 cores could not have run it in under 29
+minutes. The rows took 1710 s and the planted faults 316 s. In the faults,
+only three cores worked: the model bench at each corner under the replica
+fault ran its two chain decks one after the other, at fast_hot 220 s for
+code 0 and then 65 s for code 1. The earlier 50 min 34 s of d3b298e ran the
+same simulations; that run's machine load was not recorded.
+
+The model bench now runs the two chain decks side by side, one ngspice
+each (scripts/model_bench.py). The decks are the same, and `signoff sim
+signoff/mikap.toml model --corner fast_hot` printed the same chain figures
+as the CI run (code 1 at 9.73522 V and code 2 at 10.3265 V, model_agreement
+39.4049 mV), in 93 s of wall time against 290 s under the load of CI.
+
+The fresh-clone `.ci/run` of d0ccd35, with that change, took 27 min 34 s
+(1654 s) and exited 0: 44 s for the build, the unit
+tests and the pump core, 1448 s for the rows and 163 s for the faults. It
+used 11,794 s of CPU for the same simulations as the run of c6dfa25, 17%
+less, so the machine's speed moved by more than the 2.5 minutes left under
+the aim. Its values.csv is the same as that of the c6dfa25 run, line for
+line. Per run, in the d0ccd35 run, each run's wall time under the load of
+the others, read from the times of its files:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Runs
+     - Wall time summed over the runs
+     - Largest single run
+   * - population, 200 samples at slow_cold
+     - 2,886 s
+     - 18 s
+   * - oscillator, 30 samples at each corner
+     - 3,016 s
+     - 72 s
+   * - regulation, three corners (whole circuit)
+     - 1,698 s
+     - 678 s at slow_cold
+   * - divider_open, three corners (whole circuit)
+     - 1,273 s
+     - 454 s at slow_cold
+   * - worst_sample (screening in 4 workers, then the whole circuit)
+     - 796 s
+     - 558 s for the whole circuit
+   * - model, three corners
+     - 697 s
+     - 242 s at slow_cold
+   * - disable, three corners and fast_hot at 3.3 V (whole circuit)
+     - 344 s
+     - 110 s at slow_cold
+   * - comparator, 30 samples at each corner
+     - 338 s
+     - 5 s
+
+worst_sample starts when the population's samples have all started, 651 s
+into the rows, and it was the last run to end, 34 s after the rest.
+
+The 30-minute aim is met in the d0ccd35 run, so it no longer stands in
+signoff/pending, but with 2.5 minutes to spare where the machine's speed
+moved by 17% between two runs, a slower hour can still take CI past it.

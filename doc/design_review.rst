@@ -330,6 +330,7 @@ at fast_hot, with twelve simulations sharing the 8 cores (main at 707f6ce).
 The regulation bench at slow_cold is the longest run of a CI run.
 
 With the model, the 200-sample population, worst_sample, the logic's flow
-and its cocotb bench, the fresh-clone ``.ci/run`` of d3b298e took 50 min
-34 s on 8 cores, over the 30 minutes that CI aims at. The population took
-4,678 s of one core in it (Mikap design notes, section 8).
+and its cocotb bench, the fresh-clone ``.ci/run`` of d0ccd35 took 27 min
+34 s on 8 cores, within the 30 minutes that CI aims at, and the run before
+it, of c6dfa25, 34 min 36 s, with 17% more CPU for the same simulations
+(Mikap design notes, section 8.4).

@@ -307,20 +307,20 @@ The commands below do all the set-up on a fresh machine.
 
 `.ci/run` installs the packages it uses and then calls `make check`.
 
-On this machine (8 cores), `.ci/run` in a fresh clone of d3b298e with an
-empty HOME took 50 min 34 s of wall time, 3031 s of it in `make check`:
-about 1 minute for the pump core, 2336 s for the rows of the macro and
-633 s for its planted faults, most of it the model bench's three corners
-under the replica fault. This is over the 30 minutes that CI aims at. The
-200 population samples alone took 78 minutes of one core, each of the 90
-oscillator samples about a minute of wall time under the load of the run,
-and each of the eleven whole-circuit runs (regulation, disable, divider_open
-and worst_sample) about 15 minutes of one core or more (Mikap design notes,
-section 8). Its last lines were SIGNOFF
-PASS for the pump core and SIGNOFF OPEN for the macro: 54 of 55 rows met,
-the open one is logic_bench, which stands in signoff/pending, and all three
-planted faults of the macro and the layout fault of the pump core were
-caught.
+On this machine (8 cores), `.ci/run` in a fresh clone of d0ccd35 with an
+empty HOME took 27 min 34 s of wall time (1654 s, its own last line), within
+the 30 minutes that CI aims at: 44 s for the build, the unit tests and the
+pump core, 1448 s for the rows of the macro and 163 s for its planted
+faults. It used 11,794 s of CPU in all (`/usr/bin/time` around `.ci/run`),
+so the rows keep the 8 cores nearly full. The margin is small against the
+machine's own spread: the run before it, of c6dfa25, whose only difference
+in what CI runs was that the model bench ran its two chain decks one after
+the other, took 34 min 36 s and 13,760 s of CPU, 17% more CPU for the same
+simulations (Mikap design notes, section 8.4). The last lines of the
+d0ccd35 run were SIGNOFF PASS for the pump core and SIGNOFF OPEN for the
+macro: 54 of 55 rows met, the open one is logic_bench, which stands in
+signoff/pending, and all three planted faults of the macro and the layout
+fault of the pump core were caught.
 
 ## 4. Files
 
