@@ -133,12 +133,7 @@ def main(arguments):
     signoff, doc = Path(arguments[0]), Path(arguments[1])
     plot_population(population_values(signoff / "spec" / "values.csv"),
                     doc / "population_vpgm.png")
-    runs = {}
-    for corner in CORNERS:
-        folders = sorted(signoff.glob(f"spec/model/{corner}"))
-        if not folders:
-            raise PlotError(f"no model bench run at {corner} in {signoff}")
-        runs[corner] = model_run(folders[0])
+    runs = {corner: model_run(signoff / "spec" / "model" / corner) for corner in CORNERS}
     plot_model(runs, doc / "model_vs_transistors.png")
 
 
