@@ -166,12 +166,13 @@ def main():
     extra = [os.path.join(ROOT, "cells", "oscillator.spice")] + kit_cells
     codes = [code, code + 1] if code < 15 else [14, 15]
     predictions = [mm.unregulated_vpgm(params, chain_code, FUSE_LOAD) for chain_code in codes]
+
+    def run_chain(index):
+        return pump_bench.chain_vpgm(os.path.join(work, "chain"), codes[index], FUSE_LOAD,
+                                     predictions[index], header, netlist, vcc, extra, index)
+
     with ThreadPoolExecutor(max_workers=len(codes)) as pool:
-        chains = list(pool.map(
-            lambda job: pump_bench.chain_vpgm(os.path.join(work, "chain"), job[1], FUSE_LOAD,
-                                              predictions[job[0]], header, netlist, vcc, extra,
-                                              job[0]),
-            enumerate(codes)))
+        chains = list(pool.map(run_chain, range(len(codes))))
     errors = []
     for chain_code, predicted, chain in zip(codes, predictions, chains):
         errors.append(abs(predicted - chain["vpgm_v"]))
