@@ -1474,6 +1474,10 @@ the others, read from the times of its files:
 worst_sample starts when the population's samples have all started, 651 s
 into the rows, and it was the last run to end, 34 s after the rest.
 
-The 30-minute aim is met in the d0ccd35 run, so it no longer stands in
-signoff/pending, but with 2.5 minutes to spare where the machine's speed
-moved by 17% between two runs, a slower hour can still take CI past it.
+The 30-minute aim was met in the d0ccd35 run and in the fresh-clone run of
+b87b9fd (27 min 51 s, 11,839 s of CPU), which changed only documents. The
+fresh-clone run of 14ec12b, whose only change to what CI runs was a named
+function in place of a lambda in the model bench, took 30 min 58 s and
+13,031 s of CPU, with a values.csv the same as the others line for line.
+With 2.5 minutes to spare and the machine's speed moving by 17% between
+runs, the aim is not reliably met, and it stands in signoff/pending.

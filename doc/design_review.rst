@@ -331,6 +331,6 @@ The regulation bench at slow_cold is the longest run of a CI run.
 
 With the model, the 200-sample population, worst_sample, the logic's flow
 and its cocotb bench, the fresh-clone ``.ci/run`` of d0ccd35 took 27 min
-34 s on 8 cores, within the 30 minutes that CI aims at, and the run before
-it, of c6dfa25, 34 min 36 s, with 17% more CPU for the same simulations
-(Mikap design notes, section 8.4).
+34 s on 8 cores, within the 30 minutes that CI aims at, while runs of the
+same simulations took 34 min 36 s (c6dfa25) and 30 min 58 s (14ec12b), so
+the aim is not reliably met (Mikap design notes, section 8.4).

@@ -309,7 +309,10 @@ The commands below do all the set-up on a fresh machine.
 
 On this machine (8 cores), `.ci/run` in a fresh clone of d0ccd35 with an
 empty HOME took 27 min 34 s of wall time (1654 s, its own last line), within
-the 30 minutes that CI aims at: 44 s for the build, the unit tests and the
+the 30 minutes that CI aims at. The same simulations took 27 min 51 s in
+the fresh-clone run of b87b9fd, also within it, and 30 min 58 s (13,031 s of
+CPU) in that of 14ec12b, over it, so the aim is not reliably met and stands in
+signoff/pending. The d0ccd35 run took 44 s for the build, the unit tests and the
 pump core, 1448 s for the rows of the macro and 163 s for its planted
 faults. It used 11,794 s of CPU in all (`/usr/bin/time` around `.ci/run`),
 so the rows keep the 8 cores nearly full. The margin is small against the
