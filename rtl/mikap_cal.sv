@@ -1,28 +1,41 @@
 // =============================================================================
-// mikap_cal.sv : start-up calibration of the Mikap oscillator code
+// mikap_cal.sv : calibration and modes of the Mikap pump
 // =============================================================================
 
 `timescale 1ns / 1ps
 
 module mikap_cal #(
     parameter int PRECHECK_CYCLES  = 10,  // code 0 while reached is first seen low
-    parameter int RECHARGE_TIMEOUT = 40,  // cycles allowed to reach the trip point
+    parameter int RECHARGE_TIMEOUT = 40,  // cycles allowed for any wait for reached
     parameter int HOLD_CYCLES      = 8,   // trial code applied, reached held clear
     parameter int LOOK_CYCLES      = 5,   // trial code applied, reached free
     parameter int LOCK_CYCLES      = 8,   // locked code applied with the replica on
-    parameter int CLEAR_SETTLE     = 2    // cycles for a clear to pass the synchroniser
+    parameter int CLEAR_SETTLE     = 2,   // cycles for a clear to pass the synchroniser
+    parameter int DISCHARGE_CYCLES = 10,  // pump off ahead of the verify level
+    parameter int FIRE_MIN_CYCLES  = 10   // shortest plateau
 ) (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       enable,
     input  logic       reached,
+    input  logic       verify,
+    input  logic       zap,
+    input  logic [4:0] width,
     output logic [3:0] code,
+    output logic [1:0] level,
+    output logic       trial,
     output logic       pump_en,
     output logic       replica_en,
     output logic       reached_clear,
+    output logic       fire,
     output logic       ready,
     output logic       cal_error
 );
+
+    localparam logic [1:0] LEVEL_REGULATE = 2'b00;  // 7.0 V, or 7.1 V with trial
+    localparam logic [1:0] LEVEL_VERIFY   = 2'b01;  // 5.0 V
+    localparam logic [1:0] LEVEL_PEAK     = 2'b10;  // 8.25 V
+    localparam logic [1:0] LEVEL_PLATEAU  = 2'b11;  // 6.75 V
 
     // -------------------------------------------------------------------------
     // Enable synchroniser
@@ -45,26 +58,44 @@ module mikap_cal #(
     end
 
     // -------------------------------------------------------------------------
-    // Reached synchroniser
+    // Input synchronisers
     // -------------------------------------------------------------------------
 
     logic reached_meta, reached_sync;
+    logic verify_meta, verify_sync;
+    logic zap_meta, zap_sync, zap_last;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             reached_meta <= 1'b0;
             reached_sync <= 1'b0;
+            verify_meta  <= 1'b0;
+            verify_sync  <= 1'b0;
+            zap_meta     <= 1'b0;
+            zap_sync     <= 1'b0;
+            zap_last     <= 1'b0;
         end else begin
             reached_meta <= reached;
             reached_sync <= reached_meta;
+            verify_meta  <= verify;
+            verify_sync  <= verify_meta;
+            zap_meta     <= zap;
+            zap_sync     <= zap_meta;
+            zap_last     <= zap_sync;
         end
     end
+
+    wire zap_rise = zap_sync & ~zap_last;
 
     // -------------------------------------------------------------------------
     // Sequencer
     // -------------------------------------------------------------------------
+    // A change of tap or of pump_en is made only while reached_clear has been
+    // high since the edge before it, and the clear is held for CLEAR_SETTLE
+    // cycles after it, so neither a crossing from before the change nor the
+    // comparator's answer to the old tap can pass as a fresh crossing.
 
-    typedef enum logic [3:0] {
+    typedef enum logic [4:0] {
         IDLE,
         PRECHECK,
         PRECHARGE,
@@ -74,18 +105,28 @@ module mikap_cal #(
         LOCK_RECHARGE,
         LOCK,
         DONE,
-        FAILED
+        FAILED,
+        VERIFY_DISCHARGE,
+        VERIFY_ENTRY,
+        VERIFY_DONE,
+        VERIFY_EXIT,
+        PULSE_PEAK,
+        PULSE_FIRE,
+        PULSE_RETURN
     } state_t;
 
     state_t     state;
     logic [5:0] count;
     logic [1:0] bit_index;
     logic [3:0] result;
-    logic       pump_run, replica_run;
+    logic [4:0] fire_cycles;
+    logic       pump_run, replica_run, fire_run, ready_run;
 
     wire [3:0] trial_code = result + (4'd1 << bit_index) - 4'd1;
     wire       timed_out  = count >= 6'(RECHARGE_TIMEOUT);
     wire       settled    = count >= 6'(CLEAR_SETTLE);
+    wire       released   = count >= 6'(CLEAR_SETTLE - 1);
+    wire [4:0] width_used = (width < 5'(FIRE_MIN_CYCLES)) ? 5'(FIRE_MIN_CYCLES) : width;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -93,11 +134,15 @@ module mikap_cal #(
             count         <= '0;
             bit_index     <= 2'd3;
             result        <= '0;
+            fire_cycles   <= 5'(FIRE_MIN_CYCLES);
             code          <= '0;
+            level         <= LEVEL_REGULATE;
+            trial         <= 1'b0;
+            fire_run      <= 1'b0;
             pump_run      <= 1'b0;
             replica_run   <= 1'b0;
             reached_clear <= 1'b1;
-            ready         <= 1'b0;
+            ready_run     <= 1'b0;
             cal_error     <= 1'b0;
         end else begin
             count <= count + 6'd1;
@@ -105,21 +150,26 @@ module mikap_cal #(
             if (!enable_sync) begin
                 state         <= IDLE;
                 code          <= '0;
+                level         <= LEVEL_REGULATE;
+                trial         <= 1'b0;
+                fire_run      <= 1'b0;
                 pump_run      <= 1'b0;
                 replica_run   <= 1'b0;
                 reached_clear <= 1'b1;
-                ready         <= 1'b0;
+                ready_run     <= 1'b0;
                 cal_error     <= 1'b0;
             end else begin
                 case (state)
 
-                    // Start once the synchronised enable is high
+                    // Start once the synchronised enable is high; the search
+                    // runs at the trial level
                     IDLE: begin
                         state         <= PRECHECK;
                         count         <= '0;
                         bit_index     <= 2'd3;
                         result        <= '0;
                         code          <= '0;
+                        trial         <= 1'b1;
                         pump_run      <= 1'b1;
                         replica_run   <= 1'b1;
                         reached_clear <= 1'b1;
@@ -127,7 +177,7 @@ module mikap_cal #(
 
                     // Code 0 keeps vpgm low while a stuck comparator is looked for
                     PRECHECK: begin
-                        reached_clear <= 1'b0;
+                        if (released) reached_clear <= 1'b0;
                         if (count >= 6'(PRECHECK_CYCLES)) begin
                             if (reached_sync) begin
                                 state <= FAILED;
@@ -150,7 +200,7 @@ module mikap_cal #(
                         end
                     end
 
-                    // Code-15 recharge to the trip point ahead of every trial
+                    // Code-15 recharge to the trial trip ahead of every trial
                     RECHARGE: begin
                         reached_clear <= 1'b0;
                         if (settled && reached_sync) begin
@@ -172,7 +222,8 @@ module mikap_cal #(
                         end
                     end
 
-                    // Only a crossing late in the window passes the trial
+                    // reached_sync lags the latch by two edges, so only a
+                    // crossing in the first LOOK_CYCLES - 2 cycles is counted
                     LOOK: begin
                         if (count >= 6'(LOOK_CYCLES - 1)) begin
                             if (!reached_sync) result <= result + (4'd1 << bit_index);
@@ -188,14 +239,20 @@ module mikap_cal #(
                         end
                     end
 
+                    // Back to the 7.0 V tap, then a code-15 recharge to it
                     LOCK_RECHARGE: begin
-                        reached_clear <= 1'b0;
-                        if (settled && reached_sync) begin
-                            state <= LOCK;
-                            code  <= result;
+                        if (trial) begin
+                            trial <= 1'b0;
                             count <= '0;
-                        end else if (timed_out) begin
-                            state <= FAILED;
+                        end else begin
+                            if (released) reached_clear <= 1'b0;
+                            if (settled && reached_sync) begin
+                                state <= LOCK;
+                                code  <= result;
+                                count <= '0;
+                            end else if (timed_out) begin
+                                state <= FAILED;
+                            end
                         end
                     end
 
@@ -203,17 +260,145 @@ module mikap_cal #(
                         if (count >= 6'(LOCK_CYCLES - 1)) begin
                             state       <= DONE;
                             replica_run <= 1'b0;
-                            ready       <= 1'b1;
+                            ready_run   <= 1'b1;
                         end
                     end
 
-                    DONE: ;
+                    // Regulating at 7.0 V with the locked code
+                    DONE: begin
+                        if (verify_sync) begin
+                            state         <= VERIFY_DISCHARGE;
+                            ready_run     <= 1'b0;
+                            reached_clear <= 1'b1;
+                        end else if (zap_rise) begin
+                            state         <= PULSE_PEAK;
+                            ready_run     <= 1'b0;
+                            reached_clear <= 1'b1;
+                            fire_cycles   <= width_used;
+                        end
+                    end
+
+                    // -----------------------------------------------------------------
+                    // Verify level
+                    // -----------------------------------------------------------------
+
+                    // The discharge switch empties vpgm, so the 5.0 V tap is
+                    // then reached from below
+                    VERIFY_DISCHARGE: begin
+                        if (pump_run) begin
+                            pump_run <= 1'b0;
+                            count    <= '0;
+                        end else if (count >= 6'(DISCHARGE_CYCLES - 1)) begin
+                            state    <= VERIFY_ENTRY;
+                            level    <= LEVEL_VERIFY;
+                            pump_run <= 1'b1;
+                            count    <= '0;
+                        end
+                    end
+
+                    VERIFY_ENTRY: begin
+                        if (released) reached_clear <= 1'b0;
+                        if (settled && reached_sync) begin
+                            if (verify_sync) begin
+                                state     <= VERIFY_DONE;
+                                ready_run <= 1'b1;
+                            end else begin
+                                state         <= VERIFY_EXIT;
+                                reached_clear <= 1'b1;
+                            end
+                        end else if (timed_out) begin
+                            state <= FAILED;
+                        end
+                    end
+
+                    VERIFY_DONE: begin
+                        if (!verify_sync) begin
+                            state         <= VERIFY_EXIT;
+                            ready_run     <= 1'b0;
+                            reached_clear <= 1'b1;
+                        end
+                    end
+
+                    // Up to the 7.0 V tap with the pump running
+                    VERIFY_EXIT: begin
+                        if (level != LEVEL_REGULATE) begin
+                            level <= LEVEL_REGULATE;
+                            count <= '0;
+                        end else begin
+                            if (released) reached_clear <= 1'b0;
+                            if (settled && reached_sync) begin
+                                if (verify_sync) begin
+                                    state         <= VERIFY_DISCHARGE;
+                                    reached_clear <= 1'b1;
+                                end else begin
+                                    state     <= DONE;
+                                    ready_run <= 1'b1;
+                                end
+                            end else if (timed_out) begin
+                                state <= FAILED;
+                            end
+                        end
+                    end
+
+                    // -----------------------------------------------------------------
+                    // Shaped pulse
+                    // -----------------------------------------------------------------
+
+                    // The peak is charged with no fuse current, ready being low
+                    PULSE_PEAK: begin
+                        if (level != LEVEL_PEAK) begin
+                            level <= LEVEL_PEAK;
+                            count <= '0;
+                        end else begin
+                            if (released) reached_clear <= 1'b0;
+                            if (settled && reached_sync) begin
+                                state         <= PULSE_FIRE;
+                                reached_clear <= 1'b1;
+                            end else if (timed_out) begin
+                                state <= FAILED;
+                            end
+                        end
+                    end
+
+                    // The latch stays clear through the plateau, which the
+                    // loop holds on above alone
+                    PULSE_FIRE: begin
+                        if (!fire_run) begin
+                            level    <= LEVEL_PLATEAU;
+                            fire_run <= 1'b1;
+                            count    <= '0;
+                        end else if (count >= 6'(fire_cycles) - 6'd1) begin
+                            state    <= PULSE_RETURN;
+                            level    <= LEVEL_REGULATE;
+                            fire_run <= 1'b0;
+                            count    <= '0;
+                        end
+                    end
+
+                    PULSE_RETURN: begin
+                        if (released) reached_clear <= 1'b0;
+                        if (settled && reached_sync) begin
+                            if (verify_sync) begin
+                                state         <= VERIFY_DISCHARGE;
+                                reached_clear <= 1'b1;
+                            end else begin
+                                state     <= DONE;
+                                ready_run <= 1'b1;
+                            end
+                        end else if (timed_out) begin
+                            state <= FAILED;
+                        end
+                    end
 
                     FAILED: begin
                         code          <= '0;
+                        level         <= LEVEL_REGULATE;
+                        trial         <= 1'b0;
+                        fire_run      <= 1'b0;
                         pump_run      <= 1'b0;
                         replica_run   <= 1'b0;
                         reached_clear <= 1'b1;
+                        ready_run     <= 1'b0;
                         cal_error     <= 1'b1;
                     end
 
@@ -225,12 +410,14 @@ module mikap_cal #(
     end
 
     // -------------------------------------------------------------------------
-    // Pump and replica enables
+    // Outputs gated by the enable pin
     // -------------------------------------------------------------------------
-    // Gated by the pin itself, so the pump and the replica stop when enable
-    // falls even with the bench clock stopped.
+    // The pump, the replica, the fuse and ready all stop when enable falls,
+    // even with the bench clock stopped.
 
     assign pump_en    = pump_run & enable;
     assign replica_en = replica_run & enable;
+    assign fire       = fire_run & enable;
+    assign ready      = ready_run & enable;
 
 endmodule

@@ -10,8 +10,12 @@ module reset_tb;
     logic       rst_n;
     logic       enable;
     logic       reached;
+    logic       verify;
+    logic       zap;
+    logic [4:0] width;
     logic [3:0] code;
-    logic       pump_en, replica_en, reached_clear, ready, cal_error;
+    logic [1:0] level;
+    logic       trial, pump_en, replica_en, reached_clear, fire, ready, cal_error;
 
     int unknown_outputs = 0;
     int wrong_values    = 0;
@@ -23,16 +27,16 @@ module reset_tb;
 
     // Any X or Z bit counts once per output per check
     task automatic check_outputs(input string when);
-        logic [8:0] outputs;
-        outputs = {code, pump_en, replica_en, reached_clear, ready, cal_error};
+        logic [12:0] outputs;
+        outputs = {code, level, trial, pump_en, replica_en, reached_clear, fire, ready, cal_error};
         checks++;
-        for (int i = 0; i < 9; i++) begin
+        for (int i = 0; i < 13; i++) begin
             if ($isunknown(outputs[i])) begin
                 unknown_outputs++;
                 $display("unknown output bit %0d %s", i, when);
             end
         end
-        if (outputs !== 9'b0000_0010_0) begin
+        if (outputs !== 13'b0000_00_0_0_0_1_0_0_0) begin
             wrong_values++;
             $display("outputs %b differ from the reset values %s", outputs, when);
         end
@@ -43,12 +47,18 @@ module reset_tb;
         rst_n   = 1'b0;
         enable  = 1'bx;
         reached = 1'bx;
+        verify  = 1'bx;
+        zap     = 1'bx;
+        width   = 5'bx;
         #1   check_outputs("at reset");
         #300 check_outputs("after three clocks in reset");
 
         // Reset released with enable low
         enable  = 1'b0;
         reached = 1'b1;
+        verify  = 1'b0;
+        zap     = 1'b0;
+        width   = 5'd20;
         @(negedge clk) rst_n = 1'b1;
         repeat (4) @(negedge clk);
         check_outputs("after release with enable low");

@@ -10,8 +10,12 @@ module sequence_tb;
     logic       rst_n = 1'b0;
     logic       enable = 1'b0;
     logic       reached;
+    logic       verify = 1'b0;
+    logic       zap = 1'b0;
+    logic [4:0] width = 5'd20;
     logic [3:0] code;
-    logic       pump_en, replica_en, reached_clear, ready, cal_error;
+    logic [1:0] level;
+    logic       trial, pump_en, replica_en, reached_clear, fire, ready, cal_error;
 
     mikap_cal dut (.*);
 
@@ -23,7 +27,8 @@ module sequence_tb;
     // Behavioural macro
     // -------------------------------------------------------------------------
     // Pump current follows (f C / N)(V_oc - vpgm) with f rising by a fixed ratio
-    // a code. The comparator sees vpgm 20 ns late, so code 15 overshoots.
+    // a code. The comparator sees vpgm 20 ns late, so code 15 overshoots. Its
+    // trips scale with the divider tap, 66 of 385 units for 7.0 V.
 
     localparam real CAP_STAGE = 4e-12;
     localparam real CAP_LOAD  = 50e-12;
@@ -44,6 +49,14 @@ module sequence_tb;
 
     assign reached = latch;
 
+    function automatic real tap_scale();
+        if (trial)               return 66.0 / 65.0;
+        else if (level == 2'b01) return 66.0 / 92.0;
+        else if (level == 2'b10) return 66.0 / 56.0;
+        else if (level == 2'b11) return 66.0 / 68.0;
+        else                     return 1.0;
+    endfunction
+
     always #1 begin
         i_pump = (pump_en && !above) ? f_code0 * (f_ratio ** code) * CAP_STAGE * (VOC - vpgm) / 4.0 : 0.0;
         if (i_pump < 0.0) i_pump = 0.0;
@@ -53,8 +66,8 @@ module sequence_tb;
         if (vpgm < 0.0) vpgm = 0.0;
         delayed[slot] = vpgm;
         slot = (slot + 1) % 20;
-        if (stuck_high || delayed[slot] > TRIP_HIGH) above = 1'b1;
-        else if (delayed[slot] < TRIP_LOW) above = 1'b0;
+        if (stuck_high || delayed[slot] > TRIP_HIGH * tap_scale()) above = 1'b1;
+        else if (delayed[slot] < TRIP_LOW * tap_scale()) above = 1'b0;
         if (reached_clear) latch = 1'b0;
         else if (above) latch = 1'b1;
     end
@@ -128,7 +141,8 @@ module sequence_tb;
             @(negedge clk) enable = 1'b0;
         end
         @(negedge clk);
-        check(!pump_en && !replica_en && !ready && !cal_error && reached_clear && code == 4'd0,
+        check(!pump_en && !replica_en && !ready && !cal_error && reached_clear && code == 4'd0
+              && level == 2'b00 && !trial && !fire,
                {label, ": outputs at reset values one cycle after enable falls"});
         #3000;
     endtask
