@@ -22,6 +22,19 @@ HOLD_CYCLES       = 8
 LOOK_CYCLES       = 5
 LOCK_CYCLES       = 8
 CLEAR_SETTLE      = 2
+DISCHARGE_CYCLES  = 10
+FIRE_MIN_CYCLES   = 10
+
+# Divider taps, units from ground of 385, by level; trial (with level 00)
+# selects the 7.1 V tap
+LEVEL_REGULATE    = 0b00     # 7.00 V
+LEVEL_VERIFY      = 0b01     # 5.02 V
+LEVEL_PEAK        = 0b10     # 8.25 V
+LEVEL_PLATEAU     = 0b11     # 6.79 V
+DIVIDER_UNITS     = 385
+TAP_UNITS         = {LEVEL_REGULATE: 66, LEVEL_VERIFY: 92, LEVEL_PEAK: 56, LEVEL_PLATEAU: 68}
+TRIAL_UNITS       = 65
+OVERVOLTAGE_PEAK_RATIO = 1.11   # level-10 stop over the regulation stop
 
 
 # ------------------------------------------------------------------------------
@@ -48,11 +61,16 @@ class Parameters:
     divider_current_a: float = 0.0        # at REGULATION_V
     replica_current_a: float = 120e-6     # at REGULATION_V
     overvoltage_v: float = 8.1
+    overvoltage_peak_v: object = None     # stop while level is 10; None takes OVERVOLTAGE_PEAK_RATIO
     discharge_resistance_ohm: float = 6.8e3
     noise_vpgm_v: float = 0.0
     vref_v: float = 1.2
     divider_ratio: float = REGULATION_V / 1.2   # vpgm over fb; the block bench prints fb over vpgm
     fit: dict = field(default_factory=dict)
+
+    def __post_init__(self):
+        if self.overvoltage_peak_v is None:
+            self.overvoltage_peak_v = OVERVOLTAGE_PEAK_RATIO * self.overvoltage_v
 
     # --------------------------------------------------------------------------
     # Construction from bench figures
@@ -199,8 +217,17 @@ def ripple(params, code, load_a):
 
 class Macro:
     """Time-stepped mikap macro: pump packets at the gated clock edges, the
-    hysteretic comparator with its latencies, the reached latch, the replica,
-    the divider and the discharge switch."""
+    hysteretic comparator on the selected divider tap with its latencies, the
+    overvoltage stop, the reached latch, the replica, the divider and the
+    discharge switch."""
+
+    @staticmethod
+    def tap_scale(level, trial):
+        """Trip points of a tap over those of the 7.0 V tap."""
+        if trial and level != LEVEL_REGULATE:
+            raise ValueError("trial is only defined with level 00, got level %d" % level)
+        units = TRIAL_UNITS if trial else TAP_UNITS[level]
+        return TAP_UNITS[LEVEL_REGULATE] / units
 
     def __init__(self, params, vpgm_v=0.0):
         self.params = params
@@ -216,16 +243,19 @@ class Macro:
     # One step
     # --------------------------------------------------------------------------
 
-    def advance(self, dt_s, code, pump_en, replica_en, reached_clear, load_a):
+    def advance(self, dt_s, code, pump_en, replica_en, reached_clear, load_a,
+                level=LEVEL_REGULATE, trial=False):
         if dt_s < 0:
             raise ValueError("negative time step")
+        scale = self.tap_scale(level, trial)
         remaining = dt_s
         while remaining > 1e-15:
             step = min(remaining, SUBSTEP)
-            self._substep(step, code, pump_en, replica_en, reached_clear, load_a)
+            self._substep(step, code, pump_en, replica_en, reached_clear, load_a, level, scale)
             remaining -= step
 
-    def _substep(self, step, code, pump_en, replica_en, reached_clear, load_a):
+    def _substep(self, step, code, pump_en, replica_en, reached_clear, load_a,
+                 level=LEVEL_REGULATE, scale=1.0):
         params = self.params
         capacitance = params.load_capacitance_f
         self.time += step
@@ -239,12 +269,16 @@ class Macro:
         self.vpgm = max(self.vpgm - drain * step / capacitance, 0.0)
 
         # gated clock edges
+        if level == LEVEL_PEAK:
+            overvoltage = params.overvoltage_peak_v
+        else:
+            overvoltage = params.overvoltage_v
         if pump_en:
             frequency = params.frequency_hz[code]
             self._phase += 2 * frequency * step
             edges = int(self._phase)
             self._phase -= edges
-            gated = self.above or self.vpgm >= params.overvoltage_v
+            gated = self.above or self.vpgm >= overvoltage
             for _ in range(edges):
                 if gated:
                     break
@@ -253,16 +287,18 @@ class Macro:
         else:
             self._phase = 0.0
 
-        # comparator
+        # comparator on the selected tap
+        trip_upper = params.trip_upper_v * scale
+        trip_lower = params.trip_lower_v * scale
         if not pump_en:
             self._decision = False
             self._pending_time = None
             self.above = False
         else:
-            if not self._decision and self.vpgm >= params.trip_upper_v:
+            if not self._decision and self.vpgm >= trip_upper:
                 self._decision = True
                 self._pending_time = self.time + params.latency_rise_s
-            elif self._decision and self.vpgm <= params.trip_lower_v:
+            elif self._decision and self.vpgm <= trip_lower:
                 self._decision = False
                 self._pending_time = self.time + params.latency_fall_s
             if self._pending_time is not None and self.time >= self._pending_time - 1e-15:
@@ -279,9 +315,12 @@ class Macro:
 # ------------------------------------------------------------------------------
 # Sequencer
 # ------------------------------------------------------------------------------
-# Cycle model of rtl/mikap_cal.sv at each rising clock edge.
+# Cycle model of rtl/mikap_cal.sv at each rising clock edge. ready and fire
+# are the registers; the RTL also gates them, like pump_en, by the enable pin.
 
-IDLE, PRECHECK, PRECHARGE, RECHARGE, HOLD, LOOK, LOCK_RECHARGE, LOCK, DONE, FAILED = range(10)
+(IDLE, PRECHECK, PRECHARGE, RECHARGE, HOLD, LOOK, LOCK_RECHARGE, LOCK, DONE, FAILED,
+ VERIFY_DISCHARGE, VERIFY_ENTRY, VERIFY_DONE, VERIFY_EXIT,
+ PULSE_PEAK, PULSE_FIRE, PULSE_RETURN) = range(17)
 
 
 class Sequencer:
@@ -291,11 +330,20 @@ class Sequencer:
         self.enable_sync = False
         self.reached_meta = False
         self.reached_sync = False
+        self.verify_meta = False
+        self.verify_sync = False
+        self.zap_meta = False
+        self.zap_sync = False
+        self.zap_last = False
         self.state = IDLE
         self.count = 0
         self.bit_index = 3
         self.result = 0
+        self.fire_cycles = FIRE_MIN_CYCLES
         self.code = 0
+        self.level = LEVEL_REGULATE
+        self.trial = False
+        self.fire = False
         self.pump_run = False
         self.replica_run = False
         self.reached_clear = True
@@ -306,30 +354,45 @@ class Sequencer:
     def trial_code(self):
         return (self.result + (1 << self.bit_index) - 1) & 15
 
-    def clock(self, enable, reached):
-        """One rising edge, with the inputs as they were before it."""
-        sync_before = self.enable_sync
+    def _regulate_off(self):
+        self.code = 0
+        self.level = LEVEL_REGULATE
+        self.trial = False
+        self.fire = False
+        self.pump_run = False
+        self.replica_run = False
+        self.reached_clear = True
+        self.ready = False
+
+    def clock(self, enable, reached, verify=False, zap=False, width=FIRE_MIN_CYCLES):
+        """One rising edge, with the inputs as they were before it. A low
+        enable has already cleared its synchroniser, as the pin does in the RTL."""
+        sync_before = self.enable_sync and bool(enable)
         reached_sync = self.reached_sync
+        verify_sync = self.verify_sync
+        zap_rise = self.zap_sync and not self.zap_last
         count = self.count
 
         self.enable_sync = self.enable_meta if enable else False
         self.enable_meta = bool(enable)
         self.reached_sync = self.reached_meta
         self.reached_meta = bool(reached)
+        self.verify_sync = self.verify_meta
+        self.verify_meta = bool(verify)
+        self.zap_last = self.zap_sync
+        self.zap_sync = self.zap_meta
+        self.zap_meta = bool(zap)
         self.count = (count + 1) & 63
 
         if not sync_before:
             self.state = IDLE
-            self.code = 0
-            self.pump_run = False
-            self.replica_run = False
-            self.reached_clear = True
-            self.ready = False
+            self._regulate_off()
             self.cal_error = False
             return
 
         timed_out = count >= RECHARGE_TIMEOUT
         settled = count >= CLEAR_SETTLE
+        released = count >= CLEAR_SETTLE - 1
         state = self.state
 
         if state == IDLE:
@@ -338,13 +401,15 @@ class Sequencer:
             self.bit_index = 3
             self.result = 0
             self.code = 0
+            self.trial = True
             self.pump_run = True
             self.replica_run = True
             self.reached_clear = True
             self.trials = []
 
         elif state == PRECHECK:
-            self.reached_clear = False
+            if released:
+                self.reached_clear = False
             if count >= PRECHECK_CYCLES:
                 if reached_sync:
                     self.state = FAILED
@@ -393,13 +458,18 @@ class Sequencer:
                     self.bit_index -= 1
 
         elif state == LOCK_RECHARGE:
-            self.reached_clear = False
-            if settled and reached_sync:
-                self.state = LOCK
-                self.code = self.result
+            if self.trial:
+                self.trial = False
                 self.count = 0
-            elif timed_out:
-                self.state = FAILED
+            else:
+                if released:
+                    self.reached_clear = False
+                if settled and reached_sync:
+                    self.state = LOCK
+                    self.code = self.result
+                    self.count = 0
+                elif timed_out:
+                    self.state = FAILED
 
         elif state == LOCK:
             if count >= LOCK_CYCLES - 1:
@@ -407,11 +477,89 @@ class Sequencer:
                 self.replica_run = False
                 self.ready = True
 
+        elif state == DONE:
+            if verify_sync:
+                self.state = VERIFY_DISCHARGE
+                self.ready = False
+                self.reached_clear = True
+            elif zap_rise:
+                self.state = PULSE_PEAK
+                self.ready = False
+                self.reached_clear = True
+                self.fire_cycles = max(int(width) & 31, FIRE_MIN_CYCLES)
+
+        elif state == VERIFY_DISCHARGE:
+            if self.pump_run:
+                self.pump_run = False
+                self.count = 0
+            elif count >= DISCHARGE_CYCLES - 1:
+                self.state = VERIFY_ENTRY
+                self.level = LEVEL_VERIFY
+                self.pump_run = True
+                self.count = 0
+
+        elif state == VERIFY_ENTRY:
+            if released:
+                self.reached_clear = False
+            if settled and reached_sync:
+                if verify_sync:
+                    self.state = VERIFY_DONE
+                    self.ready = True
+                else:
+                    self.state = VERIFY_EXIT
+                    self.reached_clear = True
+            elif timed_out:
+                self.state = FAILED
+
+        elif state == VERIFY_DONE:
+            if not verify_sync:
+                self.state = VERIFY_EXIT
+                self.ready = False
+                self.reached_clear = True
+
+        elif state in (VERIFY_EXIT, PULSE_RETURN):
+            if state == VERIFY_EXIT and self.level != LEVEL_REGULATE:
+                self.level = LEVEL_REGULATE
+                self.count = 0
+            else:
+                if released:
+                    self.reached_clear = False
+                if settled and reached_sync:
+                    if verify_sync:
+                        self.state = VERIFY_DISCHARGE
+                        self.reached_clear = True
+                    else:
+                        self.state = DONE
+                        self.ready = True
+                elif timed_out:
+                    self.state = FAILED
+
+        elif state == PULSE_PEAK:
+            if self.level != LEVEL_PEAK:
+                self.level = LEVEL_PEAK
+                self.count = 0
+            else:
+                if released:
+                    self.reached_clear = False
+                if settled and reached_sync:
+                    self.state = PULSE_FIRE
+                    self.reached_clear = True
+                elif timed_out:
+                    self.state = FAILED
+
+        elif state == PULSE_FIRE:
+            if not self.fire:
+                self.level = LEVEL_PLATEAU
+                self.fire = True
+                self.count = 0
+            elif count >= self.fire_cycles - 1:
+                self.state = PULSE_RETURN
+                self.level = LEVEL_REGULATE
+                self.fire = False
+                self.count = 0
+
         elif state == FAILED:
-            self.code = 0
-            self.pump_run = False
-            self.replica_run = False
-            self.reached_clear = True
+            self._regulate_off()
             self.cal_error = True
 
 
@@ -468,7 +616,8 @@ def calibrate(params, load_a=100e-6, settle_s=4e-6, timeout_s=30e-6, find_lowest
 
     def drive(duration, load):
         macro.advance(duration, sequencer.code, sequencer.pump_run,
-                      sequencer.replica_run, sequencer.reached_clear, load)
+                      sequencer.replica_run, sequencer.reached_clear, load,
+                      sequencer.level, sequencer.trial)
 
     # enable rises between two clock edges
     drive(enable_time, 0.0)

@@ -36,11 +36,11 @@ def slow_part(**changes):
     return mm.Parameters(**values)
 
 
-def part_with_boundary(code, margin):
+def part_with_boundary(code, margin, scale=1.0):
     """Slow part whose pump delivers margin times the replica and divider
-    current at the upper trip at the given code."""
+    current at the upper trip, times scale, at the given code."""
     params = slow_part()
-    vpgm = params.trip_upper_v
+    vpgm = params.trip_upper_v * scale
     demand = mm.replica_current(params, vpgm) + mm.divider_current(params, vpgm)
     needed = margin * demand
     # with no diode resistance the current scales with f
@@ -120,8 +120,10 @@ class Calibration(unittest.TestCase):
         self.assertIsNone(result.code)
 
     def test_locks_lowest_holding_code(self):
+        # trials run at the 7.1 V tap, so the margin is set at its trip
+        trial_scale = mm.Macro.tap_scale(mm.LEVEL_REGULATE, True)
         for lowest in (2, 7, 11):
-            params = part_with_boundary(lowest, 1.06)
+            params = part_with_boundary(lowest, 1.06, trial_scale)
             self.assertEqual(mm.lowest_holding_code(params), lowest)
             result = mm.calibrate(params)
             self.assertTrue(result.calibrated)
@@ -195,6 +197,47 @@ class MacroSteps(unittest.TestCase):
     def test_negative_step_fails(self):
         with self.assertRaises(ValueError):
             mm.Macro(slow_part()).advance(-1e-9, 0, True, False, False, 0.0)
+
+
+class MacroTaps(unittest.TestCase):
+
+    def regulate(self, params, tap_level, trial=False, code=0, settle_s=4e-6):
+        macro = mm.Macro(params, vpgm_v=0.0)
+        macro.advance(settle_s, code, True, False, False, 20e-6, tap_level, trial)
+        lowest = highest = macro.vpgm
+        for _ in range(500):
+            macro.advance(2e-9, code, True, False, False, 20e-6, tap_level, trial)
+            lowest, highest = min(lowest, macro.vpgm), max(highest, macro.vpgm)
+        return lowest, highest
+
+    def test_scales(self):
+        self.assertEqual(mm.Macro.tap_scale(mm.LEVEL_REGULATE, False), 1.0)
+        self.assertAlmostEqual(mm.Macro.tap_scale(mm.LEVEL_REGULATE, True), 66 / 65, places=12)
+        self.assertAlmostEqual(mm.Macro.tap_scale(mm.LEVEL_VERIFY, False), 66 / 92, places=12)
+        self.assertAlmostEqual(mm.Macro.tap_scale(mm.LEVEL_PEAK, False), 66 / 56, places=12)
+        self.assertAlmostEqual(mm.Macro.tap_scale(mm.LEVEL_PLATEAU, False), 66 / 68, places=12)
+
+    def test_trial_needs_level_00(self):
+        with self.assertRaises(ValueError):
+            mm.Macro(slow_part()).advance(1e-9, 0, True, False, False, 0.0, mm.LEVEL_VERIFY, True)
+
+    def test_each_tap_regulates_at_its_level(self):
+        params = slow_part(frequency_hz=frequencies(60e6))
+        for tap_level, trial, volts in ((mm.LEVEL_VERIFY, False, 5.02), (mm.LEVEL_REGULATE, False, 7.00),
+                                        (mm.LEVEL_REGULATE, True, 7.11), (mm.LEVEL_PLATEAU, False, 6.79)):
+            lowest, highest = self.regulate(params, tap_level, trial)
+            self.assertLess(abs(0.5 * (lowest + highest) - volts), 0.06, (tap_level, trial))
+
+    def test_overvoltage_moves_with_level_10(self):
+        params = slow_part(frequency_hz=frequencies(60e6), trip_upper_v=20.0, trip_lower_v=19.9,
+                           overvoltage_v=8.0, overvoltage_peak_v=9.0)
+        _, regulate_high = self.regulate(params, mm.LEVEL_REGULATE)
+        _, peak_high = self.regulate(params, mm.LEVEL_PEAK)
+        self.assertTrue(8.0 <= regulate_high < 8.3, regulate_high)
+        self.assertTrue(9.0 <= peak_high < 9.3, peak_high)
+
+    def test_peak_stop_default(self):
+        self.assertAlmostEqual(slow_part(overvoltage_v=8.1).overvoltage_peak_v, 8.1 * 1.11, places=12)
 
 
 # ------------------------------------------------------------------------------

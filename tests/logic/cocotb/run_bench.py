@@ -16,7 +16,10 @@ VENV_PYTHON = ROOT / "build" / "venv" / "bin" / "python"
 
 CASES = ["nominal_part", "fast_part", "slow_part", "pulses_20ns", "comparator_stuck_high",
          "vref_zero", "latch_set_at_power_up", "second_enable", "enable_offsets",
-         "clock_stopped", "code_short_of_replica"]
+         "clock_stopped", "code_short_of_replica",
+         "verify_nominal", "verify_fast", "verify_slow", "pulse_nominal", "pulse_fast",
+         "pulse_slow", "fire_clock_stopped", "ready_clock_stopped", "verify_latch_set", "pulse_return",
+         "verify_exit_above", "verify_fall_in_entry", "zap_ignored", "second_zap", "width_zero"]
 
 
 def fail(message):

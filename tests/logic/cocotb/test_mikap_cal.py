@@ -2,6 +2,7 @@
 # test_mikap_cal.py : mikap_cal against the Mikap macro model
 # ==============================================================================
 
+import copy
 import json
 import os
 import sys
@@ -10,12 +11,14 @@ from pathlib import Path
 import cocotb
 import cocotb.utils
 from cocotb.clock import Clock
-from cocotb.triggers import Timer
+from cocotb.triggers import Edge, ReadOnly, RisingEdge, Timer
 
 ROOT = Path(__file__).resolve().parents[3]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from model import mikap_model as mm  # noqa: E402
+import waveform  # noqa: E402
 
 PARTS_FILE    = ROOT / "tests" / "cases" / "logic_bench_parts.json"
 RESULTS_FILE  = Path(os.environ.get("MIKAP_RESULTS", "logic_bench_results.jsonl"))
@@ -24,12 +27,27 @@ CLOCK_NS      = 100
 STEP_NS       = 2
 RESET_NS      = 275
 FUSE_LOAD_A   = 100e-6
+READ_LOAD_A   = 20e-6
 READY_LIMIT_S = 15e-6
 VPGM_MIN_V    = 6.8
 PULSE_S       = 20e-9
 SHORTFALL_A   = 1e-6
+WIDTH         = 20
 
 LOOK_STATE    = 5
+
+# Mode bounds of the architecture's budget table
+VERIFY_LEVEL_V    = (4.9, 5.1)
+VERIFY_RIPPLE_V   = 0.2
+VERIFY_TIME_S     = 5e-6
+PULSE_PEAK_V      = (8.1, 8.4)
+PULSE_PLATEAU_V   = (6.6, 6.9)
+PULSE_GLITCH_S    = (0.4e-6, 1.0e-6)
+PULSE_RETURN_S    = 3e-6
+SETTLED_BAND      = 0.02
+DISCHARGED_V      = 0.5
+HOLD_S            = 1.5e-6
+LEVEL_NAMES       = {0: "7.0 V", 1: "verify", 2: "peak", 3: "plateau"}
 
 
 # ------------------------------------------------------------------------------
@@ -61,6 +79,10 @@ def lowest_holding(params):
     return next((code for code in range(16) if holds(params, code)), None)
 
 
+def upper_trip(params, tap_level):
+    return params.trip_upper_v * mm.Macro.tap_scale(tap_level, False)
+
+
 # ------------------------------------------------------------------------------
 # Comparator faults
 # ------------------------------------------------------------------------------
@@ -72,9 +94,9 @@ class StuckHighMacro(mm.Macro):
         super().__init__(params, vpgm_v)
         self.above = True
 
-    def _substep(self, step, code, pump_en, replica_en, reached_clear, load_a):
+    def _substep(self, step, code, pump_en, replica_en, reached_clear, load_a, *tap):
         self.above = True
-        super()._substep(step, code, pump_en, replica_en, reached_clear, load_a)
+        super()._substep(step, code, pump_en, replica_en, reached_clear, load_a, *tap)
         self.above = True
         self.reached = not reached_clear
 
@@ -89,9 +111,9 @@ class PulsedLatchMacro(mm.Macro):
         self.rise_time = None
         self.cut_pulses = 0
 
-    def _substep(self, step, code, pump_en, replica_en, reached_clear, load_a):
+    def _substep(self, step, code, pump_en, replica_en, reached_clear, load_a, *tap):
         was_above = self.above
-        super()._substep(step, code, pump_en, replica_en, reached_clear, load_a)
+        super()._substep(step, code, pump_en, replica_en, reached_clear, load_a, *tap)
         if self.above and not was_above:
             self.rise_time = self.time
         pulse = self.above and self.time - self.rise_time < PULSE_S
@@ -122,6 +144,11 @@ class Checks:
             self.failures += 1
             self.dut._log.error("FAIL %s: %s", self.case, message)
 
+    def within(self, value, bounds, message):
+        low, high = bounds
+        self.expect(value is not None and low <= value <= high,
+                    f"{message} ({value}, {low} to {high})")
+
     def report(self):
         line = f"{self.case}_failures = {self.failures}"
         print(line, flush=True)
@@ -135,8 +162,16 @@ def level(signal):
     return int(value) if value.is_resolvable else None
 
 
+OUTPUTS = ["code", "level", "trial", "pump_en", "replica_en", "reached_clear", "fire",
+           "ready", "cal_error"]
+
+
 class Bench:
-    """Clock, reset and the macro model stepped beside the logic."""
+    """Clock, reset and the macro model stepped beside the logic. The trim
+    platform's load follows the outputs: 100 uA while fire is high or while
+    ready is high at 7.0 V, 20 uA while ready is high at the verify level.
+    The model's own sequencer is clocked beside the RTL and must agree with
+    it at every edge."""
 
     def __init__(self, dut, macro, checks):
         self.dut = dut
@@ -147,21 +182,41 @@ class Bench:
         self.unknown_seen = False
         self.events = []
         self.trials = []
+        self.trace = []
+        self.level_changes = []
         self.vpgm_peak = 0.0
-        self.ready_level = 0
-        self.cal_error_level = 0
+        self.levels = dict.fromkeys(OUTPUTS, 0)
+        self.ready_faults = 0
+        self.clear_rise = None
+        self.clear_release = None
+        self.last_change = None
+        self.fresh = False
+        self.tap_faults = 0
+        self.model_edges = 0
+        self.model_mismatches = 0
 
     def now_s(self):
         return cocotb.utils.get_sim_time(unit="ns") * 1e-9
 
     async def start(self):
-        self.dut.rst_n.value = 0
-        self.dut.enable.value = 0
-        self.dut.reached.value = int(self.macro.reached)
+        dut = self.dut
+        dut.rst_n.value = 0
+        dut.enable.value = 0
+        dut.verify.value = 0
+        dut.zap.value = 0
+        dut.width.value = WIDTH
+        dut.reached.value = int(self.macro.reached)
         self.clock.start(start_high=True)
         self.stepper = cocotb.start_soon(self.step_loop())
         await Timer(RESET_NS, unit="ns")
-        self.dut.rst_n.value = 1
+        dut.rst_n.value = 1
+        self.enable_change_ns = None
+        self.watcher = cocotb.start_soon(self.watch_enable())
+        self.follower = cocotb.start_soon(self.follow_model())
+
+    # --------------------------------------------------------------------------
+    # Macro beside the logic
+    # --------------------------------------------------------------------------
 
     async def step_loop(self):
         dut = self.dut
@@ -169,36 +224,176 @@ class Bench:
         look_result = None
         while True:
             await Timer(STEP_NS, unit="ns")
-            levels = [level(dut.code), level(dut.pump_en), level(dut.replica_en),
-                      level(dut.reached_clear), level(dut.ready), level(dut.cal_error)]
-            if None in levels:
+            now = self.now_s()
+            values = {name: level(getattr(dut, name)) for name in OUTPUTS}
+            if None in values.values():
                 if not self.unknown_seen and dut.rst_n.value == 1:
-                    self.checks.expect(False, f"output unknown at {self.now_s() * 1e6:.3f} us")
+                    self.checks.expect(False, f"output unknown at {now * 1e6:.3f} us")
                     self.unknown_seen = True
-                levels = [0 if item is None else item for item in levels]
-            code, pump_en, replica_en, reached_clear, ready, cal_error = levels
+                values = {name: 0 if value is None else value for name, value in values.items()}
 
-            # fuse load follows ready, as the trim platform applies it
-            self.load_a = FUSE_LOAD_A if ready else 0.0
-            self.macro.advance(STEP_NS * 1e-9, code, pump_en, replica_en, reached_clear, self.load_a)
+            tap_level, trial = values["level"], values["trial"]
+            if trial and tap_level != mm.LEVEL_REGULATE:
+                self.tap_faults += 1
+                trial = 0
+
+            if values["fire"]:
+                self.load_a = FUSE_LOAD_A
+            elif values["ready"]:
+                self.load_a = READ_LOAD_A if tap_level == mm.LEVEL_VERIFY else FUSE_LOAD_A
+            else:
+                self.load_a = 0.0
+            self.macro.advance(STEP_NS * 1e-9, values["code"], values["pump_en"],
+                               values["replica_en"], values["reached_clear"], self.load_a,
+                               tap_level, bool(trial))
             dut.reached.value = int(self.macro.reached)
-            self.vpgm_peak = max(self.vpgm_peak, self.macro.vpgm)
+            vpgm = self.macro.vpgm
+            self.vpgm_peak = max(self.vpgm_peak, vpgm)
+            self.trace.append((now, vpgm))
 
-            if ready != self.ready_level:
-                self.events.append(("ready", ready, self.now_s(), code))
-                self.ready_level = ready
-            if cal_error != self.cal_error_level:
-                self.events.append(("cal_error", cal_error, self.now_s(), code))
-                self.cal_error_level = cal_error
+            if tap_level != self.levels["level"]:
+                self.level_changes.append((now, self.levels["level"], tap_level, self.macro.above))
+            self.follow_clear(now, values)
+            for name in ("ready", "fire", "cal_error"):
+                if values[name] != self.levels[name]:
+                    self.events.append((name, values[name], now, values["code"]))
+            if values["ready"] and not self.levels["ready"]:
+                self.check_ready_rise(now, tap_level, values)
+            self.levels = values
 
             # trial record from the sequencer's own state
             state = level(dut.state)
             result = level(dut.result)
             if state == LOOK_STATE:
-                look_code, look_result = code, result
+                look_code, look_result = values["code"], result
             elif look_code is not None:
                 self.trials.append((look_code, result == look_result))
                 look_code = None
+
+    def follow_clear(self, now, values):
+        """Times of the clear and of the last change of tap or pump_en, and
+        whether above has been seen since the clear was released."""
+        if values["reached_clear"] and not self.levels["reached_clear"]:
+            self.clear_rise = now
+        elif not values["reached_clear"] and self.levels["reached_clear"]:
+            self.clear_rise = None
+            self.clear_release = now
+        if any(values[name] != self.levels[name] for name in ("level", "trial", "pump_en")):
+            self.last_change = (now, self.clear_rise)
+        if values["reached_clear"]:
+            self.fresh = False
+        elif self.macro.above:
+            self.fresh = True
+
+    def check_ready_rise(self, now, tap_level, values):
+        """ready rises only at 7.0 V or at the verify level, with vpgm within
+        2% of that level's trip, after a crossing that followed a clear held
+        from the edge before the last change of tap or pump_en to two cycles
+        after it."""
+        if tap_level not in (mm.LEVEL_REGULATE, mm.LEVEL_VERIFY) or values["trial"] or values["fire"]:
+            self.ready_faults += 1
+            self.dut._log.error("ready rose at %.3f us with level %d, trial %d, fire %d",
+                                now * 1e6, tap_level, values["trial"], values["fire"])
+            return
+        cycle = CLOCK_NS * 1e-9
+        slack = STEP_NS * 1e-9
+        change, clear_rise = self.last_change if self.last_change else (None, None)
+        held = (change is not None and clear_rise is not None
+                and change - clear_rise >= cycle - slack
+                and self.clear_release is not None
+                and self.clear_release - change >= 2 * cycle - slack)
+        if not (held and self.fresh):
+            self.ready_faults += 1
+            self.dut._log.error("ready rose at %.3f us with the clear held %s and a fresh crossing %s "
+                                "(change %s, clear rise %s, release %s)", now * 1e6, held, self.fresh,
+                                change, clear_rise, self.clear_release)
+            return
+        target = upper_trip(self.macro.params, tap_level)
+        if abs(self.macro.vpgm - target) > SETTLED_BAND * target:
+            self.ready_faults += 1
+            self.dut._log.error("ready rose at %.3f us with vpgm %.3f V at the %s level",
+                                now * 1e6, self.macro.vpgm, LEVEL_NAMES[tap_level])
+
+    async def watch_enable(self):
+        while True:
+            await Edge(self.dut.enable)
+            self.enable_change_ns = cocotb.utils.get_sim_time(unit="ns")
+
+    @staticmethod
+    def model_outputs(model, pin):
+        return {
+            "state":         model.state,
+            "code":          model.code,
+            "level":         model.level,
+            "trial":         int(model.trial),
+            "pump_en":       int(model.pump_run and pin),
+            "replica_en":    int(model.replica_run and pin),
+            "reached_clear": int(model.reached_clear),
+            "fire":          int(model.fire and pin),
+            "ready":         int(model.ready and pin),
+            "cal_error":     int(model.cal_error),
+        }
+
+    async def follow_model(self):
+        """The model's sequencer takes the inputs that the RTL's first
+        synchroniser flops sampled at each edge. An enable that falls in the
+        same time step as an edge may come before or after it in Icarus, so
+        both orders are clocked and the one that the RTL took is kept."""
+        dut = self.dut
+        model = mm.Sequencer()
+        while True:
+            await RisingEdge(dut.clk)
+            await ReadOnly()
+            if dut.rst_n.value != 1:
+                model = mm.Sequencer()
+                continue
+            now_ns = cocotb.utils.get_sim_time(unit="ns")
+            sampled = [level(dut.enable_meta), level(dut.reached_meta), level(dut.verify_meta),
+                       level(dut.zap_meta), level(dut.width)]
+            if None in sampled:
+                self.note_mismatch(f"unknown synchroniser input {sampled}")
+                continue
+            pin = level(dut.enable) == 1
+            actual = {name: level(getattr(dut, name)) for name in self.model_outputs(model, pin)}
+
+            candidates = []
+            before = copy.deepcopy(model)
+            model.clock(*sampled)
+            candidates.append(model)
+            if not pin and self.enable_change_ns == now_ns:
+                late = copy.deepcopy(before)
+                late.clock(True, *sampled[1:])
+                late.enable_meta = late.enable_sync = False
+                candidates.append(late)
+            self.model_edges += 1
+            matching = [item for item in candidates if self.model_outputs(item, pin) == actual]
+            if matching:
+                model = matching[0]
+            else:
+                expected = self.model_outputs(model, pin)
+                differ = {name: (actual[name], expected[name]) for name in expected
+                          if actual[name] != expected[name]}
+                self.note_mismatch(f"RTL against model {differ}")
+
+    def note_mismatch(self, message):
+        self.model_mismatches += 1
+        if self.model_mismatches <= 5:
+            self.dut._log.error("%.3f us: %s", self.now_s() * 1e6, message)
+
+    def finish(self):
+        checks = self.checks
+        checks.expect(self.ready_faults == 0,
+                      f"ready rose only after a fresh crossing at a settled 7.0 V or verify level "
+                      f"({self.ready_faults} faults)")
+        checks.expect(self.tap_faults == 0, f"trial only with level 00 ({self.tap_faults} faults)")
+        checks.expect(self.model_edges > 0 and self.model_mismatches == 0,
+                      f"model sequencer follows the RTL ({self.model_mismatches} mismatches "
+                      f"in {self.model_edges} edges)")
+        checks.report()
+
+    # --------------------------------------------------------------------------
+    # Waits
+    # --------------------------------------------------------------------------
 
     async def edge_offset(self, offset_ns):
         """Wait for the next rising clock edge plus offset_ns."""
@@ -208,11 +403,27 @@ class Bench:
             wait = CLOCK_NS
         await Timer(wait, unit="ns")
 
+    async def wait_output(self, name, value, limit_s):
+        """Time at which an output shows value, or None after limit_s."""
+        start = self.now_s()
+        while self.levels[name] != value:
+            if self.now_s() - start > limit_s:
+                return None
+            await Timer(STEP_NS, unit="ns")
+        return self.now_s()
+
     def first_event(self, name, value, after_s):
         for event, level_, time, code in self.events:
             if event == name and level_ == value and time >= after_s:
                 return time, code
         return None, None
+
+    def fire_pulses(self, after_s):
+        return [(rise, fall) for rise, fall in waveform.pulses(self.events, "fire") if rise >= after_s]
+
+    def ready_rises(self, after_s):
+        return [time for time, rising in waveform.edges(self.events, "ready")
+                if rising and time >= after_s]
 
     async def calibrate(self, offset_ns=0, label=""):
         """Raise enable at an offset after a clock edge and wait for ready or
@@ -223,7 +434,7 @@ class Bench:
         self.dut.enable.value = 1
         while self.now_s() - enable_time < 20e-6:
             await Timer(100, unit="ns")
-            if self.ready_level or self.cal_error_level:
+            if self.levels["ready"] or self.levels["cal_error"]:
                 break
         ready_time, code = self.first_event("ready", 1, enable_time)
         error_time, _ = self.first_event("cal_error", 1, enable_time)
@@ -247,6 +458,107 @@ class Bench:
     async def disable(self, hold_ns=5000):
         self.dut.enable.value = 0
         await Timer(hold_ns, unit="ns")
+
+    # --------------------------------------------------------------------------
+    # Modes
+    # --------------------------------------------------------------------------
+
+    async def settled_level(self, label, ready_time, hold_s, bounds=None):
+        """Average after ready over hold_s; vpgm at ready within 2% of it."""
+        await Timer(int(round(hold_s * 1e9)), unit="ns")
+        mean = waveform.average(self.trace, ready_time, ready_time + hold_s)
+        at_ready = waveform.value_at(self.trace, ready_time)
+        self.checks.expect(abs(at_ready - mean) <= SETTLED_BAND * mean,
+                           f"{label}: vpgm at ready {at_ready:.3f} V within 2% of {mean:.3f} V")
+        if bounds is not None:
+            self.checks.within(mean, bounds, f"{label}: average vpgm")
+        return mean
+
+    async def verify_enter(self, label="verify", hold_s=HOLD_S):
+        checks = self.checks
+        start = self.now_s()
+        self.dut.verify.value = 1
+        fall = await self.wait_output("ready", 0, 0.5e-6)
+        checks.expect(fall is not None, f"{label}: ready falls within 5 cycles of verify")
+        rise = await self.wait_output("ready", 1, 2 * VERIFY_TIME_S)
+        checks.expect(rise is not None and rise - start <= VERIFY_TIME_S,
+                      f"{label}: ready at the verify level within 5 us "
+                      f"({None if rise is None else round((rise - start) * 1e6, 3)} us)")
+        if rise is None:
+            return None
+        checks.expect(self.levels["level"] == mm.LEVEL_VERIFY, f"{label}: level 01 at ready")
+        low = waveform.minimum(self.trace, start, rise)
+        checks.expect(low < DISCHARGED_V, f"{label}: vpgm discharged under 0.5 V ({low:.3f} V)")
+        await self.settled_level(label, rise, hold_s, VERIFY_LEVEL_V)
+        ripple = waveform.peak_to_peak(self.trace, rise, rise + hold_s)
+        checks.expect(ripple <= VERIFY_RIPPLE_V, f"{label}: ripple {ripple * 1e3:.1f} mV")
+        checks.expect(self.ready_rises(rise + 1e-9) == [] and self.levels["ready"] == 1,
+                      f"{label}: ready held at the verify level")
+        return rise
+
+    async def verify_leave(self, label="verify exit"):
+        checks = self.checks
+        start = self.now_s()
+        self.dut.verify.value = 0
+        if self.levels["ready"]:
+            await self.wait_output("ready", 0, 0.5e-6)
+        rise = await self.wait_output("ready", 1, 2 * VERIFY_TIME_S)
+        checks.expect(rise is not None and rise - start <= VERIFY_TIME_S,
+                      f"{label}: ready at 7.0 V within 5 us "
+                      f"({None if rise is None else round((rise - start) * 1e6, 3)} us)")
+        if rise is None:
+            return None
+        checks.expect(self.levels["level"] == mm.LEVEL_REGULATE, f"{label}: level 00 at ready")
+        trip = upper_trip(self.macro.params, mm.LEVEL_REGULATE)
+        crossed = max(value for time, value in self.trace if start <= time <= rise)
+        checks.expect(crossed >= trip, f"{label}: vpgm crossed the 7.0 V trip before ready ({crossed:.3f} V)")
+        await self.settled_level(label, rise, 1e-6)
+        return rise
+
+    async def pulse(self, label="pulse", width=WIDTH, shape=True):
+        """One zap at the given width code; returns the fire pulse."""
+        checks = self.checks
+        cycles = max(width, 10)
+        start = self.now_s()
+        self.dut.width.value = width
+        self.dut.zap.value = 1
+        fall = await self.wait_output("ready", 0, 0.5e-6)
+        checks.expect(fall is not None, f"{label}: ready falls within 5 cycles of zap")
+        fire_rise = await self.wait_output("fire", 1, 6e-6)
+        checks.expect(fire_rise is not None, f"{label}: fire rises")
+        if fire_rise is None:
+            self.dut.zap.value = 0
+            return None
+        peak = waveform.value_at(self.trace, fire_rise)
+        checks.expect(self.levels["level"] == mm.LEVEL_PLATEAU, f"{label}: level 11 while fire is high")
+        fire_fall = await self.wait_output("fire", 0, (cycles + 2) * CLOCK_NS * 1e-9)
+        checks.expect(fire_fall is not None, f"{label}: fire falls")
+        if fire_fall is None:
+            self.dut.zap.value = 0
+            return None
+        length = fire_fall - fire_rise
+        checks.expect(abs(length - cycles * CLOCK_NS * 1e-9) <= STEP_NS * 1e-9,
+                      f"{label}: fire high for {cycles} cycles ({length * 1e9:.0f} ns)")
+        if shape:
+            checks.within(peak, PULSE_PEAK_V, f"{label}: vpgm at fire rise")
+            plateau = waveform.average(self.trace, fire_fall - 0.5e-6, fire_fall)
+            checks.within(plateau, PULSE_PLATEAU_V, f"{label}: plateau over the last 0.5 us of fire")
+            glitch = waveform.time_above(self.trace, mm.REGULATION_V, fire_rise, fire_fall)
+            checks.within(glitch, PULSE_GLITCH_S, f"{label}: time above 7.0 V after fire rises")
+        ready = await self.wait_output("ready", 1, 2 * PULSE_RETURN_S)
+        checks.expect(ready is not None and ready - fire_fall <= PULSE_RETURN_S,
+                      f"{label}: ready within 3 us of fire falling "
+                      f"({None if ready is None else round((ready - fire_fall) * 1e6, 3)} us)")
+        self.dut.zap.value = 0
+        if ready is not None:
+            checks.expect(self.levels["level"] == mm.LEVEL_REGULATE, f"{label}: level 00 at ready")
+            trip = upper_trip(self.macro.params, mm.LEVEL_REGULATE)
+            crossed = max(value for time, value in self.trace if fire_fall <= time <= ready)
+            checks.expect(crossed >= trip,
+                          f"{label}: vpgm crossed the 7.0 V trip after fire fell ({crossed:.3f} V)")
+            await self.settled_level(label, ready, 1e-6)
+        checks.expect(len(self.fire_pulses(start)) == 1, f"{label}: one fire pulse")
+        return fire_rise, fire_fall, ready
 
 
 def check_lock(checks, params, run):
@@ -288,7 +600,7 @@ async def part_case(dut, case, part):
     bench = Bench(dut, mm.Macro(params), checks)
     await bench.start()
     check_lock(checks, params, await bench.calibrate(offset_ns=30))
-    checks.report()
+    bench.finish()
 
 
 @cocotb.test()
@@ -319,7 +631,7 @@ async def pulses_20ns(dut):
     await bench.start()
     check_lock(checks, params, await bench.calibrate(offset_ns=30))
     checks.expect(macro.cut_pulses > 0, f"above was cut to 20 ns ({macro.cut_pulses} times)")
-    checks.report()
+    bench.finish()
 
 
 @cocotb.test()
@@ -328,7 +640,7 @@ async def comparator_stuck_high(dut):
     bench = Bench(dut, StuckHighMacro(load_part("nominal")), checks)
     await bench.start()
     check_failed_safe(checks, await bench.calibrate(offset_ns=30), bench)
-    checks.report()
+    bench.finish()
 
 
 @cocotb.test()
@@ -342,7 +654,7 @@ async def vref_zero(dut):
     bench = Bench(dut, mm.Macro(params), checks)
     await bench.start()
     check_failed_safe(checks, await bench.calibrate(offset_ns=30), bench)
-    checks.report()
+    bench.finish()
 
 
 @cocotb.test()
@@ -355,7 +667,7 @@ async def latch_set_at_power_up(dut):
     checks.expect(macro.reached, "latch set before reset")
     await bench.start()
     check_lock(checks, params, await bench.calibrate(offset_ns=30))
-    checks.report()
+    bench.finish()
 
 
 # ------------------------------------------------------------------------------
@@ -376,7 +688,7 @@ async def second_enable(dut):
                   "ready and pump_en low 300 ns after enable falls")
     await Timer(700, unit="ns")
     check_lock(checks, params, await bench.calibrate(offset_ns=30, label="second enable"))
-    checks.report()
+    bench.finish()
 
 
 @cocotb.test()
@@ -389,7 +701,7 @@ async def enable_offsets(dut):
         bench.macro = mm.Macro(params)
         check_lock(checks, params, await bench.calibrate(offset_ns=offset, label=f"offset {offset} ns"))
         await bench.disable()
-    checks.report()
+    bench.finish()
 
 
 @cocotb.test()
@@ -416,7 +728,7 @@ async def clock_stopped(dut):
     await Timer(10000, unit="ns")
     checks.expect(level(dut.pump_en) == 0 and level(dut.replica_en) == 0,
                   "pump_en and replica_en still low 10 us later")
-    checks.report()
+    bench.finish()
 
 
 # ------------------------------------------------------------------------------
@@ -444,4 +756,270 @@ async def code_short_of_replica(dut):
     check_lock(checks, params, run)
     short = [passed for code, passed in run["trials"] if code == boundary - 1]
     checks.expect(short == [False], f"code {boundary - 1} tried once and failed ({short})")
-    checks.report()
+    bench.finish()
+
+
+# ------------------------------------------------------------------------------
+# Modes at each part
+# ------------------------------------------------------------------------------
+
+async def calibrated_bench(dut, case, part="nominal", macro_class=mm.Macro):
+    checks = Checks(dut, case)
+    params = load_part(part)
+    bench = Bench(dut, macro_class(params), checks)
+    await bench.start()
+    run = await bench.calibrate(offset_ns=30)
+    checks.expect(run["ready_s"] is not None and not run["cal_error"], "calibrated")
+    return checks, bench
+
+
+async def verify_case(dut, case, part):
+    checks, bench = await calibrated_bench(dut, case, part)
+    if await bench.verify_enter() is not None:
+        await bench.verify_leave()
+    bench.finish()
+
+
+async def pulse_case(dut, case, part):
+    checks, bench = await calibrated_bench(dut, case, part)
+    await bench.pulse()
+    bench.finish()
+
+
+@cocotb.test()
+async def verify_nominal(dut):
+    await verify_case(dut, "verify_nominal", "nominal")
+
+
+@cocotb.test()
+async def verify_fast(dut):
+    await verify_case(dut, "verify_fast", "fast")
+
+
+@cocotb.test()
+async def verify_slow(dut):
+    await verify_case(dut, "verify_slow", "slow")
+
+
+@cocotb.test()
+async def pulse_nominal(dut):
+    await pulse_case(dut, "pulse_nominal", "nominal")
+
+
+@cocotb.test()
+async def pulse_fast(dut):
+    await pulse_case(dut, "pulse_fast", "fast")
+
+
+@cocotb.test()
+async def pulse_slow(dut):
+    await pulse_case(dut, "pulse_slow", "slow")
+
+
+# ------------------------------------------------------------------------------
+# Mode changes
+# ------------------------------------------------------------------------------
+
+@cocotb.test()
+async def fire_clock_stopped(dut):
+    """The clock stops in its low phase 0.5 us into fire and enable falls
+    20 ns later."""
+    checks, bench = await calibrated_bench(dut, "fire_clock_stopped")
+    dut.zap.value = 1
+    rise = await bench.wait_output("fire", 1, 6e-6)
+    checks.expect(rise is not None, "fire rises")
+    await Timer(500, unit="ns")
+    await bench.edge_offset(60)
+    checks.expect(level(dut.fire) == 1 and level(dut.pump_en) == 1, "fire and pump_en high before the stop")
+    bench.clock.stop()
+    dut.clk.value = 0
+    await Timer(20, unit="ns")
+    dut.enable.value = 0
+    await Timer(5, unit="ns")
+    for name in ("fire", "ready", "pump_en", "replica_en"):
+        checks.expect(level(getattr(dut, name)) == 0, f"{name} low 5 ns after enable falls")
+    await Timer(10000, unit="ns")
+    checks.expect(all(level(getattr(dut, name)) == 0 for name in ("fire", "ready", "pump_en", "replica_en")),
+                  "fire, ready, pump_en and replica_en still low 10 us later")
+    checks.expect(bench.load_a == 0.0, "no fuse current with fire low")
+    bench.finish()
+
+
+@cocotb.test()
+async def ready_clock_stopped(dut):
+    """The clock stops in its low phase at the verify level and enable falls
+    20 ns later."""
+    checks, bench = await calibrated_bench(dut, "ready_clock_stopped")
+    await bench.verify_enter(hold_s=0.5e-6)
+    await bench.edge_offset(60)
+    checks.expect(level(dut.ready) == 1, "ready high before the stop")
+    bench.clock.stop()
+    dut.clk.value = 0
+    await Timer(20, unit="ns")
+    dut.enable.value = 0
+    await Timer(5, unit="ns")
+    checks.expect(level(dut.ready) == 0 and level(dut.pump_en) == 0,
+                  "ready and pump_en low 5 ns after enable falls")
+    await Timer(10000, unit="ns")
+    checks.expect(level(dut.ready) == 0 and level(dut.pump_en) == 0,
+                  "ready and pump_en still low 10 us later")
+    bench.finish()
+
+
+@cocotb.test()
+async def verify_latch_set(dut):
+    """verify rises while the latch still holds a crossing of 7.0 V."""
+    checks, bench = await calibrated_bench(dut, "verify_latch_set")
+    start = bench.now_s()
+    while not bench.macro.reached and bench.now_s() - start < 2e-6:
+        await Timer(STEP_NS, unit="ns")
+    checks.expect(bench.macro.reached, "latch set as verify rises")
+    if await bench.verify_enter() is not None:
+        await bench.verify_leave()
+    bench.finish()
+
+
+@cocotb.test()
+async def pulse_return(dut):
+    """ready comes back only after a fresh crossing of 7.0 V, not on the
+    plateau, even with the latch set when zap rises."""
+    checks, bench = await calibrated_bench(dut, "pulse_return")
+    start = bench.now_s()
+    while not bench.macro.reached and bench.now_s() - start < 2e-6:
+        await Timer(STEP_NS, unit="ns")
+    checks.expect(bench.macro.reached, "latch set as zap rises")
+    result = await bench.pulse()
+    if result is not None and result[2] is not None:
+        fire_fall, ready = result[1], result[2]
+        low = waveform.minimum(bench.trace, fire_fall, ready)
+        checks.expect(low < upper_trip(bench.macro.params, mm.LEVEL_REGULATE) * (1 - SETTLED_BAND),
+                      f"vpgm left the 2% band after fire ({low:.3f} V), so the return is exercised")
+    bench.finish()
+
+
+@cocotb.test()
+async def verify_exit_above(dut):
+    """verify falls at a sweep of phases until above is high at the edge that
+    switches the tap to 7.0 V, with the latch seeing 20 ns of each pulse."""
+    checks, bench = await calibrated_bench(dut, "verify_exit_above", macro_class=PulsedLatchMacro)
+    hits = 0
+    attempts = 0
+    for delay in range(0, 120, 11):
+        if await bench.verify_enter(label=f"entry {attempts}", hold_s=0.5e-6) is None:
+            break
+        start = bench.now_s()
+        while bench.macro.above and bench.now_s() - start < 1e-6:
+            await Timer(STEP_NS, unit="ns")
+        while not bench.macro.above and bench.now_s() - start < 2e-6:
+            await Timer(STEP_NS, unit="ns")
+        await Timer(delay + 1, unit="ns")
+        changes_before = len(bench.level_changes)
+        await bench.verify_leave(label=f"exit {attempts}")
+        attempts += 1
+        switches = [change for change in bench.level_changes[changes_before:]
+                    if change[1] == mm.LEVEL_VERIFY and change[2] == mm.LEVEL_REGULATE]
+        checks.expect(len(switches) == 1, f"exit {attempts}: one switch to 7.0 V")
+        if switches and switches[0][3]:
+            hits += 1
+            if hits >= 2:
+                break
+    checks.expect(hits > 0, f"above high at the switching edge in {hits} of {attempts} exits")
+    checks.expect(bench.macro.cut_pulses > 0, f"above was cut to 20 ns ({bench.macro.cut_pulses} times)")
+    bench.finish()
+
+
+@cocotb.test()
+async def verify_fall_in_entry(dut):
+    """verify falls 0.5 us into its entry: the entry completes, verify is read
+    again, and ready returns at 7.0 V only."""
+    checks, bench = await calibrated_bench(dut, "verify_fall_in_entry")
+    start = bench.now_s()
+    dut.verify.value = 1
+    await Timer(500, unit="ns")
+    dut.verify.value = 0
+    checks.expect(bench.levels["ready"] == 0, "ready low during the entry")
+    rise = await bench.wait_output("ready", 1, 12e-6)
+    checks.expect(rise is not None, "ready returns")
+    if rise is not None:
+        checks.expect(bench.levels["level"] == mm.LEVEL_REGULATE, "level 00 at ready")
+        rises = bench.ready_rises(start)
+        checks.expect(len(rises) == 1 and abs(rises[0] - rise) <= STEP_NS * 1e-9,
+                      f"ready rose once, at 7.0 V ({len(rises)} rises)")
+        visited = [change[2] for change in bench.level_changes if change[0] >= start]
+        checks.expect(visited == [mm.LEVEL_VERIFY, mm.LEVEL_REGULATE],
+                      f"levels 01 then 00 after verify ({visited})")
+        await bench.settled_level("return", rise, 1e-6)
+    checks.expect(bench.levels["cal_error"] == 0, "no cal_error")
+    bench.finish()
+
+
+@cocotb.test()
+async def zap_ignored(dut):
+    """A zap before ready and a zap during verify give no pulse, a zap held
+    from verify into 7.0 V gives none either, and a fresh zap then gives one."""
+    checks = Checks(dut, "zap_ignored")
+    params = load_part("nominal")
+    bench = Bench(dut, mm.Macro(params), checks)
+    await bench.start()
+
+    async def early_zap():
+        await Timer(4000, unit="ns")
+        dut.zap.value = 1
+        await Timer(1000, unit="ns")
+        dut.zap.value = 0
+
+    early = cocotb.start_soon(early_zap())
+    run = await bench.calibrate(offset_ns=30)
+    await early
+    check_lock(checks, params, run)
+    checks.expect(bench.fire_pulses(0.0) == [], "no fire from a zap before ready")
+
+    if await bench.verify_enter() is not None:
+        dut.zap.value = 1
+        await Timer(1000, unit="ns")
+        dut.zap.value = 0
+        await Timer(500, unit="ns")
+        checks.expect(bench.fire_pulses(0.0) == [] and bench.levels["level"] == mm.LEVEL_VERIFY
+                      and bench.levels["ready"] == 1, "no fire from a zap during verify")
+        dut.zap.value = 1
+        await bench.verify_leave()
+        await Timer(2000, unit="ns")
+        checks.expect(bench.fire_pulses(0.0) == [], "no fire from a zap held from verify")
+        dut.zap.value = 0
+        await Timer(500, unit="ns")
+    await bench.pulse(label="fresh zap")
+    bench.finish()
+
+
+@cocotb.test()
+async def second_zap(dut):
+    """zap falls and rises again while fire is high."""
+    checks, bench = await calibrated_bench(dut, "second_zap")
+    start = bench.now_s()
+    dut.zap.value = 1
+    rise = await bench.wait_output("fire", 1, 6e-6)
+    checks.expect(rise is not None, "fire rises")
+    await Timer(300, unit="ns")
+    dut.zap.value = 0
+    await Timer(300, unit="ns")
+    dut.zap.value = 1
+    await Timer(300, unit="ns")
+    dut.zap.value = 0
+    ready = await bench.wait_output("ready", 1, 8e-6)
+    checks.expect(ready is not None, "ready returns after the pulse")
+    await Timer(5000, unit="ns")
+    pulses = bench.fire_pulses(start)
+    checks.expect(len(pulses) == 1, f"one fire pulse ({len(pulses)})")
+    if pulses and pulses[0][1] is not None:
+        length = pulses[0][1] - pulses[0][0]
+        checks.expect(abs(length - WIDTH * CLOCK_NS * 1e-9) <= STEP_NS * 1e-9,
+                      f"fire high for {WIDTH} cycles ({length * 1e9:.0f} ns)")
+    bench.finish()
+
+
+@cocotb.test()
+async def width_zero(dut):
+    """Width code 0 counts as 10 cycles."""
+    checks, bench = await calibrated_bench(dut, "width_zero")
+    await bench.pulse(label="width 0", width=0, shape=False)
+    bench.finish()
