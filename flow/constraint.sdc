@@ -21,14 +21,15 @@ set_timing_derate -late  1.05
 # Ports
 # ------------------------------------------------------------------------------
 
-set synchronous [get_ports {rst_n reached}]
+set synchronous [get_ports {rst_n reached verify zap width[*]}]
 set outputs     [all_outputs]
 
-set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {rst_n enable reached}]
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {rst_n enable reached verify zap width[*]}]
 set_load 0.01 $outputs
 
 # rst_n asserts the flops asynchronously, but the bench releases it from clk,
-# so its release keeps recovery and removal checks like a data input.
+# so its release keeps recovery and removal checks like a data input. width
+# is held by the trim platform from before zap rises until the pulse ends.
 set_input_delay  -clock clk -max 20.0 $synchronous
 set_input_delay  -clock clk -min  2.0 $synchronous
 set_output_delay -clock clk -max 20.0 $outputs
@@ -38,13 +39,15 @@ set_output_delay -clock clk -min  0.0 $outputs
 # Enable pin
 # ------------------------------------------------------------------------------
 # enable is asynchronous to clk, so it is timed from a virtual clock of its
-# own. Its fall must take pump_en and replica_en down through the AND gates
-# even with clk stopped, so that path is held to 5 ns pin to pin.
+# own. Its fall must take pump_en, replica_en, fire and ready down through the
+# AND gates even with clk stopped, so that path is held to 5 ns pin to pin.
 
 create_clock -name enable_pin -period $period
 
+set gated_outputs [get_ports {pump_en replica_en fire ready}]
+
 set_input_delay  -clock enable_pin 0.0 [get_ports enable]
-set_output_delay -clock enable_pin 0.0 -add_delay [get_ports {pump_en replica_en}]
+set_output_delay -clock enable_pin 0.0 -add_delay $gated_outputs
 
 set_max_delay 5.0 -from [get_clocks enable_pin] -to [get_clocks enable_pin]
 
@@ -58,10 +61,11 @@ set_max_delay 5.0 -from [get_clocks enable_pin] -to [get_clocks enable_pin]
 set_max_delay $period -ignore_clock_latency -from [get_clocks enable_pin] -to [get_clocks clk]
 set_false_path -hold -from [get_clocks enable_pin] -to [get_clocks clk]
 
-# The registered halves of pump_en and replica_en are clocked by clk and are
+# The registered halves of the gated outputs are clocked by clk and are
 # already held by their output delay against clk.
 set_false_path -from [get_clocks clk] -to [get_clocks enable_pin]
 
-# reached comes from the analog latch at any time and passes its own two-flop
-# synchroniser, so the first flop's hold check means nothing.
-set_false_path -hold -from [get_ports reached]
+# reached comes from the analog latch, and verify and zap from the trim
+# platform, at any time, and each passes its own two-flop synchroniser, so
+# the first flop's hold check means nothing.
+set_false_path -hold -from [get_ports {reached verify zap}]

@@ -9,9 +9,12 @@ set lib_dir $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 # Design and corners
 # ------------------------------------------------------------------------------
 
-define_corners slow fast
-read_liberty -corner slow $lib_dir/sky130_fd_sc_hd__ss_n40C_1v60.lib
-read_liberty -corner fast $lib_dir/sky130_fd_sc_hd__ff_n40C_1v95.lib
+# The flow closes at slow and fast. slow_hot is timed here as well, since
+# the logic also runs at 90 C.
+define_corners slow slow_hot fast
+read_liberty -corner slow     $lib_dir/sky130_fd_sc_hd__ss_n40C_1v60.lib
+read_liberty -corner slow_hot $lib_dir/sky130_fd_sc_hd__ss_100C_1v60.lib
+read_liberty -corner fast     $lib_dir/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 read_db   $::env(RESULTS_DIR)/6_final.odb
 read_sdc  $::env(MIKAP_ROOT)/flow/constraint.sdc
@@ -30,7 +33,7 @@ puts "== end"
 # Slack by corner
 # ------------------------------------------------------------------------------
 
-foreach corner {slow fast} {
+foreach corner {slow slow_hot fast} {
     foreach check {max min} {
         puts "== slack $corner $check"
         report_checks -path_delay $check -scenes $corner -format slack_only -digits 3

@@ -11,7 +11,7 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-CORNERS = ("slow", "fast")
+CORNERS = ("slow", "slow_hot", "fast")
 
 
 class FlowError(Exception):
@@ -57,16 +57,20 @@ def group_slacks(lines):
     return slacks
 
 
-def worst_slack(found, check):
-    """Worst slack over both corners and every group, setup (max) or hold (min)."""
-    worst = None
+def corner_slacks(found, check):
+    """Worst slack of each corner over every group, setup (max) or hold (min)."""
+    slacks = {}
     for corner in CORNERS:
         key = f"slack {corner} {check}"
         if key not in found:
             raise FlowError(f"no section '{key}'")
-        lowest = min(group_slacks(found[key]).values())
-        worst = lowest if worst is None else min(worst, lowest)
-    return worst
+        slacks[corner] = min(group_slacks(found[key]).values())
+    return slacks
+
+
+def worst_slack(found, check):
+    """Worst slack over every corner and every group."""
+    return min(corner_slacks(found, check).values())
 
 
 def check_setup_clean(found):
@@ -143,6 +147,9 @@ def main():
 
     print(f"setup_slack_ns = {worst_slack(found, 'max'):.3f}")
     print(f"hold_slack_ns = {worst_slack(found, 'min'):.3f}")
+    for check, name in (("max", "setup"), ("min", "hold")):
+        for corner, slack in corner_slacks(found, check).items():
+            print(f"{name}_slack_{corner}_ns = {slack:.3f}")
     print(f"route_violations = {drc + antenna}")
     print(f"drc_violations = {drc}")
     print(f"antenna_violations = {antenna}")

@@ -16,10 +16,14 @@ def slack_table(values):
     return f"Group                                   Slack\n{'-' * 45}\n{rows}\n"
 
 
-def report(slow_max, fast_max, slow_min, fast_min):
+def report(slow_max, fast_max, slow_min, fast_min, hot_max=None, hot_min=None):
+    """Report with slow_hot equal to slow unless given."""
+    hot_max = slow_max if hot_max is None else hot_max
+    hot_min = slow_min if hot_min is None else hot_min
     parts = ["== check_setup", "== end"]
-    for corner, check, values in (("slow", "max", slow_max), ("fast", "max", fast_max),
-                                  ("slow", "min", slow_min), ("fast", "min", fast_min)):
+    for corner, check, values in (("slow", "max", slow_max), ("slow_hot", "max", hot_max),
+                                  ("fast", "max", fast_max), ("slow", "min", slow_min),
+                                  ("slow_hot", "min", hot_min), ("fast", "min", fast_min)):
         parts += [f"== slack {corner} {check}", slack_table(values), "== end"]
     parts += ["== cells 213", "== core_area_um2 4900.0"]
     return "\n".join(parts)
@@ -52,6 +56,29 @@ class SlackTest(unittest.TestCase):
         self.assertAlmostEqual(logic_flow.worst_slack(first, "max"), -0.25)
         self.assertAlmostEqual(logic_flow.worst_slack(second, "max"), -0.25)
 
+    def test_worst_in_slow_hot(self):
+        base = {"clk": 3.0, "enable_pin": 2.0}
+        text = report(base, base, base, base, hot_max={"clk": 3.0, "enable_pin": 1.25},
+                      hot_min={"clk": 0.07})
+        found = logic_flow.sections(text)
+        self.assertAlmostEqual(logic_flow.worst_slack(found, "max"), 1.25)
+        self.assertAlmostEqual(logic_flow.worst_slack(found, "min"), 0.07)
+        self.assertEqual(logic_flow.corner_slacks(found, "max"),
+                         {"slow": 2.0, "slow_hot": 1.25, "fast": 2.0})
+
+    def test_slow_hot_not_taken_when_better(self):
+        low = {"clk": 0.5}
+        text = report(low, {"clk": 2.0}, low, low, hot_max={"clk": 4.0}, hot_min={"clk": 4.0})
+        found = logic_flow.sections(text)
+        self.assertAlmostEqual(logic_flow.worst_slack(found, "max"), 0.5)
+        self.assertAlmostEqual(logic_flow.worst_slack(found, "min"), 0.5)
+
+    def test_missing_slow_hot_fails(self):
+        text = report({"clk": 1.0}, {"clk": 1.0}, {"clk": 1.0}, {"clk": 1.0})
+        text = text.replace("== slack slow_hot max", "== slack hot max")
+        with self.assertRaises(logic_flow.FlowError):
+            logic_flow.worst_slack(logic_flow.sections(text), "max")
+
     def test_negative_sign_kept(self):
         found = logic_flow.sections(report({"clk": 2.0}, {"clk": 2.0},
                                            {"clk": -0.12}, {"clk": 0.3}))
@@ -70,7 +97,7 @@ class SlackTest(unittest.TestCase):
             logic_flow.worst_slack(logic_flow.sections(text), "max")
 
     def test_empty_table_fails(self):
-        found = {f"slack {c} {k}": [] for c in ("slow", "fast") for k in ("max", "min")}
+        found = {f"slack {c} {k}": [] for c in ("slow", "slow_hot", "fast") for k in ("max", "min")}
         with self.assertRaises(logic_flow.FlowError):
             logic_flow.worst_slack(found, "max")
 
