@@ -18,7 +18,10 @@ At fast_hot the overshoot keeps above high for about 170 ns, longer than one
 The cause was a trial window that started with the latch free. The fix
 applies the trial code first and holds reached_clear high for 8 cycles while
 the overshoot decays, then frees the latch for the last 5 cycles, so only a
-new crossing late in the window passes. The Icarus sequence test checks that
+new crossing late in the window passes. The decision reads reached through
+the two-flop synchroniser at the last of these edges, so it sees the latch as
+it stood two edges earlier. Only a crossing in the first 300 ns of the
+500 ns window counts. The Icarus sequence test checks that
 the locked code is never below the lowest holding code of its behavioural
 pump.
 
@@ -152,6 +155,84 @@ the registered halves of pump_en and replica_en from the virtual clock,
 since their output delay against clk already holds them. The flow then
 closed with 3.74 ns of setup slack, set by the enable path, and 0.092 ns of
 hold slack.
+
+1.7 Trial passed a code short of the replica
+--------------------------------------------
+
+The misses of note 1.5 left a locked code that supplies less than the
+replica, and at ff, 3.0 V, 90 C with high sheet resistance the replica is
+only 3.1 uA over the fuse, so such a code can leave the loop open after
+ready. The cause is that the trials ran at the same 7.0 V trip as regulation,
+where the packet cycle of a code just short still crosses it. The fix runs
+the precharge, every code-15 recharge and every trial with trial high, the
+7.1 V tap of the divider (65 of 385 units), and drops trial for the lock
+recharge with reached_clear held across the change (note 1.9). A code then
+passes only if its packet cycle reaches 7.11 V under the replica, so the
+locked code holds the replica at 7.0 V with room to spare.
+
+In the cocotb bench (`signoff sim signoff/mikap.toml logic_bench --corner
+tt`, model) the fast part now locks code 2, its lowest holding code, with
+trials 7, 3 and 2 passing and 1 failing, and the copy of the tt part whose
+code 3 is 1 uA short fails code 3 and locks code 4. Both cases pass, and the
+whole bench counts no failed check, with ready 9.60 to 10.00 us after
+enable. In the model's own calibration of the same parts
+(runs/trial_level_margin.py, record in runs/trial_level_margin.txt) the
+locked code must supply at least 3.00 uA more than the replica and the
+divider at 7.0 V to be kept at tt, 0.75 uA at fast_hot and 4.50 uA at
+slow_cold, where the logic of note 1.5 kept codes up to 2.00, 4.25 and
+0.25 uA short. Ready moves from 9.35 to 9.75 us to 9.65 to 10.05 us.
+
+1.8 Model sequencer one edge late on a falling enable
+-----------------------------------------------------
+
+The logic bench now clocks the model's Sequencer beside the RTL, fed with
+the inputs that the RTL's first synchroniser flops sampled, and compares
+every output and the state at each edge. The first run found the model one
+edge late whenever enable fell, 9 edges in the enable offsets case. The
+model took the sequencer's enable from its second flop as it stood before
+the edge, while in the RTL the pin clears that flop at once. The fix makes
+the model's sequencer see enable low at the first edge after the fall. An
+enable that falls in the same time step as a clock edge can come before or
+after the edge in Icarus, so the bench clocks both orders there and keeps
+the one that the RTL took.
+
+1.9 Ready on a stale crossing after a change of tap
+---------------------------------------------------
+
+reached records a crossing since the last clear, so after any change of tap
+or of pump_en it can still hold a crossing of the old level, and above can
+still show the old level's answer for a comparator latency. Ready raised on
+such a flag comes before vpgm has reached the new level. Every change of
+trial, level or pump_en is therefore made only while reached_clear has been
+high since the edge before, the clear is held until two cycles after the
+change, and a wait for reached reads the synchroniser only from two cycles
+after the change, when it can no longer hold the cleared latch's past. Every
+such wait has the 40-cycle timeout. The IDLE to precheck change now holds
+the clear for two cycles as well, one more than before.
+
+The bench checks the rule itself at every rise of ready in every case: the
+last change must lie inside a clear held from one cycle before it to two
+cycles after it, above must have been seen after the release, and vpgm must
+lie within 2% of the level's trip. A check of vpgm at ready alone is not
+enough. In a copy of the logic that released the latch through the plateau,
+ready rose 300 ns after fire fell, by when the pump had already carried vpgm
+back into the 2% band, and only the rule check counted it, in all seven
+cases with a pulse. A copy that entered verify with the latch still set
+raised ready at 2.03 V and failed the verify cases on both checks.
+
+1.10 Fire and ready held by a stopped clock
+-------------------------------------------
+
+fire and ready are registers, so with the bench clock stopped they would
+stay high after enable falls while vpgm discharges, and a fuse would draw its
+pulse from a falling supply. Both are now driven, like pump_en, as the AND of
+their register and the enable pin. The cases with the clock stopped mid-fire
+and at the verify level find fire, ready and pump_en low 5 ns after enable
+falls and 10 us later, and a copy of the logic without the gate on fire
+fails the first. The stock flow holds enable to fire, ready, pump_en and
+replica_en to 5 ns, and the routed logic meets it with 3.53 ns of slack,
+fire being the slowest at 1.47 ns (`signoff sim signoff/mikap.toml logic_flow
+--corner tt`, ss_n40C_1v60).
 
 2. Pump core
 ============
