@@ -690,20 +690,23 @@ def with_deficit(params, code, deficit_a):
     return changed
 
 
-def passing_deficit(params, code, step_a=0.25e-6, limit_a=20e-6):
-    """Largest shortfall of a code against the replica, on a grid of step_a
-    up to limit_a, at which the calibration still locks it; 0 when none does.
-    Every grid point is run, because a limit cycle of whole packets can pass
-    a larger shortfall and fail a smaller one."""
+def passing_deficit(params, code, step_a=0.25e-6, limit_a=20e-6, surplus_a=20e-6):
+    """Largest shortfall of a code against the replica and the divider at the
+    upper trip, on a grid of step_a from -surplus_a to limit_a, at which the
+    calibration still locks it. A negative result is a surplus that the code
+    needs to pass. Every grid point is run, because a limit cycle of whole
+    packets can pass a larger shortfall and fail a smaller one."""
     if code == 0 or code > 15:
         raise ValueError("code %d has no code below it to lose to" % code)
-    largest = 0.0
-    steps = int(round(limit_a / step_a))
-    for index in range(1, steps + 1):
-        deficit = index * step_a
-        if calibrate(with_deficit(params, code, deficit)).code == code:
-            largest = deficit
-    return largest
+    first = -int(round(surplus_a / step_a))
+    last = int(round(limit_a / step_a))
+    passing = [index * step_a for index in range(first, last + 1)
+               if calibrate(with_deficit(params, code, index * step_a),
+                            find_lowest_holding=False).code == code]
+    if not passing:
+        raise ValueError("code %d locks at no shortfall from %.2f to %.2f uA"
+                         % (code, -surplus_a * 1e6, limit_a * 1e6))
+    return max(passing)
 
 
 # ------------------------------------------------------------------------------
@@ -733,6 +736,143 @@ def program_trim_word(params, code, bits=32, pulse_s=3e-6, load_a=100e-6,
         pulses.append((lowest, highest))
         macro.advance(gap_s, code, True, False, False, 0.0)
     return TrimWord(pulses=pulses, total_time_s=bits * (pulse_s + gap_s))
+
+
+# ------------------------------------------------------------------------------
+# Shaped-pulse trim word
+# ------------------------------------------------------------------------------
+# The trim platform as the whole-circuit bench drives it: 100 uA while ready
+# is high at level 00 and while fire is high, 20 uA while ready is high in
+# verify. Each bit is one zap, 1 us at 7.0 V after the pulse returns, then
+# verify, read for 1.5 us, and back to 7.0 V.
+
+@dataclass
+class ShapedBit:
+    peak_v: float                         # vpgm as fire rises
+    plateau_v: float                      # average over the last 0.5 us of fire
+    glitch_s: float                       # time above 7.0 V after fire rises
+    return_s: float                       # fire low to ready at 7.0 V
+    verify_s: float                       # verify high to ready at the verify level
+    verify_v: float                       # average while ready in verify
+    verify_ripple_v: float
+    exit_s: float                         # verify low to ready at 7.0 V
+
+
+@dataclass
+class ShapedWord:
+    code: object
+    bits: list                            # ShapedBit of each bit programmed
+    regulate_v: tuple                     # lowest and highest vpgm while ready at 7.0 V
+    total_time_s: float                   # first zap to the end of the last bit
+    cal_error: bool
+
+
+def platform_load(sequencer, fuse_a, verify_a):
+    if sequencer.fire:
+        return fuse_a
+    if not sequencer.ready:
+        return 0.0
+    return verify_a if sequencer.level == LEVEL_VERIFY else fuse_a
+
+
+def program_shaped_word(params, bits=32, width=20, fuse_a=100e-6, verify_a=20e-6,
+                        hold_s=1e-6, read_s=1.5e-6, timeout_s=40e-6, steps=20):
+    """Calibrates from enable, then programs bits with the shaped pulse and
+    reads each back at the verify level. The word stops at a bit that times
+    out or raises cal_error, so fewer bits than asked means a failure."""
+    macro = Macro(params)
+    sequencer = Sequencer()
+    inputs = {"zap": False, "verify": False}
+    step = CLOCK_PERIOD / steps
+    tail_steps = int(round(0.5e-6 / step))
+    regulate = [math.inf, -math.inf]
+    trace = {"time": 0.0, "verify": []}
+
+    def cycle():
+        fire_before = sequencer.fire
+        sequencer.clock(True, macro.reached, inputs["verify"], inputs["zap"], width)
+        if sequencer.fire and not fire_before:
+            trace.update(fire_at=trace["time"], peak=macro.vpgm, above=0.0, tail=[])
+        for index in range(steps):
+            macro.advance(step, sequencer.code, sequencer.pump_run, sequencer.replica_run,
+                          sequencer.reached_clear, platform_load(sequencer, fuse_a, verify_a),
+                          sequencer.level, sequencer.trial)
+            now = trace["time"] + (index + 1) * step
+            if sequencer.fire:
+                if macro.vpgm > REGULATION_V:
+                    trace["above"] = now - trace["fire_at"]
+                trace["tail"] = (trace["tail"] + [macro.vpgm])[-tail_steps:]
+            elif sequencer.ready and sequencer.level == LEVEL_VERIFY:
+                trace["verify"].append(macro.vpgm)
+            elif sequencer.ready:
+                regulate[0] = min(regulate[0], macro.vpgm)
+                regulate[1] = max(regulate[1], macro.vpgm)
+        trace["time"] += CLOCK_PERIOD
+
+    def wait(condition):
+        started = trace["time"]
+        while not condition():
+            if sequencer.cal_error or trace["time"] - started > timeout_s:
+                return None
+            cycle()
+        return trace["time"] - started
+
+    def hold(duration):
+        for _ in range(int(round(duration / CLOCK_PERIOD))):
+            cycle()
+
+    ready_at_7v = lambda: sequencer.ready and sequencer.level == LEVEL_REGULATE
+    ready_in_verify = lambda: sequencer.ready and sequencer.level == LEVEL_VERIFY
+    programmed = []
+    start = None
+    if wait(ready_at_7v) is not None:
+        hold(hold_s)
+        start = trace["time"]
+    for _ in range(bits if start is not None else 0):
+
+        # shaped pulse
+        inputs["zap"] = True
+        if wait(lambda: sequencer.fire) is None:
+            break
+        inputs["zap"] = False
+        if wait(lambda: not sequencer.fire) is None:
+            break
+        returned = wait(ready_at_7v)
+        if returned is None:
+            break
+        hold(hold_s)
+
+        # read back at the verify level
+        inputs["verify"] = True
+        entered = wait(ready_in_verify)
+        if entered is None:
+            break
+        trace["verify"] = []
+        hold(read_s)
+        inputs["verify"] = False
+        read = trace["verify"]
+        exited = wait(ready_at_7v)
+        if exited is None:
+            break
+        hold(hold_s)
+        programmed.append(ShapedBit(
+            peak_v          = trace["peak"],
+            plateau_v       = sum(trace["tail"]) / len(trace["tail"]),
+            glitch_s        = trace["above"],
+            return_s        = returned,
+            verify_s        = entered,
+            verify_v        = sum(read) / len(read),
+            verify_ripple_v = max(read) - min(read),
+            exit_s          = exited,
+        ))
+
+    return ShapedWord(
+        code         = sequencer.code,
+        bits         = programmed,
+        regulate_v   = tuple(regulate),
+        total_time_s = trace["time"] - start if start is not None else 0.0,
+        cal_error    = bool(sequencer.cal_error),
+    )
 
 
 # ------------------------------------------------------------------------------

@@ -147,11 +147,37 @@ def main():
     emit("trim_word_vpgm_max_v", max(highest for _, highest in word.pulses))
     emit("trim_word_time_us", word.total_time_s, 1e6)
 
-    # the code below the lock against the replica
+    # trim word with the shaped pulse, each bit read back at the verify level
+    shaped = mm.program_shaped_word(params)
+    emit("shaped_word_bits", len(shaped.bits))
+    if shaped.bits:
+        phases = {
+            "peak":    ([bit.peak_v for bit in shaped.bits], "v"),
+            "plateau": ([bit.plateau_v for bit in shaped.bits], "v"),
+            "verify":  ([bit.verify_v for bit in shaped.bits], "v"),
+            "glitch":  ([bit.glitch_s * 1e6 for bit in shaped.bits], "us"),
+            "return":  ([bit.return_s * 1e6 for bit in shaped.bits], "us"),
+            "entry":   ([bit.verify_s * 1e6 for bit in shaped.bits], "us"),
+            "exit":    ([bit.exit_s * 1e6 for bit in shaped.bits], "us"),
+        }
+        for name, (values, unit) in phases.items():
+            emit("shaped_%s_min_%s" % (name, unit), min(values))
+            emit("shaped_%s_max_%s" % (name, unit), max(values))
+        emit("shaped_verify_ripple_max_mv", max(bit.verify_ripple_v for bit in shaped.bits), 1e3)
+        emit("shaped_regulate_min_v", shaped.regulate_v[0])
+        emit("shaped_regulate_max_v", shaped.regulate_v[1])
+        emit("shaped_word_time_us", shaped.total_time_s, 1e6)
+    else:
+        print("the shaped word programmed no bit (cal_error %d)" % shaped.cal_error)
+
+    # replica margin over the fuse against the largest shortfall that a trial
+    # passes at the locked code
     margin = params.replica_current_a - FUSE_LOAD
     emit("replica_margin_ua", margin, 1e6)
     if result.calibrated and code > 0:
-        emit("passing_deficit_ua", mm.passing_deficit(params, code), 1e6)
+        deficit = mm.passing_deficit(params, code)
+        emit("passing_deficit_ua", deficit, 1e6)
+        emit("replica_margin_net_ua", margin - deficit, 1e6)
     for trial in result.trial_records:
         frequency = params.frequency_hz[trial.code]
         demand = (mm.replica_current(params, params.trip_upper_v)

@@ -164,6 +164,21 @@ class ShortCode(unittest.TestCase):
         with self.assertRaises(ValueError):
             mm.passing_deficit(slow_part(), 0)
 
+    def test_trial_level_needs_a_surplus(self):
+        # At the 7.1 V trial tap a code must supply more than the replica and
+        # the divider at the 7.0 V trip, so the largest passing shortfall is
+        # a surplus of at least the 1.4% tap step through the pump's
+        # output resistance.
+        params = slow_part()
+        code = mm.calibrate(params).code
+        deficit = mm.passing_deficit(params, code)
+        self.assertLess(deficit, -1e-6)
+        self.assertGreater(deficit, -20e-6)
+
+    def test_no_passing_point_fails(self):
+        with self.assertRaises(ValueError):
+            mm.passing_deficit(slow_part(), 8, limit_a=0.0, surplus_a=0.0)
+
 
 # ------------------------------------------------------------------------------
 # Macro
@@ -254,6 +269,37 @@ class TrimWord(unittest.TestCase):
         for lowest, highest in word.pulses:
             self.assertLess(lowest, highest)
             self.assertTrue(6.8 < lowest and highest < 7.2)
+
+
+class ShapedWord(unittest.TestCase):
+
+    def test_each_bit_follows_the_pulse_and_reads_back(self):
+        word = mm.program_shaped_word(slow_part(), bits=3)
+        self.assertEqual(len(word.bits), 3)
+        self.assertFalse(word.cal_error)
+        for bit in word.bits:
+            # peak tap 66/56 of the 7.0 V trips, plateau tap 66/68
+            self.assertTrue(8.1 < bit.peak_v < 8.4, bit.peak_v)
+            self.assertTrue(6.6 < bit.plateau_v < 6.9, bit.plateau_v)
+            self.assertTrue(4.9 < bit.verify_v < 5.1, bit.verify_v)
+            self.assertTrue(0.3e-6 < bit.glitch_s < 1.0e-6, bit.glitch_s)
+            self.assertLess(bit.return_s, 3e-6)
+            self.assertLess(bit.verify_s, 5e-6)
+        lowest, highest = word.regulate_v
+        self.assertTrue(6.8 < lowest < highest < 7.2)
+
+    def test_word_time_counts_every_phase(self):
+        one = mm.program_shaped_word(slow_part(), bits=1)
+        two = mm.program_shaped_word(slow_part(), bits=2)
+        # fire 2 us, two 1 us holds and a 1.5 us read at least, a bit
+        self.assertGreater(one.total_time_s, 5.5e-6)
+        self.assertAlmostEqual(two.total_time_s, 2 * one.total_time_s, delta=0.3e-6)
+
+    def test_weak_pump_programs_no_bit(self):
+        weak = slow_part(frequency_hz=[1e6 * (code + 1) for code in range(16)])
+        word = mm.program_shaped_word(weak, bits=2)
+        self.assertEqual(word.bits, [])
+        self.assertTrue(word.cal_error)
 
 
 # ------------------------------------------------------------------------------
