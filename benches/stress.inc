@@ -6,7 +6,7 @@
 
 * MIM capacitors: pump stages, vin decoupling, divider, overvoltage sense
 * and oscillator bias
-let mim = vector(24)
+let mim = vector(27)
 let mim[0]    = vecmax(abs(v(xmikap.xpump.a1) - v(xmikap.xpump.plate_a1)))
 let mim[1]    = vecmax(abs(v(xmikap.xpump.am2) - v(xmikap.xpump.plate_a2)))
 let mim[2]    = vecmax(abs(v(xmikap.xpump.a2) - v(xmikap.xpump.am2)))
@@ -22,15 +22,18 @@ let mim[11]   = vecmax(abs(v(xmikap.xpump.b3) - v(xmikap.xpump.bm3)))
 let mim[12]   = vecmax(abs(v(xmikap.xpump.bm4) - v(xmikap.xpump.plate_b4)))
 let mim[13]   = vecmax(abs(v(xmikap.xpump.b4) - v(xmikap.xpump.bm4)))
 let mim[14]   = vecmax(abs(v(xmikap.vin) - 0))
-let mim[15]   = vecmax(abs(v(vpgm) - v(xmikap.xregulator.xdivider.topcap)))
-let mim[16]   = vecmax(abs(v(xmikap.xregulator.xdivider.topcap) - v(xmikap.xregulator.xdivider.top14)))
-let mim[17]   = vecmax(abs(v(xmikap.xregulator.xdivider.top14) - v(xmikap.xregulator.fb)))
-let mim[18]   = vecmax(abs(v(xmikap.xregulator.fb) - 0))
-let mim[19]   = vecmax(abs(v(vpgm) - v(xmikap.xregulator.xovervoltage.mid)))
-let mim[20]   = vecmax(abs(v(xmikap.xregulator.xovervoltage.mid) - v(xmikap.xregulator.xovervoltage.sense)))
-let mim[21]   = vecmax(abs(v(xmikap.xregulator.xovervoltage.sense) - 0))
-let mim[22]   = vecmax(abs(v(xmikap.xoscillator.ref) - 0))
-let mim[23]   = vecmax(abs(v(vcc) - v(xmikap.xoscillator.refb)))
+let mim[15]   = vecmax(abs(v(vpgm) - v(xmikap.xregulator.xdivider.topmid)))
+let mim[16]   = vecmax(abs(v(xmikap.xregulator.xdivider.topmid) - v(xmikap.xregulator.xdivider.s288)))
+let mim[17]   = vecmax(abs(v(xmikap.xregulator.xdivider.s288) - v(xmikap.xregulator.xdivider.s190)))
+let mim[18]   = vecmax(abs(v(xmikap.xregulator.xdivider.s190) - v(xmikap.xregulator.xdivider.tap92)))
+let mim[19]   = vecmax(abs(v(xmikap.xregulator.xdivider.tap92) - v(xmikap.xregulator.xdivider.tap66)))
+let mim[20]   = vecmax(abs(v(xmikap.xregulator.xdivider.tap66) - v(xmikap.xregulator.xdivider.tap56)))
+let mim[21]   = vecmax(abs(v(xmikap.xregulator.xdivider.tap56) - 0))
+let mim[22]   = vecmax(abs(v(vpgm) - v(xmikap.xregulator.xovervoltage.mid)))
+let mim[23]   = vecmax(abs(v(xmikap.xregulator.xovervoltage.mid) - v(xmikap.xregulator.xovervoltage.sense)))
+let mim[24]   = vecmax(abs(v(xmikap.xregulator.xovervoltage.sense) - 0))
+let mim[25]   = vecmax(abs(v(xmikap.xoscillator.ref) - 0))
+let mim[26]   = vecmax(abs(v(vcc) - v(xmikap.xoscillator.refb)))
 let mim_max_v = vecmax(mim)
 
 * Pump diodes

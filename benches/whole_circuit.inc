@@ -60,8 +60,8 @@ xreached reached      0 0 vlogic vlogic reached_logic sky130_fd_sc_hd__buf_2
 * Macro and fuse load
 * ------------------------------------------------------------------------------
 
-xmikap code0 code1 code2 code3 pump_en replica_en reached_clear reached
-+      vref vpgm vlogic vcc 0 mikap
+xmikap code0 code1 code2 code3 level0 level1 trial pump_en replica_en
++      reached_clear reached vref vpgm vlogic vcc 0 mikap
 
 cvpgm vpgm 0 50p
 
@@ -69,3 +69,16 @@ cvpgm vpgm 0 50p
 * sink fades below 0.3 V so that it cannot pull vpgm under ground.
 bfuse vpgm 0 i = 100u / (1 + exp(-(v(ready) - 0.5*vlogic) / 0.02))
 +                * (1 - exp(-max(v(vpgm), 0) / 0.1))
+
+* ------------------------------------------------------------------------------
+* Divider tap pins
+* ------------------------------------------------------------------------------
+
+* Held at level 00 with trial low until the logic drives them. The drivers
+* come after the macro, so that its matched blocks keep their mismatch draws.
+rlevel0  l_level0 0 1k
+rlevel1  l_level1 0 1k
+rtrial   l_trial  0 1k
+xdrivel0 l_level0 0 0 vlogic vlogic level0 sky130_fd_sc_hd__buf_2
+xdrivel1 l_level1 0 0 vlogic vlogic level1 sky130_fd_sc_hd__buf_2
+xdrivetr l_trial  0 0 vlogic vlogic trial  sky130_fd_sc_hd__buf_2

@@ -95,7 +95,8 @@ WIRING = {
     "xdriverp":    "l_replica_en 0 0 vlogic vlogic replica_en",
     "xdrivecl":    "l_clear 0 0 vlogic vlogic reached_clear",
     "xreached":    "reached 0 0 vlogic vlogic reached_logic",
-    "xregulator":  "vpgm vref en_reg enb_reg above over vcc 0",
+    "xregulator":  "vpgm vref en_reg enb_reg tap_level0 tap_level0b tap_level1 tap_level1b "
+                   "tap_trial tap_trialb above over vcc 0",
     "xoscillator": "code0 code1 code2 code3 pump_en en enb osc vlogic vcc 0",
     "xclock":      "osc gate_above gate_over en clk_a clk_b vcc 0",
     "xenable":     "en_pump enb_pump vin vpgm_pump vcc 0",
@@ -103,6 +104,12 @@ WIRING = {
     "xshiftrep":   "replica_en replica replicab vlogic vcc 0",
     "xreplica":    "replica replicab vpgm_replica vcc 0",
     "xlatch":      "above reached_clear reached vlogic vcc 0",
+    "xshiftlevel0": "level0 tap_level0 tap_level0b vlogic vcc 0",
+    "xshiftlevel1": "level1 tap_level1 tap_level1b vlogic vcc 0",
+    "xshifttrial": "trial tap_trial tap_trialb vlogic vcc 0",
+    "xdrivel0":    "l_level0 0 0 vlogic vlogic level0",
+    "xdrivel1":    "l_level1 0 0 vlogic vlogic level1",
+    "xdrivetr":    "l_trial 0 0 vlogic vlogic trial",
 }
 
 DECK_ENDS = {"regulator": "xregulator", "oscillator": "xclock", "operating_point": None}
@@ -208,6 +215,20 @@ rcode3      code3_source       l_code3       50
 rpump_en    pump_en_source     l_pump_en     50
 rreplica_en replica_en_source  l_replica_en  50
 rclear      clear_source       l_clear       50
+rlevel0     l_level0           0  1k
+rlevel1     l_level1           0  1k
+rtrial      l_trial            0  1k
+"""
+
+
+# Divider tap at level 00, trial low, for the decks that stop before the
+# macro's level shifters.
+TAP_SELECT = """vtap_level0  tap_level0   0  0
+vtap_level0b tap_level0b  0  {vdd}
+vtap_level1  tap_level1   0  0
+vtap_level1b tap_level1b  0  {vdd}
+vtap_trial   tap_trial    0  0
+vtap_trialb  tap_trialb   0  {vdd}
 """
 
 
@@ -224,7 +245,7 @@ venb_reg    enb_reg_source     0  0
 renb_reg    enb_reg_source     enb_reg  1k
 vvpgm       vpgm_source        0  pwl({vpgm_pwl()})
 rvpgm       vpgm_source        vpgm  10
-
+{TAP_SELECT}
 {instance_block(order)}
 
 * ------------------------------------------------------------------------------
@@ -335,7 +356,7 @@ rvpgm       vpgm      0  10k
 vgate       gate_source  0  {{vdd}}
 rgate       gate_source  gate_above  500
 rgate_over  gate_over    0  500
-
+{TAP_SELECT}
 {instance_block(order)}
 
 * ------------------------------------------------------------------------------

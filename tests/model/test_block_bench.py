@@ -120,7 +120,8 @@ class Printout(unittest.TestCase):
 
 EXPECTED = (["sky130_fd_sc_hd__buf_2"] * 8
             + ["regulator", "oscillator", "clock_buffers", "enable_switch", "pump_core",
-               "level_up", "replica_load", "level_down"])
+               "level_up", "replica_load", "level_down", "level_up", "level_up", "level_up"]
+            + ["sky130_fd_sc_hd__buf_2"] * 3)
 
 
 def deck_order(text):
@@ -159,7 +160,8 @@ class InstanceOrder(unittest.TestCase):
     def test_reordered_macro_moves_the_decks(self):
         root = self.copy_root()
         macro = (root / "cells" / "mikap.spice").read_text()
-        regulator = "xregulator  vpgm vref en enb above over vcc gnd regulator\n"
+        regulator = ("xregulator  vpgm vref en enb tap_level0 tap_level0b tap_level1 tap_level1b\n"
+                     "+           tap_trial tap_trialb above over vcc gnd regulator\n")
         oscillator = "xoscillator code0 code1 code2 code3 pump_en en enb osc vlogic vcc gnd oscillator\n"
         self.assertIn(regulator, macro)
         swapped = macro.replace(regulator, "@").replace(oscillator, regulator).replace("@", oscillator)
@@ -178,8 +180,8 @@ class InstanceOrder(unittest.TestCase):
     def test_missing_macro_raises(self):
         root = self.copy_root()
         bench = (root / "benches" / "whole_circuit.inc").read_text()
-        instance = "xmikap code0 code1 code2 code3 pump_en replica_en reached_clear reached\n"
-        continuation = "+      vref vpgm vlogic vcc 0 mikap\n"
+        instance = "xmikap code0 code1 code2 code3 level0 level1 trial pump_en replica_en\n"
+        continuation = "+      reached_clear reached vref vpgm vlogic vcc 0 mikap\n"
         self.assertIn(instance + continuation, bench)
         (root / "benches" / "whole_circuit.inc").write_text(bench.replace(instance + continuation, ""))
         with self.assertRaises(ValueError):
