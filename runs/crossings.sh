@@ -10,8 +10,9 @@
 set -uo pipefail
 cd "$(dirname "$0")/.."
 
-benches=${*:-level_up oscillator pump pump_enable comparator regulator replica divider}
-corners="slow_cold_high_supply fast_hot_low_supply slow_cold_passives_fast fast_hot_passives_slow"
+benches=${*:-level_up oscillator pump pump_enable comparator regulator replica divider overvoltage_peak}
+corners="slow_cold_high_supply fast_hot_low_supply slow_cold_passives_fast fast_hot_passives_slow
+         fast_hot_low_supply_passives_slow"
 status=0
 
 mkdir -p runs/crossings
