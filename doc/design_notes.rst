@@ -741,6 +741,115 @@ at 1.00 V (extracted core, runs/regulation_vref_zero.txt). The precheck adds
 0.7 us to every calibration.
 
 
+4.6 Tapped divider led the regulation ramp
+------------------------------------------
+
+The divider now has five taps for the levels of the modes, on a string of
+385 equal res_high_po units of about 1.55 kOhm (598 kOhm). The taps sit 92,
+68, 66, 65 and 56 units from ground, for 5.02, 6.79, 7.00, 7.11 and 8.25 V
+with vref at 1.2 V, and a one-hot decode on vcc closes one NMOS switch
+between its tap and the comparator's input. Each unit is a tenth of the
+length of the earlier ones, but its kit parasitic to substrate keeps about
+4.2 um of head length, so the string carries about 2.2 fF a unit, 0.85 pF in
+all against 0.48 pF before.
+
+The first ladder of speed-up capacitors was sized so that every held node
+(tap56, tap66 and tap92) carried its share of the steady ramp current of
+all those loads. The regulator bench at tt (schematic, `signoff sim
+signoff/mikap.toml regulator --corner tt --samples 0`) then printed
+latencies of -10 ns and -9.1 ns on the 2.2 mV/ns rising and falling ramps,
+so fb led vpgm, and signoff fails a row that meets its maximum only by
+being negative. A ladder sized for none of the string's current lagged by
+13.5 to 15.6 ns at every tap. The string between held nodes acts as a
+distributed line, so no lumped ladder matches it at every rate.
+
+The fix holds the span above tap92 at two more nodes (s190 and s288), so
+that its poly no longer outweighs a single capacitor's share, and sizes
+the ladder for a fifth of the string's current
+(scripts/divider_netlist.py, which writes the divider). The table gives the
+ramp latencies of the regulator bench at each corner (schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Tap, falling and rising ramp
+     - tt
+     - slow_cold
+     - fast_hot
+   * - tap66, level 00
+     - 10.2, 6.4 ns
+     - 13.1, 10.4 ns
+     - 9.8, 6.7 ns
+   * - tap56, level 10
+     - 8.6, 8.8 ns
+     - 13.2, 9.4 ns
+     - 8.1, 5.8 ns
+   * - tap68, level 11
+     - 9.6, 5.7 ns
+     - 9.7, 10.2 ns
+     - 9.1, 6.5 ns
+   * - tap65, trial
+     - 9.4, 5.6 ns
+     - 12.2, 10.0 ns
+     - 8.8, 6.2 ns
+   * - tap92, level 01
+     - 10.6, 10.9 ns
+     - 14.8, 11.0 ns
+     - 10.2, 7.0 ns
+
+tap65 and tap68 are not held by a capacitor of their own and follow tap66
+through one and two units, as their rows show. At the five crossings the
+ramp latencies at every tap stay within 6.0 to 11.8 ns
+(runs/crossings/regulator.txt). The ladder takes about 8,300 um2 of MIM
+against 1,700 um2 before, most of it in the 6.2 pF between tap56 and tap66,
+whose span is only 10 units.
+
+The divider's mismatch sigma at tap66 rose from 8.1 to 11.4 mV at vpgm
+(30 samples at each corner, schematic), within the 20 mV of
+divider_vpgm_error. Every tap's level stays within 1% over the same
+samples, but tap68 sits 0.63% above 6.75 V, and its highest sample reached
+6.812 V against 6.8175 V. A string of 455 units, with taps at 109, 81, 78,
+77 and 66, would place every level within 0.28%.
+
+4.7 Overvoltage capacitor over its rating at level 10
+-----------------------------------------------------
+
+The overvoltage sense gained a second tap for level 10 on a string of 60
+units, with sense 10 units up for the other levels and sense_peak 9 units
+up, so the trip at level 10 is 10/9 of the other. Two NMOS switches in
+series pass sense_peak to the detector's gate while level is 10, and two in
+parallel pass sense otherwise. The overvoltage peak bench, with divider unit
+1 open and level 10, printed 5.13 V across the top capacitor of the sense
+string at a peak of 9.73 V at fast_hot (schematic). That capacitor spanned
+the upper half of the string, and on a fast rise it held more than its half.
+Its lower node now sits 36 units up, so it holds 0.4 of vpgm, and the bench
+printed 4.72 V at most, on the divider's top pair, at the same corner.
+
+The bench runs the regulator with the open divider of tests/cases on a
+stand-in for the pump at code 15, an open-circuit 13.8 V behind
+4/(120 MHz 4.46 pF) that stops 15 ns after over rises. At level 00 it peaks
+at 8.63, 8.54 and 8.86 V at tt, slow_cold and fast_hot, above the 8.23, 8.00
+and 8.60 V of the whole-circuit divider_open bench (section 4.3), so it is
+the harder case. At level 10 it peaks at 9.46, 9.35 and 9.72 V, within the
+9.8 V at which the divider's top pair reaches 5.0 V.
+
+4.8 Overvoltage trips low at the low-supply, high-sheet crossing
+----------------------------------------------------------------
+
+At ff, 3.0 V and 90 C with high sheet resistance and low MIM capacitance
+the overvoltage sense trips at 7.48 V at level 00 and 8.32 V at level 10
+(schematic, runs/crossings/regulator.txt), under the 7.8 V and 8.55 V of
+overvoltage_trip and overvoltage_trip_peak. The detector's load current
+comes from vcc through poly, so the low supply and the high sheet both
+lower it, while ff at 90 C lowers the detector's threshold, and the trip
+follows the detector's gate-source voltage at that current. The sign-off
+corners span 7.94 to 8.47 V and 8.82 to 9.41 V. At that crossing the level
+00 trip still stands 0.48 V above regulation, and the level-10 trip 0.07 V
+above the 8.25 V peak, where it can stop the clock on the peak's overshoot
+before the comparator does. Both stand on the pending list. A detector
+whose current does not follow vcc and the sheet is not built.
+
 5. Layout
 =========
 
