@@ -16,14 +16,27 @@ Mikap regulation bench
 .include $ROOT/benches/whole_circuit.inc
 
 * ------------------------------------------------------------------------------
+* Trim platform after the specification's window
+* ------------------------------------------------------------------------------
+* One zap at 20 us, then verify from 24.5 to 28.6 us. The fuse draws 100 uA
+* while fire is high and 20 uA in verify (benches/whole_circuit.inc). The
+* run ends 1.8 us after verify falls, when ready has returned at 7.0 V.
+
+vzap     zap_source    0 pwl(0 0 20u 0 20.001u {vlogic} 20.3u {vlogic} 20.301u 0)
+rzap     zap_source    zap 50
+vverify  verify_source 0 pwl(0 0 24.5u 0 24.501u {vlogic} 28.6u {vlogic} 28.601u 0)
+rverify  verify_source verify 50
+
+* ------------------------------------------------------------------------------
 * Run and figures
 * ------------------------------------------------------------------------------
 
 .control
 set num_threads=1
 save vpgm ready cal_error enable vlogic vvcc#branch code0 code1 code2 code3 above reached
+save zap verify fire level0 level1 trial
 save v(vcc) v(xmikap.vin) v(xmikap.xoscillator.ref) v(xmikap.xoscillator.refb) v(xmikap.xpump.a1) v(xmikap.xpump.a2) v(xmikap.xpump.a3) v(xmikap.xpump.a4) v(xmikap.xpump.am2) v(xmikap.xpump.am3) v(xmikap.xpump.am4) v(xmikap.xpump.b1) v(xmikap.xpump.b2) v(xmikap.xpump.b3) v(xmikap.xpump.b4) v(xmikap.xpump.bm2) v(xmikap.xpump.bm3) v(xmikap.xpump.bm4) v(xmikap.xpump.plate_a1) v(xmikap.xpump.plate_a2) v(xmikap.xpump.plate_a3) v(xmikap.xpump.plate_a4) v(xmikap.xpump.plate_b1) v(xmikap.xpump.plate_b2) v(xmikap.xpump.plate_b3) v(xmikap.xpump.plate_b4) v(xmikap.xregulator.xdivider.topmid) v(xmikap.xregulator.xdivider.s288) v(xmikap.xregulator.xdivider.s190) v(xmikap.xregulator.xdivider.tap92) v(xmikap.xregulator.xdivider.tap66) v(xmikap.xregulator.xdivider.tap56) v(xmikap.xregulator.xovervoltage.mid) v(xmikap.xregulator.xovervoltage.sense)
-tran 0.5n 20u 0 0.5n
+tran 0.5n 30.4u 0 0.5n
 
 * waveforms for the plot of make run, in the run folder
 wrdata regulation_waves.txt v(vpgm) v(ready) v(code0) v(code1) v(code2) v(code3) v(vlogic)
@@ -46,8 +59,8 @@ let t_valid = t_ready
 * A band that vpgm never leaves after ready leaves its measure at 0.
 let t_last_low  = 0
 let t_last_high = 0
-meas tran t_last_low  when v(vpgm)=$&band_low  cross=last
-meas tran t_last_high when v(vpgm)=$&band_high cross=last
+meas tran t_last_low  when v(vpgm)=$&band_low  cross=last to=$&t_end
+meas tran t_last_high when v(vpgm)=$&band_high cross=last to=$&t_end
 if t_last_low > t_valid
   let t_valid = t_last_low
 end
@@ -61,6 +74,88 @@ let ivcc_ma    = -ivcc_avg * 1000
 let last = length(time) - 1
 let code_locked = (v(code0)[last] gt 0.8) + 2*(v(code1)[last] gt 0.8) + 4*(v(code2)[last] gt 0.8) + 8*(v(code3)[last] gt 0.8)
 
+* ------------------------------------------------------------------------------
+* Shaped pulse
+* ------------------------------------------------------------------------------
+* The events are read from the logic's own outputs, so a sequence that never
+* gets there leaves its measure failed and the bench with it.
+
+meas tran vlogic_v find v(vlogic) at=1u
+let vhalf = vlogic_v / 2
+meas tran t_fire_on    when v(fire)=vhalf rise=1 from=$&t_end
+meas tran t_fire_off   when v(fire)=vhalf fall=1 from=$&t_end
+meas tran t_pulse_ready when v(ready)=vhalf rise=1 from=$&t_fire_off
+meas tran t_verify_on  when v(verify)=vhalf rise=1
+meas tran t_verify_off when v(verify)=vhalf fall=1
+meas tran t_entry_ready when v(ready)=vhalf rise=1 from=$&t_verify_on
+meas tran t_exit_ready  when v(ready)=vhalf rise=1 from=$&t_verify_off
+let t_plateau = t_fire_off - 0.5u
+let t_stop = 30.4u
+
+meas tran pulse_peak_v    find v(vpgm) at=$&t_fire_on
+meas tran pulse_plateau_v avg v(vpgm) from=$&t_plateau to=$&t_fire_off
+meas tran t_glitch_end    when v(vpgm)=7.0 fall=1 from=$&t_fire_on
+let pulse_glitch_us = (t_glitch_end - t_fire_on) * 1e6
+
+* Return once vpgm stays within 2% of its level until verify rises
+meas tran pulse_final_v avg v(vpgm) from=$&t_pulse_ready to=$&t_verify_on
+let pulse_band_low  = pulse_final_v * 0.98
+let pulse_band_high = pulse_final_v * 1.02
+let t_pulse_valid = t_pulse_ready
+let t_pulse_last_low  = 0
+let t_pulse_last_high = 0
+meas tran t_pulse_last_low  when v(vpgm)=$&pulse_band_low  cross=last from=$&t_fire_off to=$&t_verify_on
+meas tran t_pulse_last_high when v(vpgm)=$&pulse_band_high cross=last from=$&t_fire_off to=$&t_verify_on
+if t_pulse_last_low > t_pulse_valid
+  let t_pulse_valid = t_pulse_last_low
+end
+if t_pulse_last_high > t_pulse_valid
+  let t_pulse_valid = t_pulse_last_high
+end
+let pulse_return_us = (t_pulse_valid - t_fire_off) * 1e6
+
+* ------------------------------------------------------------------------------
+* Verify level
+* ------------------------------------------------------------------------------
+
+meas tran verify_level_v avg v(vpgm) from=$&t_entry_ready to=$&t_verify_off
+meas tran verify_max     max v(vpgm) from=$&t_entry_ready to=$&t_verify_off
+meas tran verify_min     min v(vpgm) from=$&t_entry_ready to=$&t_verify_off
+let verify_ripple_mv = (verify_max - verify_min) * 1000
+
+* Entry and exit count once vpgm stays within 2% of the level that it
+* enters: the verify average, then the 7.0 V average of the window above
+let entry_band_low  = verify_level_v * 0.98
+let entry_band_high = verify_level_v * 1.02
+let t_entry_valid = t_entry_ready
+let t_entry_last_low  = 0
+let t_entry_last_high = 0
+meas tran t_entry_last_low  when v(vpgm)=$&entry_band_low  cross=last from=$&t_verify_on to=$&t_verify_off
+meas tran t_entry_last_high when v(vpgm)=$&entry_band_high cross=last from=$&t_verify_on to=$&t_verify_off
+if t_entry_last_low > t_entry_valid
+  let t_entry_valid = t_entry_last_low
+end
+if t_entry_last_high > t_entry_valid
+  let t_entry_valid = t_entry_last_high
+end
+let t_exit_valid = t_exit_ready
+let t_exit_last_low  = 0
+let t_exit_last_high = 0
+meas tran t_exit_last_low  when v(vpgm)=$&band_low  cross=last from=$&t_verify_off to=$&t_stop
+meas tran t_exit_last_high when v(vpgm)=$&band_high cross=last from=$&t_verify_off to=$&t_stop
+if t_exit_last_low > t_exit_valid
+  let t_exit_valid = t_exit_last_low
+end
+if t_exit_last_high > t_exit_valid
+  let t_exit_valid = t_exit_last_high
+end
+let verify_entry_us = (t_entry_valid - t_verify_on) * 1e6
+let verify_exit_us  = (t_exit_valid - t_verify_off) * 1e6
+let verify_time_us  = verify_entry_us
+if verify_exit_us > verify_time_us
+  let verify_time_us = verify_exit_us
+end
+
 .include $ROOT/benches/stress.inc
 
 echo "t_ready_us = $&t_ready_us"
@@ -69,6 +164,15 @@ echo "ripple_mv = $&ripple_mv"
 echo "ivcc_ma = $&ivcc_ma"
 echo "code_locked = $&code_locked"
 echo "cal_error_v = $&error_max"
+echo "pulse_peak_v = $&pulse_peak_v"
+echo "pulse_plateau_v = $&pulse_plateau_v"
+echo "pulse_glitch_us = $&pulse_glitch_us"
+echo "pulse_return_us = $&pulse_return_us"
+echo "verify_level_v = $&verify_level_v"
+echo "verify_ripple_mv = $&verify_ripple_mv"
+echo "verify_entry_us = $&verify_entry_us"
+echo "verify_exit_us = $&verify_exit_us"
+echo "verify_time_us = $&verify_time_us"
 .endc
 
 .end

@@ -464,7 +464,9 @@ def whole_circuit_check_deck(header, netlist, vlogic, root=ROOT, supply_ohm=1e-6
                       for name, level in [("l_code0", vlogic), ("l_code1", vlogic),
                                           ("l_code2", vlogic), ("l_code3", vlogic),
                                           ("l_pump_en", vlogic), ("l_replica_en", vlogic),
-                                          ("l_clear", 0.0), ("ready", 0.0),
+                                          ("l_clear", 0.0), ("l_level0", 0.0),
+                                          ("l_level1", 0.0), ("l_trial", 0.0),
+                                          ("ready", 0.0), ("fire", 0.0),
                                           ("cal_error", 0.0)])
     body = "\n".join(kept).replace("$ROOT", str(root))
     return f"""Mikap draw check on the whole circuit
