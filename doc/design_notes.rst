@@ -829,9 +829,12 @@ printed 4.72 V at most, on the divider's top pair, at the same corner.
 The bench runs the regulator with the open divider of tests/cases on a
 stand-in for the pump at code 15, an open-circuit 13.8 V behind
 4/(120 MHz 4.46 pF) that stops 15 ns after over rises. At level 00 it peaks
-at 8.63, 8.54 and 8.86 V at tt, slow_cold and fast_hot, above the 8.23, 8.00
-and 8.60 V of the whole-circuit divider_open bench (section 4.3), so it is
-the harder case. At level 10 it peaks at 9.46, 9.35 and 9.72 V, within the
+at 8.63, 8.54 and 8.86 V at tt, slow_cold and fast_hot, so it is the harder
+case: the whole-circuit divider_open bench peaked at 8.23 and 8.00 V at tt
+and slow_cold before the divider was tapped (section 4.3), and at 8.65 V at
+fast_hot with the tapped divider (extracted pump core, `signoff sim
+signoff/mikap.toml divider_open --corner fast_hot`), where its largest MIM
+voltage was 4.26 V. At level 10 it peaks at 9.46, 9.35 and 9.72 V, within the
 9.8 V at which the divider's top pair reaches 5.0 V.
 
 4.8 Overvoltage trips low at the low-supply, high-sheet crossing
