@@ -812,6 +812,13 @@ samples, but tap68 sits 0.63% above 6.75 V, and its highest sample reached
 6.812 V against 6.8175 V. A string of 455 units, with taps at 109, 81, 78,
 77 and 66, would place every level within 0.28%.
 
+With level 00 and trial low, the regulation bench at tt (extracted pump
+core, `signoff sim signoff/mikap.toml regulation --corner tt`) locked code 4
+and printed an average vpgm of 6.979 V, 102.5 mV of ripple and a ready time
+of 9.52 us, against 6.978 V, 99.7 mV and 9.52 us before the divider was
+tapped. The ripple now misses the 100 mV stretch goal at tt. The run took
+17 min 39 s of one core.
+
 4.7 Overvoltage capacitor over its rating at level 10
 -----------------------------------------------------
 
