@@ -407,10 +407,10 @@ xr385  s1     gnd    gnd sky130_fd_pr__res_high_po w=1 l=3.7
 * Speed-up capacitors
 * ------------------------------------------------------------------------------
 
-* Each capacitor times its span of units is about 60 pF, raised
-* below each held node by what that node's loads draw on a ramp (the
-* comparator's input on tap66), so every held node follows a ramp of vpgm at
-* its share. tap65 and tap68 follow tap66 through one and two units; the
+* Each capacitor times its span of units is 60 pF at the bottom,
+* raised above each held node by what that node's loads draw on a ramp (the
+* comparator's input on tap66, and a fifth of the string's own), so every
+* held node follows a ramp of vpgm at its share. tap65 and tap68 follow tap66 through one and two units; the
 * regulator bench shows their latency. The top span is two capacitors in
 * series with a floating middle node, so each holds at most half of vpgm even
 * with the string open above s288. Bottom plates (c1, met3) face the lower
