@@ -893,6 +893,13 @@ samples, but tap68 sits 0.63% above 6.75 V, and its highest sample reached
 6.812 V against 6.8175 V. A string of 455 units, with taps at 109, 81, 78,
 77 and 66, would place every level within 0.28%.
 
+With level 00 and trial low, the regulation bench at tt (extracted pump
+core, `signoff sim signoff/mikap.toml regulation --corner tt`) locked code 4
+and printed an average vpgm of 6.979 V, 102.5 mV of ripple and a ready time
+of 9.52 us, against 6.978 V, 99.7 mV and 9.52 us before the divider was
+tapped. The ripple now misses the 100 mV stretch goal at tt. The run took
+17 min 39 s of one core.
+
 4.7 Overvoltage capacitor over its rating at level 10
 -----------------------------------------------------
 
@@ -910,9 +917,12 @@ printed 4.72 V at most, on the divider's top pair, at the same corner.
 The bench runs the regulator with the open divider of tests/cases on a
 stand-in for the pump at code 15, an open-circuit 13.8 V behind
 4/(120 MHz 4.46 pF) that stops 15 ns after over rises. At level 00 it peaks
-at 8.63, 8.54 and 8.86 V at tt, slow_cold and fast_hot, above the 8.23, 8.00
-and 8.60 V of the whole-circuit divider_open bench (section 4.3), so it is
-the harder case. At level 10 it peaks at 9.46, 9.35 and 9.72 V, within the
+at 8.63, 8.54 and 8.86 V at tt, slow_cold and fast_hot, so it is the harder
+case: the whole-circuit divider_open bench peaked at 8.23 and 8.00 V at tt
+and slow_cold before the divider was tapped (section 4.3), and at 8.65 V at
+fast_hot with the tapped divider (extracted pump core, `signoff sim
+signoff/mikap.toml divider_open --corner fast_hot`), where its largest MIM
+voltage was 4.26 V. At level 10 it peaks at 9.46, 9.35 and 9.72 V, within the
 9.8 V at which the divider's top pair reaches 5.0 V.
 
 4.8 Overvoltage trips low at the low-supply, high-sheet crossing
