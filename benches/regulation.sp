@@ -33,7 +33,7 @@ rverify  verify_source verify 50
 
 .control
 set num_threads=1
-save vpgm ready cal_error enable vlogic vvcc#branch code0 code1 code2 code3 above reached
+save vpgm ready cal_error enable vlogic vvcc#branch vmeter_vlogic#branch vvref#branch code0 code1 code2 code3 above reached
 save zap verify fire level0 level1 trial
 save v(vcc) v(xmikap.vin) v(xmikap.xoscillator.ref) v(xmikap.xoscillator.refb) v(xmikap.xpump.a1) v(xmikap.xpump.a2) v(xmikap.xpump.a3) v(xmikap.xpump.a4) v(xmikap.xpump.am2) v(xmikap.xpump.am3) v(xmikap.xpump.am4) v(xmikap.xpump.b1) v(xmikap.xpump.b2) v(xmikap.xpump.b3) v(xmikap.xpump.b4) v(xmikap.xpump.bm2) v(xmikap.xpump.bm3) v(xmikap.xpump.bm4) v(xmikap.xpump.plate_a1) v(xmikap.xpump.plate_a2) v(xmikap.xpump.plate_a3) v(xmikap.xpump.plate_a4) v(xmikap.xpump.plate_b1) v(xmikap.xpump.plate_b2) v(xmikap.xpump.plate_b3) v(xmikap.xpump.plate_b4) v(xmikap.xregulator.xdivider.topmid) v(xmikap.xregulator.xdivider.s288) v(xmikap.xregulator.xdivider.s190) v(xmikap.xregulator.xdivider.tap92) v(xmikap.xregulator.xdivider.tap66) v(xmikap.xregulator.xdivider.tap56) v(xmikap.xregulator.xovervoltage.mid) v(xmikap.xregulator.xovervoltage.sense)
 tran 0.5n 31.2u 0 0.5n
@@ -50,6 +50,9 @@ meas tran vpgm_avg_v  avg v(vpgm) from=$&t_settle to=$&t_end
 meas tran vpgm_max    max v(vpgm) from=$&t_settle to=$&t_end
 meas tran vpgm_min    min v(vpgm) from=$&t_settle to=$&t_end
 meas tran ivcc_avg    avg vvcc#branch from=$&t_settle to=$&t_end
+meas tran ivlogic_avg avg vmeter_vlogic#branch from=$&t_settle to=$&t_end
+meas tran ivref_avg   avg vvref#branch from=$&t_settle to=$&t_end
+meas tran ivcc_cal    avg vvcc#branch from=$&t_en to=$&t_ready
 
 * ready counts once vpgm stays within 2% of its final average
 let band_high = vpgm_avg_v * 1.02
@@ -71,6 +74,9 @@ end
 let t_ready_us = (t_valid - t_en) * 1e6
 let ripple_mv  = (vpgm_max - vpgm_min) * 1000
 let ivcc_ma    = -ivcc_avg * 1000
+let ivlogic_ua = ivlogic_avg * 1e6
+let ivref_ua   = -ivref_avg * 1e6
+let ivcc_calibration_ma = -ivcc_cal * 1000
 let last = length(time) - 1
 let code_locked = (v(code0)[last] gt 0.8) + 2*(v(code1)[last] gt 0.8) + 4*(v(code2)[last] gt 0.8) + 8*(v(code3)[last] gt 0.8)
 
@@ -162,6 +168,9 @@ echo "t_ready_us = $&t_ready_us"
 echo "vpgm_avg_v = $&vpgm_avg_v"
 echo "ripple_mv = $&ripple_mv"
 echo "ivcc_ma = $&ivcc_ma"
+echo "ivlogic_ua = $&ivlogic_ua"
+echo "ivref_ua = $&ivref_ua"
+echo "ivcc_calibration_ma = $&ivcc_calibration_ma"
 echo "code_locked = $&code_locked"
 echo "cal_error_v = $&error_max"
 echo "pulse_peak_v = $&pulse_peak_v"

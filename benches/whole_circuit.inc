@@ -10,6 +10,7 @@ vvcc    vcc_source    0 {vdd}
 rvcc    vcc_source    vcc 0.5
 vvlogic vlogic_source 0 {vlogic}
 rvlogic vlogic_source vlogic 2
+vmeter_vlogic vlogic vlogic_mikap 0
 vvref   vref_source   0 {vref}
 rvref   vref_source   vref {vref_ohm}
 
@@ -74,7 +75,7 @@ xreached reached      0 0 vlogic vlogic reached_logic sky130_fd_sc_hd__buf_2
 * ------------------------------------------------------------------------------
 
 xmikap code0 code1 code2 code3 level0 level1 trial pump_en replica_en
-+      reached_clear reached vref vpgm vlogic vcc 0 mikap
++      reached_clear reached vref vpgm vlogic_mikap vcc 0 mikap
 
 cvpgm vpgm 0 50p
 
