@@ -334,3 +334,170 @@ and its cocotb bench, the fresh-clone ``.ci/run`` of d0ccd35 took 27 min
 34 s on 8 cores, within the 30 minutes that CI aims at, while runs of the
 same simulations took 34 min 36 s (c6dfa25) and 30 min 58 s (14ec12b), so
 the aim is not reliably met (Mikap design notes, section 8.4).
+
+5. Review of the landed specification
+=====================================
+
+The built specification was read again: its cells, logic, scripts and
+records by one reviewer, the README and datasheet as an integrator would
+read them by a second, and whole-circuit runs at crossings and seeds that
+the project had not used were compared with the records. The table keeps
+each finding with the test or run that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - W1
+     - At ff, 90 C with high sheet resistance the replica draws 103.1 uA,
+       3.1 uA over the fuse, while a trial at the 7.0 V tap passed a code up
+       to 4.25 uA short (the fast_hot figure). By that arithmetic a part
+       whose boundary code is slow locks it and then runs with its loop open
+       just under 7.0 V.
+     - serious
+     - The search runs its precharge, recharges and trials at a trial tap of
+       7.1 V (trial high with level 00), so a passing code holds the
+       replica's current at 7.0 V with a surplus, and the lock returns to
+       the 7.0 V tap. The replica keeps its window at the sign-off corners.
+     - row replica_margin_net of the project's own (model bench, every
+       corner): the replica's margin over the fuse less the largest
+       shortfall that a trial passes at the locked code, above zero.
+       runs/trial_level_crossing.txt: the model's calibration at ff, 3.0 V
+       and ff, 3.6 V, both at 90 C with high sheet resistance, with f(1) 3%
+       low, before and after the trial level. runs/trial_level_margin.txt.
+       The cocotb bench's fast_part and code_short_of_replica cases, which
+       missed three checks before, pass.
+   * - W2
+     - worst_sample ranked seeds on the comparator and divider with the
+       oscillator, replica and pump nominal, although those move the locked
+       code, and its shortlist missed two of the screening's 12 lowest
+       seeds.
+     - serious
+     - The first pass takes each seed's replica and oscillator beside its
+       comparator and divider, and the seed check reads the replica's ratio,
+       at the end of the instance list, as well as fb.
+     - tests/model/test_screening.py, with a made-up population whose worst
+       sample comes from a low replica at nominal trips; worst_sample row,
+       whose seed is compared with the population's lowest in the CI record
+       (README, section 2.4).
+   * - W3
+     - The extraction netlist wrote rs_int = 981 on every diode, true only
+       while every diode is 25 um2.
+     - minor
+     - scripts/pump_core_netlist.py takes each diode's rs_int from its
+       extracted area.
+     - unit tests of the netlist script (known answer, a diode of another
+       area, a garbled line that must fail).
+   * - W4
+     - The flow timed only the -40 C Liberty files.
+     - minor
+     - logic_flow also times ss_100C_1v60 and prints the worse slack of the
+       three.
+     - rows logic_setup_slack and logic_hold_slack (logic_flow).
+   * - W5
+     - The documents disagreed on several figures, and lacked pin levels,
+       per-supply currents, a timing diagram and known limitations.
+     - minor
+     - The datasheet gives each supply's current, the pins' input levels, a
+       timing diagram of the modes and its known limitations; the figures
+       come from one CI run.
+     - reading of the datasheet at the next review.
+   * - W6
+     - The LOOK decision reads reached through the synchroniser, so only
+       crossings in the first 300 ns of the 500 ns window count, while the
+       notes described five cycles.
+     - minor
+     - The window is stated as built (Mikap design notes, section 1.1).
+     - cocotb bench (trial cases), Mikap design notes, section 1.1.
+   * - W7
+     - The overvoltage trip was not run at ff, 3.0 V, 90 C with high sheet
+       resistance, where it extrapolates to about 7.5 V.
+     - minor
+     - The regulator bench was run at five crossings, that one included,
+       for both overvoltage taps. There the trips are 7.48 V at level 00 and
+       8.32 V at level 10, under their rows, and both stand in
+       signoff/pending.
+     - runs/crossings/regulator.txt and runs/crossings/overvoltage_peak.txt;
+       pending rows overvoltage_trip_crossings and
+       overvoltage_trip_peak_crossings.
+   * - W8
+     - model_agreement's transistor figure was extrapolated, and the chain's
+       last two windows differed by as much as the agreement itself.
+     - minor
+     - The chain is extrapolated from four windows, and the difference of
+       the last two extrapolations is printed beside model_agreement.
+     - model bench (model.unregulated_error_mv and its extrapolation error).
+
+6. Review of the modes
+======================
+
+The plan's verify level and shaped pulse were reviewed before they were
+built, in the same way. The table keeps what that review found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - M1
+     - The modes' CPU time was budgeted at 9,000 s of CPU against CI runs of
+       11,800 to 13,800 s, and the extended regulation run adds more.
+     - serious
+     - CI is budgeted at 12,000 s from measured figures, the mode segment
+       is kept to about 11 us, and ``.ci/run`` prints its wall and CPU time.
+     - the CI log; ci_time in signoff/pending while the budget is not met.
+   * - M2
+     - A switched-MIM replica spans 1.285 against the window's 1.273, and
+       each of its cycles steps vpgm by 250 mV.
+     - serious
+     - Candidate dropped. The trial level protects the fuse (W1), and the
+       replica keeps its window at the sign-off corners.
+     - row replica_current; row replica_margin_net.
+   * - M3
+     - enable falls with fire high and the bench clock stopped. fire and
+       ready were registers and stayed high while vpgm discharged.
+     - serious
+     - fire and ready are gated by the enable pin like pump_en, within the
+       5 ns bound of the flow's constraints.
+     - cocotb cases fire_clock_stopped and ready_clock_stopped (rows
+       logic_fire_clock_stopped and logic_ready_clock_stopped); logic_flow
+       with fire and ready under the 5 ns bound.
+   * - M4
+     - reached is a latch, not a level. Entering verify with the latch set
+       raised ready near 0.5 V, a pulse's return raised it at 6.72 V, a
+       clear released at a tap change caught a stale above, and a verify
+       request that fell during an entry was lost.
+     - serious
+     - reached_clear is held across every change of tap or pump_en until
+       two cycles after it, ready rises only at the requested level after a
+       fresh crossing, verify is read again when a change completes, and
+       every wait for reached has the 40-cycle timeout.
+     - cocotb cases verify_latch_set, pulse_return, verify_exit_above and
+       verify_fall_in_entry (rows logic_*); row verify_time (regulation
+       bench, vpgm within 2% of its level at ready).
+   * - M5
+     - A level-10 overvoltage trip up to 10.0 V would let vpgm peak near
+       10 V with a divider unit open, and the divider's top MIM pair would
+       then hold 5.1 V.
+     - serious
+     - The level-10 trip is 8.55 to 9.6 V, from a second tap of the
+       overvoltage string.
+     - row overvoltage_trip_peak (regulator bench, every corner, and the
+       crossings); overvoltage_peak bench with level 10 and divider unit 1
+       open, rows overvoltage_peak_vpgm and overvoltage_peak_mim_stress.
+
+The lesser points were taken in as planned. Every 7.0 V measure of the
+regulation run is bounded to the specification's window. The divider has 385
+units with its five taps, and each tap lies on a capacitor-held node or one
+or two units from one. Width codes under 10 count as 10. The bench's pulse
+uses width 20. The three new level shifters and pin drivers come after the
+matched blocks, and the draw check was run again with both seeds equal.
