@@ -272,14 +272,16 @@ def characterise(run_dir, header=None, netlist=None, root=None, vcc=None, points
 # ------------------------------------------------------------------------------
 # Oscillator at a fixed code, clock buffers with above and over held low,
 # enable switch and pump core into 50 pF and the load. vpgm starts near its
-# expected value, and the settled value is extrapolated from three equal
-# windows because the 50 pF settles with a time constant of 1 to 3 us. The
-# load comes on once the ring runs, because the ring needs up to 0.4 us to
-# start and the load would pull vpgm 0.8 V down meanwhile.
+# expected value, and the settled value is extrapolated from equal windows
+# because the 50 pF settles with a time constant of 1 to 3 us. The last three
+# windows give the settled value and the first three a second one, whose
+# difference is printed as the extrapolation's error. The load comes on once
+# the ring runs, because the ring needs up to 0.4 us to start and the load
+# would pull vpgm 0.8 V down meanwhile.
 
 CHAIN_STOP     = 6.0e-6
 LOAD_START     = 0.4e-6      # s, after the ring has started
-CHAIN_WINDOWS  = ((1.5e-6, 2.5e-6), (3.0e-6, 4.0e-6), (4.5e-6, 5.5e-6))
+CHAIN_WINDOWS  = ((1.9e-6, 2.9e-6), (2.9e-6, 3.9e-6), (3.9e-6, 4.9e-6), (4.9e-6, 5.9e-6))
 
 
 def chain_deck(header, netlist, extra, vcc, code, load_a, vpgm_start, index):
@@ -354,7 +356,8 @@ def chain_deck(header, netlist, extra, vcc, code, load_a, vpgm_start, index):
         "meas tran osc_last when v(osc)=%.4f rise=22 from=1u" % (vcc / 2),
         "let osc_hz = 20 / (osc_last - osc_first)",
         "echo \"chain = %d\"" % index,
-        "echo \"windows_v = $&window0 $&window1 $&window2\"",
+        "echo \"windows_v = %s\"" % " ".join("$&window%d" % number
+                                            for number in range(len(CHAIN_WINDOWS))),
         "echo \"chain_frequency_hz = $&osc_hz\"",
         ".endc",
         ".end",
@@ -374,7 +377,8 @@ def settled_value(first, second, third):
 def parse_chain(text):
     if re.search(r"^\s*Error\b|simulation\(s\) aborted|Timestep too small", text, re.MULTILINE | re.IGNORECASE):
         raise BenchError("ngspice reported an error in the chain run")
-    windows = re.findall(r"^windows_v = %s %s %s\s*$" % (NUMBER, NUMBER, NUMBER), text, re.MULTILINE)
+    pattern = r"^windows_v = %s\s*$" % r"\s+".join([NUMBER] * len(CHAIN_WINDOWS))
+    windows = re.findall(pattern, text, re.MULTILINE)
     frequency = re.findall(r"^chain_frequency_hz = %s\s*$" % NUMBER, text, re.MULTILINE)
     if len(windows) != 1 or len(frequency) != 1:
         raise BenchError("chain run printed no window averages or no frequency")
@@ -382,8 +386,10 @@ def parse_chain(text):
     frequency = float(frequency[0])
     if not all(math.isfinite(value) for value in values) or not frequency > 0:
         raise BenchError("chain run figures are not numbers: %r %r" % (values, frequency))
-    return {"windows_v": values, "vpgm_v": settled_value(*values),
-            "drift_v": values[2] - values[1], "frequency_hz": frequency}
+    settled = settled_value(*values[-3:])
+    earlier = settled_value(*values[-4:-1])
+    return {"windows_v": values, "vpgm_v": settled, "error_v": abs(settled - earlier),
+            "drift_v": values[-1] - values[-2], "frequency_hz": frequency}
 
 
 def chain_vpgm(run_dir, code, load_a, vpgm_start, header=None, netlist=None, vcc=None,

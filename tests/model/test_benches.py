@@ -129,17 +129,40 @@ class ChainRun(unittest.TestCase):
         self.assertEqual(pump_bench.settled_value(8.0, 8.05, 8.03), 8.03)
 
     def test_parse(self):
-        text = "windows_v = 7.92794 8.01537 8.05037\nchain_frequency_hz = 3.38901e+07\n"
+        text = "windows_v = 7.8 7.92794 8.01537 8.05037\nchain_frequency_hz = 3.38901e+07\n"
         figures = pump_bench.parse_chain(text)
         self.assertAlmostEqual(figures["drift_v"], 0.035, places=9)
         self.assertGreater(figures["vpgm_v"], 8.05037)
         self.assertEqual(figures["frequency_hz"], 3.38901e7)
 
+    def test_error_of_a_clean_settling_is_nil(self):
+        final, step, tau = 8.40, -0.6, 1.3e-6
+        values = " ".join("%.12g" % (final + step * math.exp(-time / tau))
+                          for time in (2e-6, 3e-6, 4e-6, 5e-6))
+        figures = pump_bench.parse_chain("windows_v = %s\nchain_frequency_hz = 3e7\n" % values)
+        self.assertAlmostEqual(figures["vpgm_v"], final, places=6)
+        self.assertLess(figures["error_v"], 1e-6)
+
+    def test_error_of_two_time_constants(self):
+        # a slow tail under a fast one: the two extrapolations differ, and the
+        # later one is nearer the final value
+        final = 8.40
+        values = [final - 0.3 * math.exp(-time / 0.5e-6) - 0.05 * math.exp(-time / 3e-6)
+                  for time in (2e-6, 3e-6, 4e-6, 5e-6)]
+        text = "windows_v = %s\nchain_frequency_hz = 3e7\n" % " ".join("%.12g" % v for v in values)
+        figures = pump_bench.parse_chain(text)
+        earlier = pump_bench.settled_value(*values[:3])
+        self.assertAlmostEqual(figures["error_v"], abs(figures["vpgm_v"] - earlier), places=9)
+        self.assertGreater(figures["error_v"], 1e-3)
+        self.assertLess(abs(figures["vpgm_v"] - final), abs(earlier - final))
+
     def test_missing_or_garbled(self):
         with self.assertRaises(BenchError):
             pump_bench.parse_chain("chain_frequency_hz = 3.38901e+07\n")
         with self.assertRaises(BenchError):
-            pump_bench.parse_chain("windows_v = 7.9 8.0 8.1\nchain_frequency_hz = -1\n")
+            pump_bench.parse_chain("windows_v = 7.8 7.9 8.0 8.1\nchain_frequency_hz = -1\n")
+        with self.assertRaises(BenchError):
+            pump_bench.parse_chain("windows_v = 7.9 8.0 8.1\nchain_frequency_hz = 3e7\n")
 
 
 # ------------------------------------------------------------------------------
