@@ -276,7 +276,7 @@ echo "regulator deck: done"
 """
 
 
-def oscillator_deck(header, netlist, vlogic, root=ROOT, codes=CODES):
+def oscillator_deck(header, netlist, vlogic, root=ROOT, codes=CODES, steps=STEPS_PER_WINDOW):
     order = deck_instances("oscillator", root)
     runs = [f"set period_guess = {FIRST_PERIOD_S:.6g}"]
     previous = 16
@@ -296,7 +296,7 @@ set window = "$&window_v"
 set found = 0
 foreach attempt 1 2
   if $found eq 0
-    let tstep_v = $window / {STEPS_PER_WINDOW}
+    let tstep_v = $window / {steps}
     set tstep = "$&tstep_v"
     tran $tstep $window
     let vhalf = v(vcc)[0]/2
@@ -584,9 +584,9 @@ def write_spiceinit(folder):
 
 
 def characterise(folder, header=None, netlist=None, root=ROOT, kinds=None, codes=CODES,
-                 tag=""):
+                 tag="", steps=STEPS_PER_WINDOW):
     """Runs the sample decks of kinds (all by default) in folder, the
-    oscillator at codes, and returns their figures."""
+    oscillator at codes with steps a window, and returns their figures."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     header = header or os.environ.get("SIGNOFF_HEADER")
@@ -603,7 +603,7 @@ def characterise(folder, header=None, netlist=None, root=ROOT, kinds=None, codes
         writer = DECKS[kind]
         deck = folder / f"{kind}{tag}.sp"
         if kind == "oscillator":
-            deck.write_text(writer(header, netlist, vlogic, root, codes))
+            deck.write_text(writer(header, netlist, vlogic, root, codes, steps))
         else:
             deck.write_text(writer(header, netlist, vlogic, root))
         start = time.monotonic()

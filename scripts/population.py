@@ -99,17 +99,36 @@ def calibrate_measuring(folder, header, netlist, params, blocks):
                 blocks["ref_v"][code] = more["ref_v"][code]
 
 
-def screen_sample(folder, header, netlist, vcc):
+def with_oscillator(known, oscillator):
+    """Figures of the regulator and operating point decks run before, with
+    the oscillator deck's. The operating point deck's ref at code 15 wins, as
+    it does when the three decks run together."""
+    blocks = dict(known)
+    blocks["frequency_hz"] = list(oscillator["frequency_hz"])
+    blocks["ref_v"] = [known["ref_v"][code] if known["ref_v"][code] is not None else value
+                       for code, value in enumerate(oscillator["ref_v"])]
+    blocks["cpu_s"] = known["cpu_s"] + oscillator["cpu_s"]
+    return blocks
+
+
+def screen_sample(folder, header, netlist, vcc, known=None):
     """Block decks and pump characterisation, then the calibration, with the
-    oscillator measured only at the codes that the calibration visits."""
+    oscillator measured only at the codes that the calibration visits. With
+    known (the figures of this sample's regulator and operating point decks),
+    only the oscillator deck runs."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     started = time.monotonic()
     cpu_before = os.times()
 
     netlist_buffer = netlist_with_buffer(folder, netlist)
-    blocks = block_bench.characterise(folder / "blocks", header, netlist_buffer, ROOT,
-                                      codes=FIRST_CODES)
+    if known is None:
+        blocks = block_bench.characterise(folder / "blocks", header, netlist_buffer, ROOT,
+                                          codes=FIRST_CODES)
+    else:
+        oscillator = block_bench.characterise(folder / "blocks", header, netlist_buffer, ROOT,
+                                              kinds=["oscillator"], codes=FIRST_CODES)
+        blocks = with_oscillator(known, oscillator)
     pump = pump_bench.characterise(str(folder / "pump"), header, netlist, str(ROOT), vcc)
 
     # The calibration takes no noise figure, and the noise deck's own draws

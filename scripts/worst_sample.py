@@ -29,6 +29,18 @@ SETTLE_S = 2e-6
 REGULATION_S = 2e-6
 ENABLE_S = 1e-6
 
+# The first pass times the oscillator at one code in the middle of the codes
+# that slow_cold parts lock (4 to 9), with a third of the population's steps,
+# and scales the nominal frequencies of every code by its ratio.
+FIRST_PASS_CODE = 7
+FIRST_PASS_STEPS = 100
+
+# The seed check holds vpgm through 10 Ohm with the replica on, so vpgm sits
+# 1.1 mV under the operating point deck's and the replica's ratio moves by
+# about 6 parts in 10^7, against a spread of 0.3% between samples.
+DIVIDER_TOLERANCE = 1e-7
+REPLICA_TOLERANCE = 1e-5
+
 
 # ------------------------------------------------------------------------------
 # Seeded header
@@ -56,36 +68,54 @@ def seeded_header(folder, header, seed):
 # ------------------------------------------------------------------------------
 
 def screen(arguments):
-    folder, header, netlist, vcc, seed = arguments
+    folder, header, netlist, vcc, seed, known = arguments
     work = Path(folder) / f"seed{seed}"
     work.mkdir(parents=True, exist_ok=True)
-    sample = population.screen_sample(work, seeded_header(work, header, seed), netlist, vcc)
+    sample = population.screen_sample(work, seeded_header(work, header, seed), netlist, vcc,
+                                      known)
     rows = dict(population.figures(sample))
     rows["divider_ratio"] = sample["blocks"]["divider_ratio"]
+    rows["replica_ratio"] = sample["blocks"]["replica_ratio"]
     rows["ref_v"] = sample["blocks"]["ref_v"]
     return seed, rows
 
 
-def regulator_sample(arguments):
-    """First pass: the sample's own comparator and divider, from the regulator deck."""
+def first_pass_sample(arguments):
+    """First pass: the sample's regulator and operating point decks, which
+    the second pass keeps, and its oscillator at one code."""
     folder, header, netlist, seed = arguments
     work = Path(folder) / f"seed{seed}"
     work.mkdir(parents=True, exist_ok=True)
-    figures = block_bench.characterise(work, seeded_header(work, header, seed), netlist, ROOT,
-                                       kinds=["regulator"])
-    return seed, figures
+    header_seed = seeded_header(work, header, seed)
+    known = block_bench.characterise(work / "blocks", header_seed, netlist, ROOT,
+                                     kinds=["regulator", "operating_point"])
+    oscillator = block_bench.characterise(work / "first", header_seed, netlist, ROOT,
+                                          kinds=["oscillator"], codes=[FIRST_PASS_CODE],
+                                          steps=FIRST_PASS_STEPS)
+    known["first_pass_hz"] = oscillator["frequency_hz"][FIRST_PASS_CODE]
+    known["cpu_s"] += oscillator["cpu_s"]
+    return seed, known
 
 
-def first_pass_estimate(nominal, figures):
-    """The model's lowest vpgm with the sample's trips, latencies and divider
-    current, and the nominal oscillator, replica and pump."""
-    params = dataclasses.replace(
+def scaled_parameters(nominal, nominal_first_hz, figures):
+    """The nominal part with the sample's trips, latencies, divider and
+    replica currents, and the nominal frequencies scaled by the sample's ratio
+    at the first-pass code."""
+    scale = figures["first_pass_hz"] / nominal_first_hz
+    return dataclasses.replace(
         nominal,
         trip_upper_v      = figures["trip_upper_v"],
         trip_lower_v      = figures["trip_lower_v"],
         latency_rise_s    = figures["latency_rise_s"],
         latency_fall_s    = figures["latency_fall_s"],
-        divider_current_a = figures["divider_current_a"])
+        divider_current_a = figures["divider_current_a"],
+        replica_current_a = figures["replica_current_a"],
+        frequency_hz      = [value * scale for value in nominal.frequency_hz])
+
+
+def first_pass_estimate(nominal, nominal_first_hz, figures):
+    """The model's lowest vpgm of the sample, with the nominal pump."""
+    params = scaled_parameters(nominal, nominal_first_hz, figures)
     result = mikap_model.calibrate(params, load_a=population.FUSE_LOAD_A,
                                    find_lowest_holding=False)
     calibrated = bool(result.calibrated) and math.isfinite(result.vpgm_min_v)
@@ -135,9 +165,14 @@ def whole_circuit_deck(header, netlist, seed, stop_s, root=ROOT, check=False):
                                           for name, level in pins]
                           + ["vforce         vpgm_force    0  7.0",
                              "rforce         vpgm_force    vpgm  10"])
-        control = """op
+        # The replica, near the end of the instance list, is switched on
+        # for a figure that follows the last draws.
+        vlogic = float(os.environ["SIGNOFF_VLOGIC"])
+        control = f"""alter vl_replica_en dc = {vlogic:.6g}
+op
 let divider_ratio = v(xmikap.xregulator.fb) / v(vpgm)
-print divider_ratio
+let replica_ratio = v(xmikap.xreplica.sink) / v(vpgm)
+print divider_ratio replica_ratio
 echo \"worst sample deck: done\""""
     else:
         control = f"""save vpgm ready cal_error enable code0 code1 code2 code3 xmikap.xregulator.fb
@@ -206,12 +241,20 @@ FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+)\s*$", re.MULTILINE)
 
 
 def parse_seed_check(text):
+    """Divider ratio and replica ratio of the seed check deck."""
     if "worst sample deck: done" not in text:
         raise RuntimeError("the seed check deck did not reach its end")
     values = {name: float(value) for name, value in FIGURE.findall(text)}
-    if "divider_ratio" not in values:
-        raise RuntimeError("the seed check printed no divider ratio")
-    return values["divider_ratio"]
+    missing = [name for name in ("divider_ratio", "replica_ratio") if name not in values]
+    if missing:
+        raise RuntimeError("the seed check printed no " + " or ".join(missing))
+    return values["divider_ratio"], values["replica_ratio"]
+
+
+def same_draws(whole, screened):
+    """Both ratios of the seed check against the screened sample's."""
+    return (math.isclose(whole[0], screened[0], rel_tol=DIVIDER_TOLERANCE)
+            and math.isclose(whole[1], screened[1], rel_tol=REPLICA_TOLERANCE))
 
 
 def parse_whole_circuit(text):
@@ -238,6 +281,7 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR") or os.getcwd()) / "worst_sample"
     folder.mkdir(parents=True, exist_ok=True)
     seeds = int(os.environ.get("WORST_SAMPLE_SEEDS", SEEDS))
+    workers = int(os.environ.get("WORST_SAMPLE_WORKERS", WORKERS))
     started = time.monotonic()
 
     # nominal blocks and pump, mismatch off as the corner's header has it
@@ -246,32 +290,42 @@ def main():
     netlist_buffer = population.netlist_with_buffer(nominal_folder, netlist)
     nominal_blocks = block_bench.characterise(nominal_folder / "blocks", header,
                                               netlist_buffer, ROOT)
+    nominal_first = block_bench.characterise(nominal_folder / "first", header, netlist_buffer,
+                                             ROOT, kinds=["oscillator"], codes=[FIRST_PASS_CODE],
+                                             steps=FIRST_PASS_STEPS)
+    nominal_first_hz = nominal_first["frequency_hz"][FIRST_PASS_CODE]
     nominal_pump = pump_bench.characterise(str(nominal_folder / "pump"), header, netlist,
                                            str(ROOT), vcc)
     nominal = mikap_model.Parameters.from_figures(vcc, nominal_pump, nominal_blocks, None)
 
-    # first pass, every seed's regulator deck, one single-threaded ngspice a worker
-    jobs = [(folder / "first", header, netlist_buffer, seed) for seed in range(1, seeds + 1)]
-    with ProcessPoolExecutor(max_workers=WORKERS) as pool:
-        first = dict(pool.map(regulator_sample, jobs))
-    estimates = {seed: first_pass_estimate(nominal, figures) for seed, figures in first.items()}
+    # first pass, every seed, one single-threaded ngspice a worker
+    jobs = [(folder / "screen", header, netlist_buffer, seed) for seed in range(1, seeds + 1)]
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        first = dict(pool.map(first_pass_sample, jobs))
+    estimates = {seed: first_pass_estimate(nominal, nominal_first_hz, figures)
+                 for seed, figures in first.items()}
     chosen = shortlist(estimates, SHORTLIST)
+    first_cpu = sum(figures["cpu_s"] for figures in first.values())
     print(f"first pass: lowest estimates " + ", ".join(
         f"seed {seed} {estimates[seed][1]:.4f} V" for seed in chosen))
 
-    # second pass, the population's own computation on the shortlist
-    jobs = [(folder / "screen", header, netlist, vcc, seed) for seed in chosen]
-    with ProcessPoolExecutor(max_workers=WORKERS) as pool:
+    # second pass, the population's own computation on the shortlist, with
+    # the regulator and operating point decks of the first pass
+    jobs = [(folder / "screen", header, netlist, vcc, seed, first[seed]) for seed in chosen]
+    with ProcessPoolExecutor(max_workers=workers) as pool:
         results = list(pool.map(screen, jobs))
     for seed, rows in results:
         print(f"screen seed {seed}: calibrated {rows['calibrated']:.0f}, code {rows['code']:.0f}, "
-              f"vpgm_min {rows['vpgm_min_v']:.4f} V, ready {rows['ready_time_us']:.2f} us")
+              f"vpgm_min {rows['vpgm_min_v']:.4f} V, ready {rows['ready_time_us']:.2f} us, "
+              f"first pass {estimates[seed][1]:.4f} V")
     seed, rows = worst(results)
     screen_wall = time.monotonic() - started
     print(f"screened_seeds = {seeds}")
     print(f"shortlist_seeds = {len(chosen)}")
     print(f"first_pass_rank = {chosen.index(seed) + 1}")
-    print(f"screen_workers = {WORKERS}")
+    print(f"first_pass_cpu_s = {first_cpu:.1f}")
+    print(f"second_pass_cpu_s = {sum(rows['cpu_s'] for _, rows in results):.1f}")
+    print(f"screen_workers = {workers}")
     print(f"screen_wall_s = {screen_wall:.1f}")
     print(f"seed = {seed}")
     print(f"model_vpgm_min_v = {rows['vpgm_min_v']:.6g}")
@@ -291,10 +345,12 @@ def main():
     check = work / "seed_check.sp"
     check.write_text(whole_circuit_deck(header_seed, netlist_buffer, seed, stop_s, check=True))
     text, _ = block_bench.run_ngspice(check, work / "seed_check.log")
-    ratio = parse_seed_check(text)
-    same = math.isclose(ratio, rows["divider_ratio"], rel_tol=1e-7)
+    whole = parse_seed_check(text)
+    same = same_draws(whole, (rows["divider_ratio"], rows["replica_ratio"]))
     print(f"divider_ratio_screen = {rows['divider_ratio']:.10g}")
-    print(f"divider_ratio_whole = {ratio:.10g}")
+    print(f"divider_ratio_whole = {whole[0]:.10g}")
+    print(f"replica_ratio_screen = {rows['replica_ratio']:.10g}")
+    print(f"replica_ratio_whole = {whole[1]:.10g}")
     print(f"seed_check = {1 if same else 0}")
     if not same:
         raise RuntimeError("the whole circuit does not draw as the screened seed")
