@@ -41,7 +41,20 @@ bstop_ck clk     0        i = v(clk_source) / 50 * v(tripped)
 set num_threads=1
 save vpgm enable clk vlogic pump_en replica_en code0 code1 code2 code3 vvcc#branch
 save v(vcc) v(xmikap.vin) v(xmikap.xoscillator.ref) v(xmikap.xoscillator.refb) v(xmikap.xpump.a1) v(xmikap.xpump.a2) v(xmikap.xpump.a3) v(xmikap.xpump.a4) v(xmikap.xpump.am2) v(xmikap.xpump.am3) v(xmikap.xpump.am4) v(xmikap.xpump.b1) v(xmikap.xpump.b2) v(xmikap.xpump.b3) v(xmikap.xpump.b4) v(xmikap.xpump.bm2) v(xmikap.xpump.bm3) v(xmikap.xpump.bm4) v(xmikap.xpump.plate_a1) v(xmikap.xpump.plate_a2) v(xmikap.xpump.plate_a3) v(xmikap.xpump.plate_a4) v(xmikap.xpump.plate_b1) v(xmikap.xpump.plate_b2) v(xmikap.xpump.plate_b3) v(xmikap.xpump.plate_b4) v(xmikap.xregulator.fb) v(xmikap.xregulator.xdivider.top14) v(xmikap.xregulator.xdivider.topcap) v(xmikap.xregulator.xovervoltage.mid) v(xmikap.xregulator.xovervoltage.sense)
+save tripped
+
+* The run stops 4.1 us after the trip, past the off-current window, because
+* nothing moves after that.
+stop when v(tripped) > 0.5
 tran 0.5n 8u 0 0.5n
+let last = length(time) - 1
+let t_halt = time[last]
+if t_halt lt 7.9u
+  let t_end = t_halt + 4.1u
+  delete all
+  stop when time > $&t_end
+  resume
+end
 
 * Enable edges and any clock edge after the fall
 meas tran vlogic_dc    avg v(vlogic) from=0.5u to=0.9u

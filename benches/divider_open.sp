@@ -30,7 +30,20 @@ save v(xmikap.xpump.plate_a1) v(xmikap.xpump.plate_a2) v(xmikap.xpump.plate_a3) 
 save v(xmikap.xpump.plate_b1) v(xmikap.xpump.plate_b2) v(xmikap.xpump.plate_b3) v(xmikap.xpump.plate_b4)
 save v(xmikap.xregulator.fb) v(xmikap.xregulator.xdivider.top14) v(xmikap.xregulator.xdivider.topcap)
 save v(xmikap.xregulator.xovervoltage.mid) v(xmikap.xregulator.xovervoltage.sense)
+
+* The run stops 1 us after cal_error rises, once the discharge switch has
+* emptied vpgm, because nothing after that can raise a figure. A part whose
+* cal_error never rises runs to 8 us and prints no figure.
+stop when v(cal_error) > 0.9
 tran 0.5n 8u 0 0.5n
+let last = length(time) - 1
+let t_halt = time[last]
+if t_halt lt 7.9u
+  let t_end = t_halt + 1u
+  delete all
+  stop when time > $&t_end
+  resume
+end
 
 * cal_error must rise once the precharge times out, or the case did not run
 * as intended.
