@@ -24,7 +24,7 @@ from model import pump_bench
 
 SEEDS = 200
 WORKERS = 4
-SHORTLIST = 12
+SHORTLIST = 8
 SETTLE_S = 2e-6
 REGULATION_S = 2e-6
 ENABLE_S = 1e-6
@@ -35,9 +35,10 @@ ENABLE_S = 1e-6
 FIRST_PASS_CODE = 7
 FIRST_PASS_STEPS = 100
 
-# The seed check holds vpgm through 10 Ohm with the replica on, so vpgm sits
-# 1.1 mV under the operating point deck's and the replica's ratio moves by
-# about 6 parts in 10^7, against a spread of 0.3% between samples.
+# The seed check holds vpgm at 7.0 V through 1 mOhm, because the discharge
+# switch is on while pump_en is low, and the operating point deck holds the
+# replica's node 1.1 mV lower through 10 Ohm. The replica's ratio then moves
+# by about 4 parts in 10^6, against a spread of 0.3% between samples.
 DIVIDER_TOLERANCE = 1e-7
 REPLICA_TOLERANCE = 1e-5
 
@@ -169,6 +170,7 @@ def whole_circuit_deck(header, netlist, seed, stop_s, root=ROOT, check=False):
         # for a figure that follows the last draws.
         vlogic = float(os.environ["SIGNOFF_VLOGIC"])
         control = f"""alter vl_replica_en dc = {vlogic:.6g}
+alter rforce = 1m
 op
 let divider_ratio = v(xmikap.xregulator.fb) / v(vpgm)
 let replica_ratio = v(xmikap.xreplica.sink) / v(vpgm)
