@@ -936,6 +936,28 @@ columns keep their deep n-wells 6.3 um apart, and each driver column is
 drivers placed in the array's empty corner would recover part of it, and
 are not drawn.
 
+5.7 Diode resistance written as one number
+------------------------------------------
+
+The netlist script wrote rs_int=981 on every pump diode, which is right for
+a diode of another area only if the card scales the series resistance with
+the area. It does. The card sets the diode's rs to rs_int, and ngspice
+divides rs by the instance's area, so rs_int is a resistance times an area
+(981 Ohm um2, 39.24 Ohm at 25 um2). An operating point of the card at 27 C
+with 10 mA into 25 um2 and 40 mA into 100 um2, each beside a copy with
+rs_int=1e-9 at the same current, read 39.24 and 9.81 Ohm of series
+resistance.
+
+The script now takes the resistance times area from the schematic's
+diodes, which must all agree, and writes on each extracted diode the rs_int
+that gives that product over the diode's own area. Under the card's scaling
+that is 981 at any area, so a diode drawn at another size keeps the
+schematic's resistance per area. The script also stops on a diode line
+whose area or perimeter is missing or is not a number, where it used to
+take a missing perimeter as 0. With every diode at 25 um2, `make extracted`
+wrote the same netlist as before, byte for byte. The cases are in
+tests/model/test_pump_core_netlist.py.
+
 6. Model
 ========
 
@@ -994,8 +1016,8 @@ transistor chain at the calibrated code and the next code up, at 100 uA
 into 50 pF with no regulation. The chain is the oscillator, the clock
 buffers, the enable switch and the extracted pump core, driven through
 logic buffers. vpgm starts at the model's value and settles with a time
-constant of 1 to 3 us, so the settled value is extrapolated from three
-windows 1.5 us apart. The oscillator, comparator, divider and replica
+constant of 1 to 3 us, so the settled value is extrapolated from the
+last three of four windows (section 6.8). The oscillator, comparator, divider and replica
 figures come from the sample decks of the population bench
 (model/block_bench.py), run at the corner without mismatch. The table lists
 each run. The ideal column is the equation above with Vd = 0 and alpha = 1
@@ -1129,6 +1151,45 @@ calibration locks code 4, which holds the replica but not the fuse, and
 the model's vpgm at 100 uA falls to 6.34 V, so model_vpgm_min fails there
 (`signoff sim` on a patched copy of this revision). At fast_hot the replica draws 90 uA,
 code 0 still holds the fuse, and the row holds.
+
+6.8 Extrapolated chain figure with no error stated
+-------------------------------------------------
+
+The chain's figure was extrapolated from three window averages 1.5 us apart,
+whose last two differed by 28 to 36 mV, as much as the model's 15 to 39 mV
+disagreement with it, and no figure said how far the extrapolation could be
+off. Running the chain until two windows agree within 10 mV would have
+taken several microseconds more of the whole chain at each of the two codes
+and three corners. The chain now averages four contiguous windows of 1 us
+from 1.9 us to 5.9 us, within the same 6 us run. The last three give the
+settled value and the first three a second one by the same extrapolation,
+and their difference is printed for each code (codeN_extrapolation_error_mv)
+and as their largest (chain_error_mv) beside unregulated_error_mv. A settling
+with one time constant gives the same value from both triples, and a slower
+tail under a faster one shows as a difference (tests/model/test_benches.py).
+
+The table gives the runs of `signoff sim signoff/mikap.toml model --corner
+CORNER` on this revision (model against the extracted pump core and
+schematic blocks).
+
+=========  ====  ======  =========  ============  =============  ==============
+Corner     Code  Model   Chain      Agreement     Last windows   Extrapolation
+                                                  apart          error
+=========  ====  ======  =========  ============  =============  ==============
+tt         4     8.925   8.897 V    27.5 mV       17.3 mV        2.5 mV
+tt         5     9.399   9.363 V    35.4 mV       16.8 mV        0.4 mV
+slow_cold  7     8.089   8.074 V    14.3 mV       13.4 mV        1.3 mV
+slow_cold  8     8.429   8.409 V    20.1 mV       11.6 mV        0.8 mV
+fast_hot   1     9.762   9.739 V    23.7 mV       16.8 mV        2.2 mV
+fast_hot   2     10.366  10.326 V   39.9 mV       18.4 mV        0.8 mV
+=========  ====  ======  =========  ============  =============  ==============
+
+model_agreement reads 35.4 mV at tt, 20.1 mV at slow_cold and 39.9 mV at
+fast_hot, within 0.5 mV of the three-window figures of section 6.2, and the
+extrapolation's error is at most 2.5 mV, a fifteenth of the agreement or
+less. The row model_chain_error of the project's own holds it to 10 mV. The
+chain still runs for 6 us, and the model bench took 238 s of CPU at tt,
+290 s at slow_cold and 214 s at fast_hot.
 
 7. Population
 =============
@@ -1339,6 +1400,64 @@ full screening of section 7.7, the first pass of all 200 seeds ranked seed
 seeds hold 10 of the full screening's 12 lowest (all but seeds 176 and
 89). The first pass of 200 seeds took 104 s of
 wall time on 6 cores, nominal run included.
+
+7.10 First pass blind to the replica and the oscillator
+-------------------------------------------------------
+
+The first pass of section 7.9 calibrated the model with each seed's trips,
+latencies and divider current, and with the oscillator, replica and pump of
+the nominal run. The replica and the oscillator decide which code passes its
+trial, and the locked codes run from 4 to 9, so a seed that is low through
+its code alone was ranked among the middle seeds.
+
+The first pass now runs, for every seed, the population's regulator and
+operating point decks and the oscillator deck at code 7 alone, with 100 steps
+a window. The model is calibrated with the seed's trips, latencies, divider
+and replica currents, with the nominal frequency of every code scaled by the
+seed's ratio at code 7, and with the nominal pump. The second pass keeps the
+regulator and operating point decks of the first pass and runs the
+population's oscillator decks and pump fit on the 8 lowest seeds, so each of
+its figures equals the population bench's at the same seed (seed 1 at
+slow_cold reads 6.9522 V at code 7 either way). tests/model/test_screening.py
+holds a made-up population of 13 seeds whose trips spread over 10 mV, with
+seed 13 at the nominal trips and a replica of 100 uA, which locks one code
+lower and is the lowest. The shortlist of 3 holds seed 13 in either order of
+the seeds, and does not once its replica is set back to nominal.
+
+The seed check compared only the divider ratio, a figure from the start of
+the instance list. It now also compares the replica's sink over vpgm with the
+replica switched on, and the replica sits near the end of the list. With
+pump_en low the discharge switch loads vpgm, so the first run of the check,
+with vpgm held through 10 Ohm, read 0.008809556 against the screened
+0.008809861 (3.5 parts in 10^5) and stopped the bench. vpgm is now held
+through 1 mOhm, and the two differ by 4 parts in 10^6, because the operating
+point deck holds the replica's node 1.1 mV lower. The check allows 1 part in
+10^5 on the replica and 1 in 10^7 on the divider, against a spread of 0.3%
+of the replica between samples.
+
+`signoff sim signoff/mikap.toml worst_sample --corner slow_cold` with
+WORST_SAMPLE_WORKERS=2 (CI keeps the default of 4 workers) gave the results
+below (extracted pump core, schematic blocks).
+
+==================================  ===========================================
+Figure                              Run
+==================================  ===========================================
+First pass, 8 lowest estimates      113, 102, 48, 173, 21, 144, 57, 16
+Second pass, lowest                 seed 102, 6.8932 V at code 7 (model)
+Next                                seed 48, 6.8941 V at code 6 (model)
+Seed check                          divider 0.1715505305 both, replica
+                                    0.008809861 against 0.008809825
+First pass CPU                      984 s for 200 seeds (4.9 s a seed)
+Second pass CPU                     124 s for 8 seeds
+Screening wall time                 596 s on 2 workers
+==================================  ===========================================
+
+The first pass put seed 102 second and seed 48 third, and it missed the
+second pass's figure by up to 21 mV (seed 113, estimated 6.8884 V, read
+6.9099 V at code 6), where the scaled frequencies put the locked code on the
+wrong side of a trial. The seeds ranked 9 to 12 (45, 172, 84, 142), run
+through the second pass separately, read 6.901 to 6.913 V, all above seed
+102. Seeds 176 and 89, which the earlier first pass missed, rank 17 and 38.
 
 8. Sign-off run time
 ====================
