@@ -1600,3 +1600,70 @@ function in place of a lambda in the model bench, took 30 min 58 s and
 13,031 s of CPU, with a values.csv the same as the others line for line.
 With 2.5 minutes to spare and the machine's speed moving by 17% between
 runs, the aim is not reliably met, and it stands in signoff/pending.
+
+8.5 Decks cut to their figures
+------------------------------
+
+Each change below was run before and after at one corner with the same
+seeds, one `signoff sim` at a time on this machine while other work shared
+it. CPU is user and system time from `/usr/bin/time -v`.
+
+The disable bench now stops 4.1 us after the trip, past its off-current
+window, and the divider-open bench 1 us after cal_error rises, once the
+discharge switch has emptied vpgm. Both set an ngspice breakpoint on the
+event, then a second one at the end time, and resume. A part that never
+trips is still disabled at 3.8 us, and a divider-open case whose cal_error
+never rises still runs to 8 us and prints no figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Run at tt
+     - CPU before
+     - CPU after
+     - Figures
+   * - disable (tt and tt at 3.3 V)
+     - 278 s
+     - 194 s
+     - every printed figure the same
+   * - divider_open
+     - 464 s
+     - 431 s
+     - every printed figure the same
+
+Enable fell at 2.71 us, so the disable runs end at 6.8 us instead of 8 us.
+cal_error rose at 6.52 us in the divider-open run, which now ends at
+7.52 us, so it saves only 7%.
+
+The oscillator bench was left as it is. At slow_cold, seed 1, it took 44.5 s
+of CPU, of which 9.4 s go to the first 0.55 us with the clock buffers
+running and almost all the rest to the code sweep, at its largest step of
+0.25 ns. The attempts below moved the frequencies by more than the 0.3%
+allowed, or cost more.
+
+- Largest step of 0.35 ns: 37.0 s, frequencies moved by up to 0.50%
+  (code 1), and the gate latency read 0 against 2.01 ns.
+- reltol of 2e-3: 52.7 s, frequencies moved by up to 0.64%.
+- Gear integration: 62.6 s, frequencies moved by up to 0.48%.
+- KLU: the operating point failed dynamic and true gmin stepping.
+- Shorter windows: within several codes' windows the period is still
+  settling, and the last two full periods differ by 0.32% at code 7, 0.22%
+  at code 5, 2.2% at code 3, 0.75% at code 1 and 1.3% at code 0, so a window
+  one period shorter moves those codes by as much.
+
+In the population's oscillator deck each code runs from its own operating
+point (about 0.2 s) and about 300 steps (about 1.3 s). Running the first code
+of a deck to 0.7 of its window at the window's step printed the same figures
+for seeds 1 and 2, but the two oscillator decks of seed 1, run back to back,
+took 11.6 s against 11.4 s, so it was not kept.
+
+The worst sample's first pass (section 7.10) costs 4.9 s a seed against
+about 1.9 s for the regulator deck alone, and its second pass 15.6 s a seed
+on 8 seeds against a whole sample of about 18 s on 12. The screening
+therefore takes about 500 s more CPU than before (984 and 124 s in the run
+of section 7.10). Two cuts are open: the first pass's oscillator deck sizes
+its window from the rough period of 60 MHz at code 15, so its window at
+code 7 holds about 5.9 periods where 3.2 would do, and the first pass needs
+the operating point deck's first operating point only (about 0.7 s of its
+2.1 s).
