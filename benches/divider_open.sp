@@ -38,7 +38,7 @@ stop when v(cal_error) > 0.9
 tran 0.5n 8u 0 0.5n
 let last = length(time) - 1
 let t_halt = time[last]
-if t_halt lt 7.9u
+if t_halt lt 7.999u
   let t_end = t_halt + 1u
   delete all
   stop when time > $&t_end
