@@ -181,7 +181,7 @@ class InstanceOrder(unittest.TestCase):
         root = self.copy_root()
         bench = (root / "benches" / "whole_circuit.inc").read_text()
         instance = "xmikap code0 code1 code2 code3 level0 level1 trial pump_en replica_en\n"
-        continuation = "+      reached_clear reached vref vpgm vlogic vcc 0 mikap\n"
+        continuation = "+      reached_clear reached vref vpgm vlogic_mikap vcc 0 mikap\n"
         self.assertIn(instance + continuation, bench)
         (root / "benches" / "whole_circuit.inc").write_text(bench.replace(instance + continuation, ""))
         with self.assertRaises(ValueError):

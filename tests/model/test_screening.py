@@ -104,7 +104,9 @@ class Shortlist(unittest.TestCase):
 # ------------------------------------------------------------------------------
 # Twelve seeds whose trips spread over 10 mV, and seed 13 at nominal trips with
 # a replica low enough that the calibration locks the code below. Its lowest
-# vpgm is the population's lowest, from the replica alone.
+# vpgm is the population's lowest, from the replica alone. The trial level
+# gives a passing code a surplus over the replica, so the replica must fall
+# to 92 uA, under the fuse, before its larger packets take vpgm lowest.
 
 NOMINAL = mikap_model.Parameters(
     vcc_v=3.0, frequency_hz=[14.8e6 * 1.135 ** code for code in range(16)],
@@ -124,7 +126,7 @@ def made_up_population():
         offset = 0.005 * ((seed * 7) % 12 - 5.5) / 5.5
         population[seed] = dict(FIGURES, trip_upper_v=7.013 + offset,
                                 trip_lower_v=6.991 + offset)
-    population[LOW_REPLICA_SEED] = dict(FIGURES, replica_current_a=100e-6)
+    population[LOW_REPLICA_SEED] = dict(FIGURES, replica_current_a=92e-6)
     return population
 
 
