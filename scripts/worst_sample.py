@@ -161,7 +161,8 @@ def whole_circuit_deck(header, netlist, seed, stop_s, root=ROOT, check=False):
                 kept.append(line)
         pins = [("l_code0", "{vlogic}"), ("l_code1", "{vlogic}"), ("l_code2", "{vlogic}"),
                 ("l_code3", "{vlogic}"), ("l_pump_en", "0"), ("l_replica_en", "0"),
-                ("l_clear", "0"), ("ready", "0"), ("cal_error", "0")]
+                ("l_clear", "0"), ("l_level0", "0"), ("l_level1", "0"), ("l_trial", "0"),
+                ("ready", "0"), ("fire", "0"), ("cal_error", "0")]
         bench = "\n".join(kept + [""] + [f"v{name:<13} {name:<13} 0  {level}"
                                           for name, level in pins]
                           + ["vforce         vpgm_force    0  7.0",
