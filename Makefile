@@ -93,7 +93,8 @@ run: rtl extracted $(VENV)/installed
 	$(SIGNOFF) sim $(CONFIG) regulation --corner tt
 	mkdir -p $(BUILD)/run
 	$(VENV)/bin/python scripts/plot_regulation.py \
-	    $(RUN_DIR)/regulation_waves.txt $(BUILD)/run/regulation_tt.png
+	    $(RUN_DIR)/regulation_waves.txt $(BUILD)/run/regulation_tt.png \
+	    --title "Regulation bench at tt, extracted pump core, make run at $$(git rev-parse --short HEAD)"
 
 venv: $(VENV)/installed
 

@@ -39,7 +39,7 @@ save v(vcc) v(xmikap.vin) v(xmikap.xoscillator.ref) v(xmikap.xoscillator.refb) v
 tran 0.5n 31.2u 0 0.5n
 
 * waveforms for the plot of make run, in the run folder
-wrdata regulation_waves.txt v(vpgm) v(ready) v(code0) v(code1) v(code2) v(code3) v(vlogic)
+wrdata regulation_waves.txt v(vpgm) v(ready) v(code0) v(code1) v(code2) v(code3) v(vlogic) v(enable) v(zap) v(verify) v(fire) v(level0) v(level1) v(trial)
 
 meas tran t_en    when v(enable)=0.8 rise=1
 meas tran t_ready when v(ready)=0.8 rise=1
