@@ -44,8 +44,8 @@ flow:
 	python3 scripts/logic_flow.py
 
 flow-png: flow
-	klayout -zz -r flow/layout_png.py -rd gds=$(FLOW_RESULTS)/6_final.gds \
-	    -rd png=doc/mikap_cal_layout.png
+	klayout -zz -r layout/layout_png.py -rd gds=$(FLOW_RESULTS)/6_final.gds \
+	    -rd png=doc/mikap_cal_layout.png -rd bar_um=10 -rd width=600 -rd height=600
 
 # ------------------------------------------------------------------------------
 # Logic bench
@@ -69,7 +69,7 @@ $(GDS): layout/pump_core.tcl
 	@grep "Magic DRC count" $(BUILD)/gds/magic.log
 
 layout-png: $(GDS)
-	klayout -zz -r layout/pump_core_png.py -rd gds=$(GDS) -rd png=doc/pump_core_layout.png
+	klayout -zz -r layout/layout_png.py -rd gds=$(GDS) -rd png=doc/pump_core_layout.png -rd bar_um=50
 
 # Magic's netlist through signoff, then the pump diodes' sidewalls as linear
 # capacitors for ngspice
