@@ -49,9 +49,19 @@ xloadb_p vcc  outb  vcc  vcc  sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5
 cwire_out  out   0  10f
 cwire_outb outb  0  10f
 
+* ------------------------------------------------------------------------------
+* Input threshold
+* ------------------------------------------------------------------------------
+* A second shifter on the supplies ahead of the meters, its input swept in DC
+* after the transient
+
+vsweep     sweep 0  0
+xthreshold sweep th_out th_outb vlogic vcc 0 level_up
+cwire_th   th_out 0 10f
+
 .control
 set num_threads=1
-save v(in) v(out) v(outb) v(vcc_src) v(vlog_src) i(vvcc_meas) i(vlog_meas)
+save v(in) v(out) v(outb) v(vcc_src) v(vlog_src) i(vvcc_meas) i(vlog_meas) v(th_out) v(th_outb)
 tran 50p 1000n
 
 * ------------------------------------------------------------------------------
@@ -108,5 +118,15 @@ echo "delay_down_ns = $&delay_down"
 echo "static_current_na = $&i_static"
 echo "off_current_na = $&i_static_off"
 echo "off_state_ok = $&off_ok"
+
+* input level at which the output crosses half of vcc, both ways; the
+* transient's vectors stay in its own plot, so the levels go over as variables
+set th_half = $&hvhigh
+set sweep_top = $&vlow
+dc vsweep 0 $sweep_top 1m
+meas dc input_rise_v when v(th_out)=$th_half rise=1
+meas dc input_fall_v when v(th_outb)=$th_half fall=1
+echo "input_threshold_v = $&input_rise_v"
+echo "input_threshold_b_v = $&input_fall_v"
 .endc
 .end
