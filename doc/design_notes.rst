@@ -562,6 +562,46 @@ kept 9.34 V at the weakest crossing, and its largest MIM voltage there
 near 7 V.
 
 
+3.5 Modes on the whole circuit
+------------------------------
+
+The regulation bench goes on after the specification's window with the
+trim platform's modes. Its fuse source follows the logic: 100 uA while
+ready is high at level 00 and while fire is high, 20 uA while ready is high
+in verify. zap rises at 20 us, when the window of the specification's
+figures closes, and verify is high from 25.0 to 29.4 us. Every 7.0 V
+measure is bounded to the window (the last crossings of the 2% band for
+ready_time get a to= bound), so the modes cannot move ready_time, ripple or
+the average. The run ends at 31.2 us, 1.8 us after verify falls.
+
+The first run at tt (`signoff sim signoff/mikap.toml regulation --corner tt`
+on 490f78e) had verify rise at 24.5 us. fire fell at 23.32 us and ready
+returned at 23.82 us, so the 7.0 V hold before verify was 0.68 us, short of
+the plan's 1 us. Verify now rises at 25.0 us, and its fall moved with it so
+that the read keeps 1.5 us after ready. The table gives the modes at the
+three corners (tt on 490f78e, slow_cold and fast_hot on 456be8b, whole
+circuit on the extracted pump core with the logic in d_cosim).
+
+=====================================  ==========  ==========  ==========
+Figure (extracted)                     tt          slow_cold   fast_hot
+=====================================  ==========  ==========  ==========
+vpgm as fire rises                     8.270 V     8.252 V     8.275 V
+Plateau, last 0.5 us of fire           6.775 V     6.775 V     6.774 V
+Time above 7.0 V after fire rises      0.580 us    0.576 us    0.576 us
+fire low to ready                      0.500 us    0.500 us    0.500 us
+Verify level, 20 uA                    5.040 V     5.029 V     5.049 V
+Verify ripple                          92.6 mV     87.1 mV     124.3 mV
+Verify high to ready                   2.82 us     2.72 us     2.72 us
+Largest MIM voltage over the run       3.58 V      3.58 V      3.62 V
+CPU of the run                         1,434 s     1,962 s     1,520 s
+=====================================  ==========  ==========  ==========
+
+Verify high to ready is mostly the logic's own 1 us of discharge and the
+climb from ground to 5.0 V at the locked code. The pulse's return takes
+exactly the five cycles of the clear, the synchroniser and the edge,
+because vpgm at the plateau is only 0.25 V under the 7.0 V trip and the
+locked code lifts it in well under a cycle.
+
 4. Regulator
 ============
 
@@ -1390,6 +1430,59 @@ extrapolation's error is at most 2.5 mV, a fifteenth of the agreement or
 less. The row model_chain_error of the project's own holds it to 10 mV. The
 chain still runs for 6 us, and the model bench took 238 s of CPU at tt,
 290 s at slow_cold and 214 s at fast_hot.
+
+6.9 Replica margin with the trial level
+---------------------------------------
+
+With the trials at the 7.1 V tap (section 1.7), a code passes only if it
+holds the replica and the divider at 7.1 V less half a packet, so at the
+7.0 V trip it supplies more than the replica, not less. The model bench
+now runs the calibration with the replica moved so that the locked code
+falls short of it by -20 to 20 uA in steps of 0.25 uA, and prints the
+largest shortfall that still locks it (a negative figure is a surplus that
+the code needs). The row replica_margin_net of the project's own holds the
+replica's margin over the fuse less that shortfall above zero at every
+corner. In `signoff sim signoff/mikap.toml model` runs, the net margin was
+18.0 uA at slow_cold (on 02de90e, before the tapped divider was merged) and
+37.5 uA at fast_hot (on 49db766).
+
+runs/trial_level_crossing.txt keeps the case of the review at ff, 90 C with
+high sheet resistance, where the replica draws 103.0 to 103.1 uA. The same
+model parameters (the model bench at that crossing, at 3.0 V and at 3.6 V)
+were calibrated by the model before and after the trial level, for the
+nominal part and for a part whose f(1) is 3% low. At both supplies the lock
+is well above code 1 (codes 7 and 4 before, 8 and 4 after), so a slow
+code 1 changes nothing there. The margin that counts moved as the table
+shows.
+
+=========================================  ==============  ==============
+Figure (model)                             ff, 3.0 V       ff, 3.6 V
+=========================================  ==============  ==============
+Replica over the fuse                      2.99 uA         3.12 uA
+Largest passing shortfall, 7.0 V trials    +1.25 uA        +2.00 uA
+Largest passing shortfall, trial level     -4.25 uA        -0.75 uA
+Net margin, 7.0 V trials                   1.74 uA         1.12 uA
+Net margin, trial level                    7.24 uA         3.87 uA
+=========================================  ==============  ==============
+
+The planted fault replica_length_typo, with the trial level, takes the
+replica to 74 uA at slow_cold, and the row replica_margin_net reads
+-22.8 uA there beside model_vpgm_min at 6.35 V (`signoff sim` of the model
+bench at slow_cold on a patched copy of 49db766).
+
+6.10 Trim word with the shaped pulse
+------------------------------------
+
+The model's second word record programs 32 bits as the trim platform of
+the regulation bench does: one zap a bit with width 20, 1 us at 7.0 V
+after the pulse returns, then verify, read for 1.5 us at 20 uA, and back to
+7.0 V. The fuse draws 100 uA while fire is high and while ready is high at
+level 00. The record stops at a bit that times out or raises cal_error, and
+the row shaped_word_bits asks for all 32. Rows of the project's own at
+slow_cold and fast_hot hold the peak, the plateau, the verify level and the
+7.0 V phases to the bounds of the regulation bench's mode rows. A word took
+about 360 us of model time at the crossings of section 6.9, about 11 us a
+bit, and 1.3 s of CPU.
 
 7. Population
 =============
