@@ -128,7 +128,7 @@ RUN_NAME    ?= the last make check
 datasheet: $(VENV)/installed
 	python3 scripts/datasheet_tables.py $(CONFIG) $(SIGNOFF_RUN)/spec/values.csv \
 	    "$(RUN_NAME)" > doc/datasheet_characteristics.rst
-	$(VENV)/bin/python scripts/datasheet_plots.py $(SIGNOFF_RUN) doc
+	$(VENV)/bin/python scripts/datasheet_plots.py $(SIGNOFF_RUN) doc "$(RUN_NAME)"
 
 clean:
 	rm -rf $(BUILD)

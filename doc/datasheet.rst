@@ -16,6 +16,13 @@ on-chip replica of the 100 uA fuse current, locks it and raises ready. An
 overvoltage sense with its own resistor string stops the clock if the loop
 breaks.
 
+After calibration the trim platform can ask for two more modes with the
+locked code. A verify read holds vpgm at 5.0 V, and a shaped programming
+pulse starts at 8.25 V and settles at a 6.75 V plateau while the fuse draws
+its current, the pulse of section II of Self-adjusting Fast Trim and Trim
+Verification Solution for Hi-sensitive Integrated Sensor Circuit. Both move
+only the divider tap that the comparator watches.
+
 The macro is built from g5v0d10v5 transistors, diode_pw2nd_11v0 diodes in
 their own p-wells inside deep n-well, cap_mim_m3_1 capacitors and
 res_high_po resistors. The pump core (drivers, capacitors and diodes) is
@@ -35,6 +42,8 @@ vlogic         supply     1.8 V           low side of the level shifters
 gnd            supply     0 V             ground and substrate
 vref           input      1.2 V           regulation reference
 code0..code3   input      vlogic          oscillator code, code3 is the MSB
+level0,level1  input      vlogic          divider tap: 00 for 7.0 V, 01 for 5.0 V, 10 for 8.25 V, 11 for 6.75 V
+trial          input      vlogic          with level 00, the 7.1 V tap of the calibration's trials
 pump_en        input      vlogic          high runs the pump, low stops it and discharges vpgm
 replica_en     input      vlogic          high turns the replica load on
 reached_clear  input      vlogic          high clears the reached latch
@@ -52,13 +61,27 @@ clk                                             input      10 MHz clock
 rst_n                                           input      asynchronous reset, active low
 enable                                          input      request from the trim platform, asynchronous
 reached                                         input      from the macro, through two flip-flops
-code[3:0], pump_en, replica_en, reached_clear   output     macro controls
-ready                                           output     vpgm is regulated with the locked code
+verify                                          input      high asks for the verify level, low returns to 7.0 V
+zap                                             input      a rising edge asks for one shaped pulse
+width[4:0]                                      input      plateau length in clock cycles, 10 to 31; codes under 10 count as 10
+code[3:0], level[1:0], trial                    output     macro controls
+pump_en, replica_en, reached_clear              output     macro controls
+fire                                            output     the fuse may draw its pulse current
+ready                                           output     vpgm is regulated at the requested level with the locked code
 cal_error                                       output     calibration failed, pump_en is low
 ==============================================  =========  ==============================================
 
-pump_en and replica_en are the registered values ANDed with the enable pin,
-so both fall with enable even when the clock has stopped.
+pump_en, replica_en, fire and ready are the registered values ANDed with
+the enable pin, so all four fall with enable even when the clock has
+stopped.
+
+Every vlogic input of the macro enters a level shifter whose output
+switches at an input of 0.83 V at tt, 0.72 V at slow_cold (vlogic 1.62 V)
+and 0.92 V at fast_hot (vlogic 1.98 V), 0.45 to 0.46 of vlogic (schematic,
+level_up bench, `signoff sim signoff/mikap.toml level_up --corner
+tt,slow_cold,fast_hot` on 49db766). The pins therefore take the
+rail-to-rail levels of sky130_fd_sc_hd cells on vlogic. reached is driven by a latch on
+vlogic.
 
 3. Operating conditions
 =======================
@@ -76,7 +99,8 @@ vlogic                   1.8 V
 vref                     1.2 V            from the platform's reference
 clk                      10 MHz
 Temperature              -10 to 90 C
-Fuse load                100 uA           applied by the platform after ready
+Fuse load                100 uA           applied by the platform after ready and while fire is high
+Verify load              20 uA at most    while ready is high in verify
 vpgm load capacitance    50 pF
 =======================  ===============  =====================================
 
@@ -87,19 +111,25 @@ mikap_cal runs one pass at every rising edge of enable, which it sees
 through a two-flop synchroniser. The counts below are the parameters of
 mikap_cal in cycles of the 10 MHz clock.
 
-==============  ================================  ==================================================
-Step            Code                              Length
-==============  ================================  ==================================================
-Precheck        0, replica on                     10 cycles; reached must stay low
-Precharge       15                                until reached, at most 40 cycles
-Trial k         code 15 recharge, then r+2^k-1    recharge until reached (2 to 40 cycles), HOLD 8 cycles with the latch held clear, LOOK 5 cycles
-Lock recharge   15                                until reached, 2 to 40 cycles
-Lock            locked code r                     8 cycles, then replica off and ready high
-==============  ================================  ==================================================
+==============  ================================  ======  ==================================================
+Step            Code                              Tap     Length
+==============  ================================  ======  ==================================================
+Precheck        0, replica on                     7.1 V   10 cycles; reached must stay low
+Precharge       15                                7.1 V   until reached, at most 40 cycles
+Trial k         code 15 recharge, then r+2^k-1    7.1 V   recharge until reached (2 to 40 cycles), HOLD 8 cycles with the latch held clear, LOOK 5 cycles
+Lock recharge   15                                7.0 V   until reached, 2 to 40 cycles
+Lock            locked code r                     7.0 V   8 cycles, then replica off and ready high
+==============  ================================  ======  ==================================================
 
-The trials test codes 7, then 3 or 11, and so on, for k = 3, 2, 1, 0. A
-trial passes when vpgm crosses the upper trip point during LOOK, and a
-failing trial adds 2^k to r, so r ends at the lowest passing code. A
+The trials test codes 7, then 3 or 11, and so on, for k = 3, 2, 1, 0. They
+run at the trial tap of 7.1 V (trial high with level 00), so a code passes
+only if it holds the replica at 7.1 V less half a packet, and the locked
+code then holds the replica's current at 7.0 V with a surplus. A trial
+passes when reached is seen high at the end of LOOK. reached passes two
+flip-flops, so a crossing counts only in the first 300 ns of the 500 ns
+window. A failing trial adds 2^k to r, so r ends at the lowest passing
+code. reached_clear is held high across every change of tap or of pump_en
+until two cycles after it. A
 precheck that sees reached high (a stuck comparator or vref at 0 V), or a
 recharge that does not reach the trip point within 40 cycles, raises
 cal_error and drops pump_en. Enable low drops pump_en and replica_en at once
@@ -107,9 +137,53 @@ and discharges vpgm.
 
 A pass runs five code-15 recharges, four HOLD and LOOK windows of 1.3 us
 and the 0.8 us lock, so its length is set mostly by the counts. On the
-extracted whole circuit ready rises 9.42 to 9.82 us after enable at the
-three corners (row ready_time, section 5.1), and over the 200 mismatch
-samples of the model at slow_cold 9.65 to 9.95 us.
+extracted whole circuit ready rises 9.62 to 10.12 us after enable at the
+three corners (row ready_time, section 5.1).
+
+4.1 Verify level and shaped pulse
+---------------------------------
+
+With ready high at level 00, mikap_cal accepts two requests. Each keeps the
+locked code and moves only the divider tap, and every wait for reached has
+the 40-cycle timeout that raises cal_error and drops pump_en.
+
+- Verify. On a high verify, ready falls and pump_en is dropped for 10
+  cycles, so the discharge switch empties vpgm, because vpgm must come down
+  to 5.0 V whatever the load. Level 01 is then selected and the pump
+  restarts, and ready rises after a fresh crossing of the 5.0 V trip. When
+  verify falls, level 00 is selected and ready rises after a fresh crossing
+  of 7.0 V. verify is read again whenever a change completes, so a request
+  that changes during an entry is not lost. The platform may draw 20 uA in
+  verify.
+- Shaped pulse. A rising zap with ready high and verify low drops ready,
+  selects level 10 and waits for reached with no fuse current, so vpgm
+  rises to 8.25 V. Level 11 is then selected, fire is high for width cycles
+  while the fuse draws its current, and vpgm falls through 7.0 V to the
+  6.75 V plateau, which the loop holds. When fire falls, level 00 is
+  selected and ready rises after a fresh crossing of 7.0 V. A zap during
+  verify or before ready, and a second zap while fire is high, are ignored.
+
+The figure shows one calibration and both modes on the extracted whole
+circuit at tt (regulation bench, the fresh-clone ``.ci/run`` of revision 49db766): enable at 1 us, the fuse's
+100 uA from ready on, a zap at 20 us with width 20, and verify from 25.0 to
+29.4 us with 20 uA.
+
+.. image:: regulation_tt.png
+
+The table gives the modes at the three corners from the same run.
+
+=====================================  ==========  ==========  ==========  ==============
+Figure (extracted, with the logic)     tt          slow_cold   fast_hot    Bound (row)
+=====================================  ==========  ==========  ==========  ==============
+vpgm as fire rises                     8.271 V     8.252 V     8.275 V     8.1 to 8.4 V
+Plateau, last 0.5 us of fire           6.775 V     6.775 V     6.774 V     6.6 to 6.9 V
+Time above 7.0 V after fire rises      0.580 us    0.576 us    0.576 us    0.4 to 1.0 us
+fire low to ready, within 2%           0.500 us    0.500 us    0.500 us    at most 3 us
+Verify level with 20 uA                5.039 V     5.029 V     5.049 V     4.9 to 5.1 V
+Verify ripple                          92.5 mV     87.1 mV     124.3 mV    at most 200 mV
+Verify high to ready, within 2%        2.82 us     2.72 us     2.72 us     at most 5 us
+Verify low to ready, within 2%         1.32 us     1.32 us     1.22 us     at most 5 us
+=====================================  ==========  ==========  ==========  ==============
 
 5. Electrical characteristics
 =============================
@@ -120,20 +194,21 @@ samples of the model at slow_cold 9.65 to 9.95 us.
 The table below lists every row that the sign-off judges, with its limit
 and its figure at each corner. The source column says where the figure
 comes from: the whole circuit on the extracted pump core (extracted), a
-block on its hand-written schematic (schematic), the Python model (model),
+block on its schematic (schematic), the Python model (model),
 the model with each mismatch sample's blocks on transistors (model,
 transistor blocks), or the logic tools. A row with samples gives the worst
 sample, or the range where the limit has two sides. A row judged at fewer
 corners than three is blank at the others. The figures come from
-the fresh-clone ``.ci/run`` of revision d3b298e.
+the fresh-clone ``.ci/run`` of revision 49db766.
 
 .. include:: datasheet_characteristics.rst
 
-Rows that are not met stand in signoff/pending with their reasons and are
-repeated here: logic_bench (3 failed checks of the cocotb bench, section
-6.3), and the project's own figures replica_crossings,
-oscillator_step_crossings and pump_core_area, which are judged outside the
-sign-off corners or against the architecture's budget.
+Every row of the specification is met. The items that stand in
+signoff/pending with their reasons are the project's own:
+replica_crossings, oscillator_step_crossings, overvoltage_trip_crossings
+and overvoltage_trip_peak_crossings, which are figures at the crossings
+outside the sign-off corners, pump_core_area, against the architecture's
+budget, and ci_time, the sign-off run's time against its 30-minute aim.
 
 6. Calibration
 ==============
@@ -146,56 +221,60 @@ replica and oscillator on transistors, in the whole circuit's instance order
 so that each block gets the draws that it has in the whole circuit at the
 same seed, and the model then calibrates the sample and regulates it at
 100 uA. The histogram shows the lowest vpgm after ready of each sample
-(the fresh-clone ``.ci/run`` of revision d3b298e).
+(the fresh-clone ``.ci/run`` of revision 49db766).
 
 .. image:: population_vpgm.png
 
 All 200 samples calibrate (population_calibrated), and the lowest vpgm
-after ready at 100 uA lies between 6.893 V (seed 102) and 6.992 V, with a
-mean of 6.941 V and a sigma of 18.6 mV (population_vpgm, at least 6.8 V).
-The samples lock code 4 (1 sample), 5 (3), 6 (41), 7 (114), 8 (37) and 9
-(4), and raise ready 9.65 to 9.95 us after enable. Each sample measures the
-oscillator only at the codes that the calibration visits (8 of 16). The 200
-samples took 4,678 s of one core in that run, 23 s a sample.
+after ready at 100 uA lies between 6.866 V (seed 21) and 6.998 V, with a
+mean of 6.940 V and a sigma of 24.7 mV (population_vpgm, at least 6.8 V).
+The samples lock code 5 (4 samples), 6 (21), 7 (109), 8 (58) and 9 (8), and
+raise ready 9.85 to 10.15 us after enable. The tapped divider draws more
+mismatch values than the earlier one, so every block after it gets other
+draws at the same seed than before, and the population is a new one.
 
 6.2 Worst sample on transistors
 -------------------------------
 
-worst_sample screens every seed's regulator deck, runs the population's
-computation on the 12 seeds with the lowest first figure, and simulates the
-lowest of those on the whole circuit with the logic in d_cosim and the
-extracted pump core (Mikap design notes, sections 7.8 and 7.9). In the
-same run this was seed 102, also the population's worst sample. The table
-compares the transistors with the model for it.
+worst_sample screens every seed with the draws that move the locked code:
+each seed's comparator, divider and replica, and its oscillator at code 7,
+which scales the nominal frequencies. It runs the population's computation
+on the 8 seeds with the lowest estimate and simulates the lowest of those on
+the whole circuit with the logic in d_cosim and the extracted pump core. In
+the same run this was seed 21, which the first pass already ranked first,
+and which is also the population's lowest sample. The table compares the
+transistors with the model for it.
 
 =============================  ===========  ===========
-Seed 102 at slow_cold          Model        Transistors
+Seed 21 at slow_cold           Model        Transistors
 =============================  ===========  ===========
 Locked code                    7            7
-Ready after enable             9.75 us      9.82 us
-Lowest vpgm after ready        6.893 V      6.880 V
-Highest vpgm after ready       6.966 V      6.976 V
+Ready after enable             10.05 us     10.12 us
+Lowest vpgm after ready        6.866 V      6.883 V
+Highest vpgm after ready       not printed  6.977 V
 =============================  ===========  ===========
 
 The whole circuit read the screened sample's divider ratio to ten digits
-(0.1715505305), so its draws are the sample's. The model reads the lowest
-vpgm 13 mV high, and the worst sample keeps 80 mV above the specification's
-6.8 V on transistors.
+(0.1716402527) and its replica ratio within 5 parts in a million, so its
+draws are the sample's. The model reads the lowest vpgm 17 mV low, and the
+worst sample keeps 83 mV above the specification's 6.8 V on transistors.
+The sample's pump is the pump deck's nominal fit (section 10).
 
 6.3 Trial resolution
 --------------------
 
-A trial passes when vpgm crosses the upper trip point during LOOK. The
-code-15 recharge overshoot has drained before LOOK at every corner, because
-the clock is gated while above is high and vpgm then falls at the full
-replica current. A code within a few uA of the replica can still pass on its
-own packet ripple. The model finds that the largest shortfall that still
-passes is 2.0 uA at tt, 0.25 uA at slow_cold and 4.25 uA at fast_hot,
-against a replica that exceeds the fuse load by 23.5, 12.3 and 37.3 uA
-(Mikap design notes, section 6.5), so a code locked this way still holds
-the fuse. The cocotb logic bench lists two such parts as misses: its fast
-part locks code 1, which is 0.42 uA short, and a part whose code 3 is 1 uA
-short locks code 3. Both keep vpgm above 6.8 V at the fuse load.
+A trial passes when vpgm crosses the upper trip point of the 7.1 V trial
+tap early in LOOK. The code-15 recharge overshoot has drained before LOOK at
+every corner, because the clock is gated while above is high and vpgm then
+falls at the full replica current. A code close to the replica can still
+pass on its own packet ripple, so what protects the fuse is the replica's
+margin over the fuse less the largest shortfall that a trial passes. With
+the trial tap a passing code needs a surplus instead of passing a
+shortfall, and the row replica_margin_net reads 26.0, 17.8 and 37.5 uA at tt, slow_cold and fast_hot at the three
+corners (model). At ff, 90 C with high sheet resistance, outside the
+sign-off corners, the replica draws only 103 uA, and the model keeps a net
+margin of 7.2 uA at 3.0 V and 3.9 uA at 3.6 V (runs/trial_level_crossing.txt).
+The cocotb logic bench's parts lock their lowest holding code.
 
 7. Model
 ========
@@ -211,7 +290,7 @@ parasitics,
 with N = 4, Vd = Vd(100 uA) + r_d (I - 100 uA), C the stage capacitance of
 both branches from the MIM area at the corner, and alpha, Vd and r_d fitted
 to four points at which the transistor pump's output is held by a source.
-The table gives the fit at each corner (model bench, the fresh-clone ``.ci/run`` of revision d3b298e).
+The table gives the fit at each corner (model bench, the fresh-clone ``.ci/run`` of revision 49db766).
 
 ============================  =========  =========  =========
 Figure (model fit)            tt         slow_cold  fast_hot
@@ -251,11 +330,11 @@ column is the law with Vd = 0 and alpha = 1 at the same C and frequency.
 Corner       Code  Model       Chain       Error       Ideal
 ===========  ====  ==========  ==========  ==========  ==========
 tt           4     8.925 V     8.898 V     27 mV       12.09 V
-tt           5     9.399 V     9.363 V     35 mV       12.63 V
-slow_cold    7     8.089 V     8.074 V     15 mV       11.65 V
-slow_cold    8     8.429 V     8.410 V     20 mV       12.06 V
-fast_hot     1     9.762 V     9.735 V     27 mV       12.37 V
-fast_hot     2     10.366 V    10.327 V    39 mV       13.05 V
+tt           5     9.398 V     9.364 V     34 mV       12.63 V
+slow_cold    7     8.089 V     8.075 V     14 mV       11.65 V
+slow_cold    8     8.430 V     8.410 V     20 mV       12.06 V
+fast_hot     2     10.364 V    10.327 V    37 mV       13.05 V
+fast_hot     3     10.897 V    10.845 V    52 mV       13.62 V
 ===========  ====  ==========  ==========  ==========  ==========
 
 7.3 Ripple
@@ -274,17 +353,17 @@ extracted whole circuit (all at 100 uA, 50 pF).
 =============================  =========  =========  =========
 Ripple at 100 uA               tt         slow_cold  fast_hot
 =============================  =========  =========  =========
-Law (model)                    159.7 mV   122.5 mV   213.3 mV
-Packet term                    65.2 mV    40.3 mV    96.8 mV
-Droop term                     71.4 mV    55.2 mV    94.2 mV
-Macro (model)                  113.7 mV   72.5 mV    153.9 mV
-Regulation bench (extracted)   99.7 mV    95.2 mV    142.9 mV
+Law (model)                    160.3 mV   135.8 mV   205.7 mV
+Packet term                    65.2 mV    40.2 mV    96.5 mV
+Droop term                     71.9 mV    67.4 mV    85.5 mV
+Macro (model)                  112.3 mV   102.3 mV   157.4 mV
+Regulation bench (extracted)   102.4 mV   95.9 mV    140.7 mV
 =============================  =========  =========  =========
 
 The law is above the 200 mV limit at fast_hot because it adds its terms as
 worst cases, so no row is set on it. The model's calibrated regulation at
-100 uA stays between 6.915 and 7.028 V at tt, 6.948 and 7.020 V at
-slow_cold, and 6.899 and 7.053 V at fast_hot (rows model_vpgm_min and
+100 uA stays between 6.916 and 7.029 V at tt, 6.918 and 7.021 V at
+slow_cold, and 6.901 and 7.058 V at fast_hot (rows model_vpgm_min and
 model_vpgm_max).
 
 7.4 Comparator noise
@@ -298,10 +377,10 @@ periodic noise analysis, so the clocked loop's own noise is not simulated.
 ===============================  =========  =========  =========
 Estimate from .noise             tt         slow_cold  fast_hot
 ===============================  =========  =========  =========
-Noise at vpgm, rms               1.06 mV    1.04 mV    1.17 mV
-Divider resistors' share, rms    0.33 mV    0.33 mV    0.35 mV
+Noise at vpgm, rms               1.12 mV    1.10 mV    1.23 mV
+Divider resistors' share, rms    0.41 mV    0.43 mV    0.44 mV
 Gain from vpgm to the stage      1.60       1.47       1.58
-Fully-on switches left out       3          4          3
+Fully-on switches left out       8          9          8
 ===============================  =========  =========  =========
 
 ngspice reads nan for the noise of a fully-on g5v0d10v5 switch, so those
@@ -323,8 +402,8 @@ Circuit, with the load off for 1 us between bits. A word takes 128 us.
 =======================================  =========  =========  =========
 Trim word at the locked code (model)     tt         slow_cold  fast_hot
 =======================================  =========  =========  =========
-Lowest vpgm over the 32 pulses           6.913 V    6.942 V    6.902 V
-Highest vpgm over the 32 pulses          7.045 V    7.021 V    7.072 V
+Lowest vpgm over the 32 pulses           6.915 V    6.918 V    6.899 V
+Highest vpgm over the 32 pulses          7.046 V    7.021 V    7.067 V
 Time to program the word                 128 us     128 us     128 us
 =======================================  =========  =========  =========
 
@@ -333,14 +412,46 @@ The model bench prints the lowest and highest vpgm of each pulse
 trim_word_vpgm_min and trim_word_vpgm_max judge the word at slow_cold and
 fast_hot.
 
+The second record programs the word as the trim platform of section 4.1
+does: one zap a bit with width 20, 1 us at 7.0 V after the pulse returns,
+then a read at the verify level for 1.5 us with 20 uA, and back to 7.0 V.
+The table gives the lowest and highest figure of each phase over the 32
+bits (model bench, rows shaped_* at slow_cold and fast_hot).
+
+=======================================  ====================  ====================
+Shaped-pulse word (model)                slow_cold             fast_hot
+=======================================  ====================  ====================
+Bits programmed and read back            32 of 32              32 of 32
+vpgm as fire rises                       8.249 to 8.274 V      8.275 to 8.297 V
+Plateau, last 0.5 us of fire             6.767 to 6.769 V      6.772 to 6.775 V
+Verify level with 20 uA                  5.029 V               5.055 to 5.056 V
+vpgm at 7.0 V with 100 uA                6.918 to 7.019 V      6.902 to 7.058 V
+Time to program the word                 358 us                352 us
+=======================================  ====================  ====================
+
 8. Supply current
 =================
 
-The regulation bench draws 0.972 mA from vcc at tt on the extracted whole
+The regulation bench draws 0.970 mA from vcc at tt on the extracted whole
 circuit with the 100 uA fuse load (row supply_current, at most 2.2 mA;
-stretch 1.2 mA). The table breaks it down by block. It is an estimate, from
-block benches of the same run and the pump law, because the macro has one
-vcc pin.
+stretch 1.2 mA). The table gives the current of each supply after ready,
+averaged over the specification's window, and the vcc current averaged
+over the calibration from enable to ready, when code 15 recharges run
+(regulation bench, the run of section 5.1).
+
+=====================================  ==========  ==========  ==========
+Supply current (extracted)             tt          slow_cold   fast_hot
+=====================================  ==========  ==========  ==========
+vcc after ready, 100 uA fuse load      0.970 mA    1.034 mA    0.997 mA
+vcc during calibration, average        1.279 mA    1.241 mA    1.385 mA
+vlogic after ready                     0.8 nA      0.1 nA      1.9 nA
+vref after ready                       0.3 nA      0.2 nA      0.4 nA
+=====================================  ==========  ==========  ==========
+
+The vlogic and vref pins draw only leakage, because the level shifters and
+the reached latch are static and vref drives a gate. The breakdown of the vcc
+current at tt below is an estimate, from block benches of the run of
+d3b298e and the pump law, because the macro has one vcc pin.
 
 ==========================================  ==========  =====================================
 Part at tt                                  Current     Source
@@ -353,7 +464,7 @@ Plate parasitics, drivers and the rest      0.192 mA    remainder of the total
 Total                                       0.972 mA    regulation bench, extracted
 ==========================================  ==========  =====================================
 
-With enable low the supply draws 0.028 uA at 3.3 V and 90 C on the fast
+With enable low the supply draws 0.033 uA at 3.3 V and 90 C on the fast
 corner (row off_current, at most 2 uA).
 
 9. Area
@@ -361,10 +472,42 @@ corner (row off_current, at most 2 uA).
 
 The pump core is drawn (layout/pump_core.tcl) and takes 58,796 um2
 (312.7 x 188.1 um) by LVS of its own configuration, against the
-architecture's budget of 40,000 um2, which is not met. The logic mikap_cal
-takes a core of 4,723 um2 (213 cells) in the stock OpenROAD flow. The other
-analog blocks are not drawn, so the macro's area is not known.
+architecture's budget of 40,000 um2, which is not met. The logic mikap_cal,
+with the modes, takes a core of 4,723 um2 (374 cells) in the stock OpenROAD
+flow (the fresh-clone ``.ci/run`` of revision 49db766). The other analog
+blocks are not drawn, so the macro's area is not known.
+
+The first picture shows the drawn pump core, from its GDS (`make
+layout-png`), and the second the routed mikap_cal of the same run, each
+with a scale bar.
 
 .. image:: pump_core_layout.png
 
 .. image:: mikap_cal_layout.png
+
+10. Known limitations
+=====================
+
+The figures above rest on simulation, with the limits below.
+
+- Only the pump core is drawn. Its extraction is capacitance only, and each
+  pump diode's sidewall is a linear capacitor in the simulated netlist,
+  because ngspice 45 stalls on the kit's sidewall charge. Within -5 V to
+  0.145 V the linear capacitor is within about 10% of the junction's. Every
+  other block is its schematic with estimated wire loads.
+- The middle node of each stacked MIM pair has no DC path, so every deck
+  sets the simulator's shunt option (1 TOhm to ground) and the pair's
+  division at DC is the shunt's, not a leakage of the kit.
+- No simulation covers metastability. enable, reached, verify and zap enter
+  mikap_cal through two flip-flops each, and the benches drive them with
+  fixed edges.
+- The noise figures are an estimate from .noise at the comparator's
+  operating point, because ngspice has no periodic noise analysis, and
+  fully-on switches that ngspice reads as nan are left out of the sum.
+- The population's pump fit uses the pump deck's draws, not the whole
+  circuit's draws of the same seed, so each sample's pump is the nominal
+  fit of its own deck.
+- The overvoltage trips fall under their rows at ff, 3.0 V, 90 C with high
+  sheet resistance (7.48 V at level 00 and 8.32 V at level 10), and the
+  replica leaves its window at the crossings of sheet resistance against
+  temperature, both outside the sign-off corners (signoff/pending).

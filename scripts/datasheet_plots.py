@@ -40,13 +40,13 @@ def population_values(values_csv):
     return values
 
 
-def plot_population(values, png):
+def plot_population(values, png, run):
     figure, axes = plt.subplots(figsize=(5.0, 3.0), dpi=100)
     axes.hist(values, bins=20, color="tab:blue", edgecolor="white")
     axes.axvline(6.8, color="tab:red", linestyle="--", label="6.8 V limit")
     axes.set_xlabel("lowest vpgm after ready at 100 uA (V)")
     axes.set_ylabel("samples")
-    axes.set_title(f"{len(values)} samples, 3.0 V, ss, -10 C (model)", fontsize=9)
+    axes.set_title(f"{len(values)} samples, 3.0 V, ss, -10 C (model), {run}", fontsize=8)
     axes.legend(fontsize=8)
     figure.tight_layout()
     figure.savefig(png)
@@ -91,7 +91,7 @@ def model_run(folder):
     return params, fit_points, sorted(chain)
 
 
-def plot_model(runs, png):
+def plot_model(runs, png, run):
     figure, axes = plt.subplots(2, len(runs), figsize=(9.0, 5.2), dpi=100, squeeze=False)
     for column, (corner, (params, fit_points, chain)) in enumerate(runs.items()):
         codes = list(range(16))
@@ -118,6 +118,7 @@ def plot_model(runs, png):
         bottom.legend(fontsize=6)
         if column == 0:
             top.legend(fontsize=7)
+    figure.suptitle(f"Model bench, {run}", fontsize=9)
     figure.tight_layout()
     figure.savefig(png)
     plt.close(figure)
@@ -128,13 +129,13 @@ def plot_model(runs, png):
 # ------------------------------------------------------------------------------
 
 def main(arguments):
-    if len(arguments) != 2:
-        raise PlotError("usage: datasheet_plots.py SIGNOFF_FOLDER DOC_FOLDER")
-    signoff, doc = Path(arguments[0]), Path(arguments[1])
+    if len(arguments) != 3:
+        raise PlotError("usage: datasheet_plots.py SIGNOFF_FOLDER DOC_FOLDER RUN_NAME")
+    signoff, doc, run = Path(arguments[0]), Path(arguments[1]), arguments[2]
     plot_population(population_values(signoff / "spec" / "values.csv"),
-                    doc / "population_vpgm.png")
+                    doc / "population_vpgm.png", run)
     runs = {corner: model_run(signoff / "spec" / "model" / corner) for corner in CORNERS}
-    plot_model(runs, doc / "model_vs_transistors.png")
+    plot_model(runs, doc / "model_vs_transistors.png", run)
 
 
 if __name__ == "__main__":

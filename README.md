@@ -293,7 +293,7 @@ The commands below do all the set-up on a fresh machine.
 |---|---|
 | `make gds` | draws the pump core with layout/pump_core.tcl in Magic and writes build/gds/pump_core.gds |
 | `make extracted` | extracts the drawn core through `signoff extract` and writes the netlist that is simulated, build/extracted/pump_core_own.spice (scripts/pump_core_netlist.py) |
-| `make layout-png` | draws doc/pump_core_layout.png from the GDS |
+| `make layout-png` | draws doc/pump_core_layout.png from the GDS, with a scale bar (layout/layout_png.py) |
 | `make venv` | makes the Python venv in build/venv from requirements.txt (cocotb, matplotlib, NumPy) |
 | `make flow` | runs mikap_cal through the stock OpenROAD flow in build/logic_flow and prints its slack, violations, area and cells (scripts/logic_flow.py) |
 | `make flow-png` | runs the flow and draws doc/mikap_cal_layout.png from its GDS |
@@ -301,9 +301,10 @@ The commands below do all the set-up on a fresh machine.
 | `make test-logic` | runs the unit tests of the flow script's report parser |
 | `make test-model` | runs the unit tests of the model, of the parsers of its decks, of the population's screening and of the datasheet table script |
 | `make datasheet` | writes doc/datasheet_characteristics.rst, doc/population_vpgm.png and doc/model_vs_transistors.png from the last `make check` (scripts/datasheet_tables.py and scripts/datasheet_plots.py) |
-| `make run` | builds the logic and the extracted core, simulates the whole circuit at tt, prints its figures and writes build/run/regulation_tt.png (vpgm, ready and the code) |
+| `make run` | builds the logic and the extracted core, simulates the whole circuit at tt with the modes, prints its figures and writes build/run/regulation_tt.png (a timing diagram of vpgm, enable, ready, the modes, the code and the level) |
 | `make check` | builds the logic and the extracted core and the venv, runs the unit tests, then `signoff run signoff/pump_core.toml` and `signoff run signoff/mikap.toml`, which run every bench, the model, the population, the Icarus and cocotb tests, the flow and the planted faults (what `.ci/run` calls) |
-| `runs/crossings.sh` | runs each block's shortest bench at the four crossing corners of runs/crossings.toml and records them in runs/crossings |
+| `runs/crossings.sh` | runs each block's shortest bench at the crossing corners of runs/crossings.toml and records them in runs/crossings |
+| `python3 scripts/divider_netlist.py` | writes cells/divider.spice and its open-unit case in tests/cases (`--check` compares them) |
 
 `.ci/run` installs the packages it uses and then calls `make check`.
 
@@ -331,17 +332,17 @@ The table lists where each part lives.
 
 | Path | Contents |
 |---|---|
-| cells/ | one hand-written SPICE subcircuit a block; oscillator, regulator and mikap only wire leaves |
-| layout/ | the Magic script that draws the pump core, and the script of its picture |
+| cells/ | one SPICE subcircuit a block, hand-written except divider.spice, which scripts/divider_netlist.py writes; oscillator, regulator and mikap only wire leaves |
+| layout/ | the Magic script that draws the pump core, and the script of the layout pictures |
 | benches/ | plain ngspice decks, one a bench |
 | rtl/ | mikap_cal and its d_cosim wrapper |
-| flow/ | stock flow settings, timing constraints, the timing report script and the script of the layout picture |
+| flow/ | stock flow settings, timing constraints and the timing report script |
 | tests/logic/ | Icarus reset and sequence tests, the parser tests of the flow script, and the cocotb bench (cocotb/) |
 | tests/faults/ | planted faults, each a deliberate test bug applied to a copy |
 | tests/cases/ | inputs that the project writes for its benches and review runs (the open divider unit, the reduced deck of the diode sidewall stall) |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | doc/ | design review table, design notes and the figures of the results |
 | runs/ | recorded runs for the design review, outside CI, each with its command |
-| scripts/ | the generator of the simulated pump core netlist, the plot script of `make run`, the commands of the model, population, worst_sample and logic_flow benches, the draw-order check of the sample decks, and the datasheet's table and plot scripts |
+| scripts/ | the generators of the divider netlist and of the simulated pump core netlist, the plot script of `make run`, the commands of the model, population, worst_sample and logic_flow benches, the draw-order check of the sample decks, and the datasheet's table and plot scripts |
 | tests/model/, tests/doc/ | unit tests of the model, its deck parsers, the screening and the datasheet table script |
 | model/ | the Python model and its characterisation decks, among them the population's sample decks (block_bench.py) |
