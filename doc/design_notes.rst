@@ -1960,3 +1960,41 @@ its window from the rough period of 60 MHz at code 15, so its window at
 code 7 holds about 5.9 periods where 3.2 would do, and the first pass needs
 the operating point deck's first operating point only (about 0.7 s of its
 2.1 s).
+
+8.6 Run time with the modes and the tapped divider
+--------------------------------------------------
+
+The fresh-clone `.ci/run` of 49db766, with the verify level, the shaped
+pulse, the five-tap divider and the level-10 overvoltage tap, took 61 min
+31 s of wall time and 25,511 s of user and 440 s of system CPU (bash's time
+around `.ci/run`) on 8 cores, with a load of 11 to 12 through most of it.
+The rows took 3332 s and the planted faults 288 s. Its verdict was SIGNOFF
+FAIL, from the one item of the locked logic_bench row that signoff could not
+read (the row's own figure was met), which now stands in signoff/pending.
+
+Two changes account for most of the growth against the 11,800 to 13,900 s
+of earlier runs. The regulation run now goes on to 31.2 us with the modes,
+and took 1,434 s of CPU at tt, 1,962 s at slow_cold and 1,520 s at fast_hot
+on its own (section 3.5), against 684 s at tt for the 20 us run of section
+8.3. Every whole-circuit deck also costs about a third more with the new
+regulator. The first 4 us of the regulation deck at tt, run side by side on
+4499602 (the 35-unit divider and the 12-unit overvoltage string) and on
+49db766 (`signoff sim` of a copy cut to 4 us), took 185 s and 251 s of user
+CPU. divider_open at tt took 641 s against 431 s on the branch that cut its
+end, before the regulator changed.
+
+One attempt at that cost was made and not taken. The same 4 us deck with
+each run of divider units between two taps or held nodes written as one
+res_high_po of the summed length (8 resistors in place of 385), and their
+wire loads left out, took 212 s against 228 s beside it, 7% less. The
+string's statistics would be the same, since a resistor of n units has the
+sigma of n units in series, but the schematic would no longer show the
+units that the layout places, and the gain is small, so the divider keeps
+its units.
+
+The rest of the growth is the worst sample's first pass (1,909 s of CPU in
+this run, section 7.10) and the load itself: with more runs than cores the
+population and oscillator samples, which took 18 to 28 s and about 35 to
+60 s each in earlier runs, took up to 35 s and 122 s of wall time each
+here. At 26,000 s of CPU a 2-core machine would need about 3.6 hours, past
+CI's 120 minutes, so ci_time stands in signoff/pending.
