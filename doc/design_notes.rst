@@ -1648,8 +1648,9 @@ of 0.1715505305 in the whole circuit, equal to the screened sample's to
 every printed digit. In the transient, the average of fb over vpgm after
 ready was 0.171551 and the oscillator bias at code 7 averaged 1.02655 V
 against 1.02657 V in the sample's oscillator deck. The table compares the
-transistors with the model for this sample, which was held out of the
-model's fit (the model takes its figures from the block decks only).
+transistors with the model for this sample. The model's figure for it comes
+from the sample's block decks, not from the whole-circuit run, which the
+model does not read.
 
 =============================  ===========  ===========
 Figure                         Model        Transistors

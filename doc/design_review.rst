@@ -153,8 +153,10 @@ yet.
        that the recharge overshoot has drained before the LOOK window at every
        corner (Mikap design notes, section 6), and the cocotb logic bench's
        nominal, fast and slow parts and code short of the replica case hold
-       it; a code within about 1 uA of the replica can still pass on its own
-       packet ripple, which the fast part and that case list as misses.
+       it. A code a few uA short of the replica could still pass on its own
+       packet ripple at the 7.0 V tap (up to 4.25 uA at fast_hot), so the
+       trials now run at the 7.1 V trial tap (W1 below), and the fast part
+       and that case, which missed three checks before, pass.
    * - S2
      - Nothing clears the reached latch before precharge, so a second enable,
        or a latch that powers up set, ends in cal_error.
