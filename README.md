@@ -22,7 +22,7 @@ The figure shows the signal flow. Signals crossing between the 1.8 V logic
 domain and vcc pass through level shifters.
 
 ```
- clk rst_n enable
+ clk rst_n enable verify zap width[4:0]
        |
   +-----------+  code[3:0]   +----------+   +----------+ ref  +----------+
   | mikap_cal |------------->| level_up |-->| osc_bias |----->| osc_ring |
@@ -35,8 +35,9 @@ domain and vcc pass through level shifters.
   |           |------------->| level_down |<-- above                | clk_a, clk_b
   |           |<-------------| SR latch   |                         v
   +-----------+   reached    +------------+    vcc -> [enable_switch] -> vin -> [pump_core] --> vpgm
-     ready, cal_error                                  discharge <--------------------------+
+  ready, fire, cal_error                               discharge <--------------------------+
                               vref -> [comparator] <- fb <- [divider] <---------------------+
+  level[1:0], trial -> [level_up x3] -> tap select ----^          |                         |
                                             over <- [overvoltage] <-------------------------+
 ```
 
