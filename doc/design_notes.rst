@@ -1972,6 +1972,9 @@ around `.ci/run`) on 8 cores, with a load of 11 to 12 through most of it.
 The rows took 3332 s and the planted faults 288 s. Its verdict was SIGNOFF
 FAIL, from the one item of the locked logic_bench row that signoff could not
 read (the row's own figure was met), which now stands in signoff/pending.
+The fresh-clone run of 5d4d08a, whose only change was that pending row,
+printed the same values line for line, took 50 min 53 s and 21,436 s of
+CPU, and ended SIGNOFF OPEN.
 
 Two changes account for most of the growth against the 11,800 to 13,900 s
 of earlier runs. The regulation run now goes on to 31.2 us with the modes,
@@ -1997,5 +2000,5 @@ The rest of the growth is the worst sample's first pass (1,909 s of CPU in
 this run, section 7.10) and the load itself: with more runs than cores the
 population and oscillator samples, which took 18 to 28 s and about 35 to
 60 s each in earlier runs, took up to 35 s and 122 s of wall time each
-here. At 26,000 s of CPU a 2-core machine would need about 3.6 hours, past
-CI's 120 minutes, so ci_time stands in signoff/pending.
+here. At 21,000 to 26,000 s of CPU a 2-core machine would need 3 to 3.6
+hours, past CI's 120 minutes, so ci_time stands in signoff/pending.

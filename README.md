@@ -88,8 +88,8 @@ SIGNOFF FAIL, with 103 of 104 items of the spec check passed: signoff reads
 each entry of the locked logic_bench row's out_of_reach as the path of a
 record file, and the three entries are sentences, so the check errors on a
 row whose figure is met. That item now stands in signoff/pending with a
-reason that starts with "tool:", and the run's verdict with it is SIGNOFF
-OPEN.
+reason that starts with "tool:", and the fresh-clone run of 5d4d08a, with
+it, ended SIGNOFF OPEN with the same values.
 
 ### 2.1 Verify level and shaped pulse
 
@@ -177,12 +177,16 @@ model. The model bench's unregulated chain agrees with the model within
 ### 2.5 Sign-off run time
 
 `.ci/run` in a fresh clone of 49db766 with an empty HOME took 61 min 31 s of
-wall time and 25,950 s of CPU on this machine's 8 cores, against the 30
-minutes and 12,000 s that CI aims at, and ci_time stands in signoff/pending.
+wall time and 25,950 s of CPU on this machine's 8 cores. The fresh-clone run
+of 5d4d08a, whose only change was signoff/pending, gave the same values
+line for line in 50 min 53 s and 21,436 s (its own last lines), and ended
+with SIGNOFF PASS pump_core and SIGNOFF OPEN mikap, the open item being
+logic_bench's records. Both are over the 30 minutes and 12,000 s that CI
+aims at, and ci_time stands in signoff/pending.
 Each regulation run now carries the modes to 31.2 us, and each whole-circuit
 deck costs about a third more with the five-tap divider and the longer
 overvoltage string (Mikap design notes, section 8.6). A machine with 2 cores
-would need about 3.6 hours for the same run, past CI's 120 minutes.
+would need about 3 to 3.6 hours for the same run, past CI's 120 minutes.
 
 ## 3. Use
 
