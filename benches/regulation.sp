@@ -19,8 +19,7 @@ Mikap regulation bench
 * Trim platform after the specification's window
 * ------------------------------------------------------------------------------
 * One zap at 20 us, then verify from 25.0 to 29.4 us. The fuse draws 100 uA
-* while fire is high and 20 uA in verify (benches/whole_circuit.inc). The
-* run ends 1.8 us after verify falls, when ready has returned at 7.0 V.
+* while fire is high and 20 uA in verify (benches/whole_circuit.inc).
 
 vzap     zap_source    0 pwl(0 0 20u 0 20.001u {vlogic} 20.3u {vlogic} 20.301u 0)
 rzap     zap_source    zap 50
@@ -36,7 +35,30 @@ set num_threads=1
 save vpgm ready cal_error enable vlogic vvcc#branch vmeter_vlogic#branch vvref#branch code0 code1 code2 code3 above reached
 save zap verify fire level0 level1 trial
 save v(vcc) v(xmikap.vin) v(xmikap.xoscillator.ref) v(xmikap.xoscillator.refb) v(xmikap.xpump.a1) v(xmikap.xpump.a2) v(xmikap.xpump.a3) v(xmikap.xpump.a4) v(xmikap.xpump.am2) v(xmikap.xpump.am3) v(xmikap.xpump.am4) v(xmikap.xpump.b1) v(xmikap.xpump.b2) v(xmikap.xpump.b3) v(xmikap.xpump.b4) v(xmikap.xpump.bm2) v(xmikap.xpump.bm3) v(xmikap.xpump.bm4) v(xmikap.xpump.plate_a1) v(xmikap.xpump.plate_a2) v(xmikap.xpump.plate_a3) v(xmikap.xpump.plate_a4) v(xmikap.xpump.plate_b1) v(xmikap.xpump.plate_b2) v(xmikap.xpump.plate_b3) v(xmikap.xpump.plate_b4) v(xmikap.xregulator.xdivider.topmid) v(xmikap.xregulator.xdivider.s288) v(xmikap.xregulator.xdivider.s190) v(xmikap.xregulator.xdivider.tap92) v(xmikap.xregulator.xdivider.tap66) v(xmikap.xregulator.xdivider.tap56) v(xmikap.xregulator.xovervoltage.mid) v(xmikap.xregulator.xovervoltage.sense)
-tran 0.5n 31.2u 0 0.5n
+* The run ends 0.5 us after ready returns at 7.0 V from verify, so a slow
+* exit at any corner still has its band checked. It stops at 34 us whatever
+* happens, and a missing return then fails its measure.
+stop when time > 29.4u
+tran 0.5n 34u 0 0.5n
+let last = length(time) - 1
+if time[last] lt 33.999u
+  delete all
+  stop when v(ready) lt 0.9
+  resume
+end
+let last = length(time) - 1
+if time[last] lt 33.999u
+  delete all
+  stop when v(ready) gt 0.9
+  resume
+end
+let last = length(time) - 1
+let t_stop = time[last] + 0.5u
+if t_stop lt 34u
+  delete all
+  stop when time > $&t_stop
+  resume
+end
 
 * waveforms for the plot of make run, in the run folder
 wrdata regulation_waves.txt v(vpgm) v(ready) v(code0) v(code1) v(code2) v(code3) v(vlogic) v(enable) v(zap) v(verify) v(fire) v(level0) v(level1) v(trial)
@@ -96,7 +118,8 @@ meas tran t_verify_off when v(verify)=vhalf fall=1
 meas tran t_entry_ready when v(ready)=vhalf rise=1 from=$&t_verify_on
 meas tran t_exit_ready  when v(ready)=vhalf rise=1 from=$&t_verify_off
 let t_plateau = t_fire_off - 0.5u
-let t_stop = 31.2u
+let last = length(time) - 1
+let t_stop = time[last]
 
 meas tran pulse_peak_v    find v(vpgm) at=$&t_fire_on
 meas tran pulse_plateau_v avg v(vpgm) from=$&t_plateau to=$&t_fire_off
