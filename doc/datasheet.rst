@@ -34,54 +34,89 @@ extraction.
 
 The analog macro mikap has the pins below.
 
-=============  =========  ==============  ==============================================
-Pin            Direction  Level           Function
-=============  =========  ==============  ==============================================
-vcc            supply     3.0 to 3.6 V    pump, oscillator and comparator supply
-vlogic         supply     1.8 V           low side of the level shifters
-gnd            supply     0 V             ground and substrate
-vref           input      1.2 V           regulation reference
-code0..code3   input      vlogic          oscillator code, code3 is the MSB
-level0,level1  input      vlogic          divider tap: 00 for 7.0 V, 01 for 5.0 V, 10 for 8.25 V, 11 for 6.75 V
-trial          input      vlogic          with level 00, the 7.1 V tap of the calibration's trials
-pump_en        input      vlogic          high runs the pump, low stops it and discharges vpgm
-replica_en     input      vlogic          high turns the replica load on
-reached_clear  input      vlogic          high clears the reached latch
-reached        output     vlogic          vpgm crossed the upper trip point since the last clear
-vpgm           output     0 to 7.2 V      programming voltage, 50 pF external load
-=============  =========  ==============  ==============================================
+=============  =========  ============  =====================================================================
+Pin            Direction  Level         Function
+=============  =========  ============  =====================================================================
+vcc            supply     3.0 to 3.6 V  pump, oscillator and comparator supply
+vlogic         supply     1.8 V         low side of the level shifters
+gnd            supply     0 V           ground and substrate
+vref           input      1.2 V         regulation reference
+code0..code3   input      vlogic        oscillator code, code3 is the MSB
+level0,level1  input      vlogic        divider tap: 00 for 7.0 V, 01 for 5.0 V, 10 for 8.25 V, 11 for 6.75 V
+trial          input      vlogic        with level 00, the 7.1 V tap of the calibration's trials
+pump_en        input      vlogic        high runs the pump, low stops it and discharges vpgm
+replica_en     input      vlogic        high turns the replica load on
+reached_clear  input      vlogic        high clears the reached latch
+reached        output     vlogic        vpgm crossed the upper trip point since the last clear
+vpgm           output     0 to 8.4 V    programming voltage into 50 pF, rated 9.8 V (section 2.1)
+=============  =========  ============  =====================================================================
 
 The calibration logic mikap_cal (synthesisable SystemVerilog, sky130_fd_sc_hd)
-has the pins below.
+has the pins below. It drives every control pin of the macro, and the
+macro's reached goes back to its reached input.
 
-==============================================  =========  ==============================================
-Pin                                             Direction  Function
-==============================================  =========  ==============================================
-clk                                             input      10 MHz clock
-rst_n                                           input      asynchronous reset, active low
-enable                                          input      request from the trim platform, asynchronous
-reached                                         input      from the macro, through two flip-flops
-verify                                          input      high asks for the verify level, low returns to 7.0 V
-zap                                             input      a rising edge asks for one shaped pulse
-width[4:0]                                      input      plateau length in clock cycles, 10 to 31; codes under 10 count as 10
-code[3:0], level[1:0], trial                    output     macro controls
-pump_en, replica_en, reached_clear              output     macro controls
-fire                                            output     the fuse may draw its pulse current
-ready                                           output     vpgm is regulated at the requested level with the locked code
-cal_error                                       output     calibration failed, pump_en is low
-==============================================  =========  ==============================================
+==================================  =========  ============================================================================================
+Pin                                 Direction  Function
+==================================  =========  ============================================================================================
+clk                                 input      10 MHz clock (section 4.3)
+rst_n                               input      asynchronous reset, active low
+enable                              input      request from the trim platform, asynchronous, low stops the pump at once
+reached                             input      from the macro, through two flip-flops
+verify                              input      high asks for the verify level, low returns to 7.0 V, asynchronous
+zap                                 input      a rising edge with ready high at 7.0 V asks for one shaped pulse, asynchronous
+width[4:0]                          input      plateau length in clock cycles, 10 to 31 (codes under 10 count as 10), captured with the zap
+code[3:0], level[1:0], trial        output     macro controls
+pump_en, replica_en, reached_clear  output     macro controls
+fire                                output     the fuse may draw its pulse current
+ready                               output     vpgm is regulated at the requested level with the locked code
+cal_error                           output     a wait for reached timed out or the precheck failed, and pump_en is low until enable falls
+==================================  =========  ============================================================================================
 
-pump_en, replica_en, fire and ready are the registered values ANDed with
-the enable pin, so all four fall with enable even when the clock has
-stopped.
+pump_en, replica_en, fire and ready fall with the enable pin through gates
+that need no clock edge. pump_en, fire and ready are also gated by the
+synchronised enable, so they stay low after a short enable low pulse until
+the sequencer has passed through IDLE (section 4.1). ready, fire and
+cal_error otherwise change after a rising edge of clk, so a trim platform on
+another clock must synchronise them.
 
 Every vlogic input of the macro enters a level shifter whose output
 switches at an input of 0.83 V at tt, 0.72 V at slow_cold (vlogic 1.62 V)
 and 0.92 V at fast_hot (vlogic 1.98 V), 0.45 to 0.46 of vlogic (schematic,
 level_up bench, `signoff sim signoff/mikap.toml level_up --corner
 tt,slow_cold,fast_hot` on 49db766). The pins therefore take the
-rail-to-rail levels of sky130_fd_sc_hd cells on vlogic. reached is driven by a latch on
-vlogic.
+rail-to-rail levels of sky130_fd_sc_hd cells on vlogic. reached is driven
+by a latch on vlogic. Every bench runs mikap_cal and the macro's vlogic
+from one 1.8 V rail.
+
+2.1 Highest voltage on vpgm
+---------------------------
+
+In operation the highest level on vpgm is the peak of the shaped pulse at
+level 10. If the regulation loop breaks, for example with a divider unit or
+vref open, the overvoltage sense stops the pump clock at its trip. It has a
+resistor string of its own and does not use vref, and while level is 10 it
+trips higher, above the pulse's peak. The pump then stops for good when the
+40-cycle timeout of the wait for reached raises cal_error. The table gives
+the bound of each case and the rows that judge it.
+
+===============================  ======================================  ================================================================================
+Case                             Bound on vpgm                           Rows (source)
+===============================  ======================================  ================================================================================
+Shaped pulse, as fire rises      8.1 to 8.4 V                            pulse_peak (extracted, with the logic)
+Loop broken, every level but 10  trip 7.8 to 9.0 V, peak at most 9.0 V   overvoltage_trip (schematic), divider_open_vpgm_peak (extracted, with the logic)
+Loop broken, level 10            trip 8.55 to 9.6 V, peak at most 9.8 V  overvoltage_trip_peak, overvoltage_peak_vpgm (schematic)
+===============================  ======================================  ================================================================================
+
+Everything connected to vpgm (the fuses, their select switches and any
+sense path of the trim platform) must therefore stand 9.8 V. That is the
+bound of row overvoltage_peak_vpgm, judged with divider unit 1 open at
+level 10 on a pump stand-in stronger than the pump at every corner, and it
+is the vpgm at which the divider's top MIM pair reaches its 5.0 V rating.
+The row's figures in section 5.1 (schematic, the fresh-clone run of
+49db766) are highest at fast_hot. The overvoltage trips are lower, not
+higher, at ff, 3.0 V, 90 C with high sheet resistance (section 10). The
+macro's own devices on vpgm are g5v0d10v5 drains, rated 10.5 V (row
+divider_open_drain_stress).
 
 3. Operating conditions
 =======================
@@ -91,18 +126,94 @@ of the sign-off are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -10 C, MIM and
 resistors at their low and high sheet values) and fast_hot (ff, 3.6 V,
 90 C, MIM and resistors at their high and low values).
 
-=======================  ===============  =====================================
-Quantity                 Range            Note
-=======================  ===============  =====================================
-vcc                      3.0 to 3.6 V
-vlogic                   1.8 V
-vref                     1.2 V            from the platform's reference
-clk                      10 MHz
-Temperature              -10 to 90 C
-Fuse load                100 uA           applied by the platform after ready and while fire is high
-Verify load              20 uA at most    while ready is high in verify
-vpgm load capacitance    50 pF
-=======================  ===============  =====================================
+=====================  ==============  ====================================================
+Quantity               Range           Note
+=====================  ==============  ====================================================
+vcc                    3.0 to 3.6 V
+vlogic                 1.62 to 1.98 V  1.62 V at slow_cold, 1.8 V at tt, 1.98 V at fast_hot
+vref                   1.2 V           no tolerance budgeted (section 3.1)
+clk                    10 MHz          the only frequency simulated (section 4.3)
+Temperature            -10 to 90 C
+Load current on vpgm   0 to 100 uA     by state (section 3.2)
+vpgm load capacitance  50 pF           the only value simulated (section 3.2)
+=====================  ==============  ====================================================
+
+3.1 Power-up and supplies
+-------------------------
+
+Every whole-circuit bench starts with vcc, vlogic and vref at their levels
+and the clock running, holds rst_n low for the first 0.3 us and raises
+enable at 1.0 us. A trim platform brings the pins up in the same order:
+
+1. vcc, vlogic and vref, in any order, with enable low.
+2. clk running, and rst_n held low until the supplies have settled, then
+   released away from a rising edge of clk (section 4.3).
+3. enable high, once vref is within its tolerance.
+
+While rst_n or enable is low, pump_en is low, so the pump and the replica
+are off and the discharge switch holds vpgm at 0 V. The table gives what a
+missing or wrong supply does. The two vref runs were recorded on an earlier
+revision (707f6ce), before the five-tap divider and the level-10 tap of the
+overvoltage string, and were not repeated. With vlogic at 0 V each level
+shifter draws 8 to 11 nA from vcc at the four crossings, and the whole macro
+in that state was not simulated.
+
+=======================  =========================================================================================================  =========================================================================================
+Condition                Effect                                                                                                     Source
+=======================  =========================================================================================================  =========================================================================================
+vlogic at 0 V, vcc up    every level_up settles off, so the pump, replica and taps are off, vpgm is held at 0 V and reached is low  level_up bench at the four crossings (schematic, runs/crossings/level_up.txt, on 707f6ce)
+vcc at 0 V, enable high  reached never sets, so the precharge times out after 40 cycles, cal_error rises and pump_en falls          the logic, not simulated
+vref at 0 V              the precheck sees reached high and cal_error rises, with vpgm at 1.00 V at most                            broken_loop at fast_hot (extracted, runs/regulation_vref_zero.txt, on 707f6ce)
+vref open, floating up   the overvoltage sense held vpgm to 8.59 V until the precharge timed out and cal_error rose                 broken_loop at fast_hot (extracted, runs/regulation_vref_open.txt, on 707f6ce)
+vref off its value       vpgm and every level follow vref undetected                                                                divider ratio
+rst_n low                every flip-flop is reset, so pump_en is low and the macro is off                                           reset test (Icarus, row logic_reset)
+=======================  =========================================================================================================  =========================================================================================
+
+vpgm at level 00 is vref times 385/66, the ratio of the divider's 7.0 V tap,
+so 1% of vref moves vpgm by 70 mV and every other level in proportion (50 mV
+at 5.0 V, 83 mV at 8.25 V). The overvoltage trips do not follow vref. Every
+run holds vref at exactly 1.2 V, and no tolerance of vref is budgeted. The
+lowest sample of the population keeps 66 mV above the specification's
+6.8 V (section 6.1, model, the fresh-clone run of 49db766), so a reference
+error of more than about 0.9% would take that sample under 6.8 V. vref
+drives one PMOS gate of the comparator (50 by 1.2 um) and draws leakage only
+(section 8). Every bench drives it through 200 Ohm, and no other source
+impedance was simulated.
+
+3.2 Load on vpgm
+----------------
+
+The table gives the load that the trim platform may draw from vpgm in each
+state, as the logic's outputs show it. The whole-circuit benches apply these
+loads through a sink that follows ready, level and fire, with 50 pF on vpgm
+throughout. The macro's divider (598 kOhm, about 12 uA at 7.0 V) and its
+overvoltage string also draw from vpgm, and every figure includes them.
+
+================  ==========================  =============================  ======================  ============
+State             Logic outputs               vpgm                           Load in the runs        Allowed load
+================  ==========================  =============================  ======================  ============
+Calibration       ready low, replica_en high  0 V up to the 7.1 V trial tap  none (replica on chip)  none
+Regulation        ready high, level 00        7.0 V                          100 uA                  0 to 100 uA
+Peak              ready low, level 10         7.0 V up to 8.25 V             none                    none
+Fire              fire high, level 11         peak, then the 6.75 V plateau  100 uA                  100 uA
+Return            ready low, level 00         6.75 V up to 7.0 V             none                    none
+Verify entry      ready low                   discharged, then up to 5.0 V   none                    none
+Verify            ready high, level 01        5.0 V                          20 uA                   0 to 20 uA
+Verify exit       ready low, level 00         5.0 V up to 7.0 V              none                    none
+Off or cal_error  pump_en low                 discharged to 0 V              none                    none
+================  ==========================  =============================  ======================  ============
+
+At 7.0 V the whole circuit was run at 100 uA only. The model's trim word
+(section 7.5) also covers 0 uA between bits. The load above 100 uA and a
+short are described in section 4.2.
+
+Only 50 pF on vpgm was simulated, in the whole circuit, the model and the
+overvoltage benches. Less capacitance raises the ripple, because the packet
+and droop terms of section 7.3 both scale as 1/Cload. More capacitance slows
+the precharge and every recharge, which must reach the trip point within the
+40-cycle timeout, the discharge ahead of the verify level, which lasts 10
+cycles, and the discharge at enable low (rows discharge_time and
+enable_discharge_time).
 
 4. Calibration sequence
 =======================
@@ -114,7 +225,7 @@ mikap_cal in cycles of the 10 MHz clock.
 ==============  ================================  ======  ==================================================
 Step            Code                              Tap     Length
 ==============  ================================  ======  ==================================================
-Precheck        0, replica on                     7.1 V   10 cycles; reached must stay low
+Precheck        0, replica on                     7.1 V   10 cycles, reached must stay low
 Precharge       15                                7.1 V   until reached, at most 40 cycles
 Trial k         code 15 recharge, then r+2^k-1    7.1 V   recharge until reached (2 to 40 cycles), HOLD 8 cycles with the latch held clear, LOOK 5 cycles
 Lock recharge   15                                7.0 V   until reached, 2 to 40 cycles
@@ -129,16 +240,15 @@ passes when reached is seen high at the end of LOOK. reached passes two
 flip-flops, so a crossing counts only in the first 300 ns of the 500 ns
 window. A failing trial adds 2^k to r, so r ends at the lowest passing
 code. reached_clear is held high across every change of tap or of pump_en
-until two cycles after it. A
-precheck that sees reached high (a stuck comparator or vref at 0 V), or a
-recharge that does not reach the trip point within 40 cycles, raises
-cal_error and drops pump_en. Enable low drops pump_en and replica_en at once
-and discharges vpgm.
+until two cycles after it. A precheck that sees reached high (a stuck
+comparator or vref at 0 V), or a recharge that does not reach the trip
+point within 40 cycles, raises cal_error and drops pump_en. Enable low drops
+pump_en and replica_en at once and discharges vpgm.
 
 A pass runs five code-15 recharges, four HOLD and LOOK windows of 1.3 us
 and the 0.8 us lock, so its length is set mostly by the counts. On the
-extracted whole circuit ready rises 9.62 to 10.12 us after enable at the
-three corners (row ready_time, section 5.1).
+extracted whole circuit ready rises about 10 us after enable at the three
+corners (row ready_time, section 5.1).
 
 4.1 Verify level and shaped pulse
 ---------------------------------
@@ -151,22 +261,38 @@ the 40-cycle timeout that raises cal_error and drops pump_en.
   cycles, so the discharge switch empties vpgm, because vpgm must come down
   to 5.0 V whatever the load. Level 01 is then selected and the pump
   restarts, and ready rises after a fresh crossing of the 5.0 V trip. When
-  verify falls, level 00 is selected and ready rises after a fresh crossing
-  of 7.0 V. verify is read again whenever a change completes, so a request
-  that changes during an entry is not lost. The platform may draw 20 uA in
-  verify.
+  verify falls, ready falls 2 to 3 cycles later, level 00 is selected and
+  ready rises again after a fresh crossing of 7.0 V. verify is read again
+  whenever a change completes, so a request that changes during an entry is
+  not lost. A verify that is already high when the lock completes goes
+  straight to the verify entry, so ready never rises at 7.0 V while 5.0 V
+  is asked for. The platform may draw 20 uA in verify.
 - Shaped pulse. A rising zap with ready high and verify low drops ready,
   selects level 10 and waits for reached with no fuse current, so vpgm
   rises to 8.25 V. Level 11 is then selected, fire is high for width cycles
   while the fuse draws its current, and vpgm falls through 7.0 V to the
   6.75 V plateau, which the loop holds. When fire falls, level 00 is
-  selected and ready rises after a fresh crossing of 7.0 V. A zap during
-  verify or before ready, and a second zap while fire is high, are ignored.
+  selected and ready rises after a fresh crossing of 7.0 V. A zap rise
+  counts only when it reaches the sequencer while it regulates at 7.0 V
+  with ready high, so a zap that rises before ready, even up to two cycles
+  before it, is ignored, and the platform must take zap low and raise it
+  again. A zap during verify and a second zap while fire is high are
+  ignored too.
+- Enable low. Enable low ends any mode at once. pump_en, replica_en, fire
+  and ready fall with the pin within 5 ns, with the clock running or
+  stopped. pump_en, fire and ready are also gated by the synchronised
+  enable, which the pin clears at once and which rises again two edges
+  after enable returns, once the sequencer has passed through IDLE. An
+  enable low pulse shorter than a clock cycle, or one with the clock
+  stopped, therefore keeps them low, and the next pass is a new
+  calibration.
 
 The figure shows one calibration and both modes on the extracted whole
-circuit at tt (regulation bench, the fresh-clone ``.ci/run`` of revision 49db766): enable at 1 us, the fuse's
-100 uA from ready on, a zap at 20 us with width 20, and verify from 25.0 to
-29.4 us with 20 uA.
+circuit at tt (regulation bench, the fresh-clone ``.ci/run`` of revision
+49db766): enable at 1 us, the fuse's 100 uA from ready on, a zap at 20 us
+with width 20, and verify from 25.0 to 29.4 us with 20 uA. The figure and
+the table below come from the logic as it stood before the repairs
+described in this section and in section 4.2.
 
 .. image:: regulation_tt.png
 
@@ -184,6 +310,150 @@ Verify ripple                          92.5 mV     87.1 mV     124.3 mV    at mo
 Verify high to ready, within 2%        2.82 us     2.72 us     2.72 us     at most 5 us
 Verify low to ready, within 2%         1.32 us     1.32 us     1.22 us     at most 5 us
 =====================================  ==========  ==========  ==========  ==============
+
+4.2 Regulation after ready
+--------------------------
+
+After ready the sequencer keeps checking vpgm. In the regulating state at
+7.0 V and at the verify level with ready high, it clears and re-arms the
+reached latch and waits for a fresh crossing of the upper trip, with the
+same 40-cycle timeout as every other wait. The clear does not touch the
+clock gate, which follows the comparator directly, so regulation itself is
+unchanged. A load that the locked code can carry crosses the trip well
+inside the timeout. A larger load (an overload or a shorted fuse) holds
+vpgm under the trip, and when no crossing comes within 40 cycles (4 us at
+10 MHz), ready falls, cal_error rises and pump_en drops, so the discharge
+switch empties vpgm. The logic stays in that state until enable falls, and the next
+rising enable runs a new calibration. The logic bench checks this against
+the model, and one whole-circuit run at tt with 300 uA drawn after ready
+(extracted pump core, with the logic) is recorded in
+runs/overload_after_ready.txt.
+
+The locked code carries at least the fuse's 100 uA plus the replica's net
+margin at 7.0 V (row replica_margin_net, model). Loads between 100 uA and
+that figure were not simulated, so no ripple or level is given for them.
+Until the timeout ends, vpgm falls under the load while ready is still high,
+for up to 40 cycles. A platform that programs or reads in that time gets a
+low vpgm, so it must read cal_error after every step (section 4.4). While
+fire is high the latch stays clear and no timeout runs, so an overload
+during the plateau is flagged at the return to 7.0 V, whose wait has the
+timeout.
+
+A short on vpgm was not simulated. By the pump law, extrapolated from the
+open-circuit vpgm of section 7.1 and the model's vpgm at 100 uA at the
+locked code in section 7.2 (the fresh-clone run of 49db766), the locked code
+would drive about 0.3 to 0.4 mA into it at the three corners, for up to
+40 cycles before pump_en drops. A short during calibration ends in the
+precharge timeout in the same way.
+
+4.3 Pin timing
+--------------
+
+The table gives the timing at the pins of mikap_cal. The counts are in
+cycles of clk, and the times hold at 10 MHz. The ranges of 2 to 3 cycles
+come from an asynchronous input that is first sampled at the next rising
+edge and then passes the second flip-flop. Rows of section 5.1 give the
+figures that depend on the analog circuit.
+
+===================================================  ===============  =============  ==========================================================
+Quantity                                             Cycles           At 10 MHz      Note
+===================================================  ===============  =============  ==========================================================
+clk period                                           1                100 ns         50% duty in the benches, no other frequency simulated
+enable rise to pump_en high                          2 to 3           200 to 300 ns  two-flop synchroniser, then IDLE
+enable fall to pump_en, replica_en, fire, ready low                   5 ns at most   gates on the pin, with or without the clock
+enable fall to the other outputs at reset            0 to 1           up to 100 ns   next rising edge
+enable low, shortest                                                  5 ns           clears the synchroniser, so the pass restarts
+enable low, to leave vpgm under 0.5 V                                 5 us           row discharge_time
+verify or zap high, shortest                         2                200 ns         one period plus the first flop's setup and hold is sampled
+zap low before a rise, shortest                      2                200 ns         the rise is found from two samples
+width[4:0] setup before zap rises                    1                100 ns         held until fire falls
+zap rise to ready low                                2 to 3           200 to 300 ns
+zap rise to fire high                                                 about 1.3 us   at tt, at most about 46 cycles or cal_error rises
+fire high                                            width, 10 to 31  1.0 to 3.1 us  exactly width cycles
+fire fall to ready                                                                   row pulse_return
+verify rise to ready low                             2 to 3           200 to 300 ns
+verify rise to ready at 5.0 V                                                        row verify_time
+verify fall to ready low                             2 to 3           200 to 300 ns  until then ready still stands for 5.0 V
+verify fall to ready at 7.0 V                                                        row verify_time
+Timeout of a wait for reached                        40               4 us           cal_error, pump_en low
+Discharge ahead of the verify level                  10               1 us
+===================================================  ===============  =============  ==========================================================
+
+Every count of mikap_cal is in clock cycles, so the timeouts, the trial
+windows, the verify discharge, the plateau and most of the ready time scale
+with the clock period, while the precharge, the recharges, the climb to the
+peak and the comparator's latency do not. Only 10 MHz was simulated and no
+tolerance of the clock is characterised. A slower clock lengthens the ready
+time against its 15 us limit. A faster one shortens the 40-cycle timeout
+within which every recharge must reach its trip, the 10-cycle discharge
+ahead of the verify level, and the LOOK window that sets a trial's
+resolution (section 6.3).
+
+enable clears the synchroniser asynchronously, together with rst_n, so a low
+pulse of 5 ns is enough (the kit's sky130_fd_sc_hd__dfrtp flip-flops need
+0.42 to 0.77 ns of reset pulse at ss_n40C_1v60). rst_n is asynchronous when
+asserted, and its release is timed like a data input that changes 2 to
+20 ns after a rising edge of clk. verify and zap pass two-flop
+synchronisers, and a rise of zap is found by comparing two of its samples.
+width[4:0] is not synchronised. The sequencer
+captures it at the rising edge at which it takes the zap, the third after
+zap rises, so it must be set a cycle ahead of zap and held until fire falls,
+as the flow's constraints assume. zap to fire is about 1.3 us at tt in the
+timing diagram of section 4.1. The peak must be reached within the 40-cycle
+timeout, so fire rises within about 46 cycles of zap or cal_error rises.
+
+The stock OpenROAD flow times mikap_cal at a 100 ns clock with 0.2 ns of
+uncertainty and a 5% derate, at the Liberty corners ss_n40C_1v60,
+ss_100C_1v60 and ff_n40C_1v95 (the kit has no 1.62 V or 1.98 V views, so
+1.60 V and 1.95 V stand in). The rows logic_setup_slack and logic_hold_slack
+give the worst slack over the three corners and every path group. Setup is
+set by the 5 ns bound from the enable pin to pump_en, replica_en, fire and
+ready, not by the clock period. In the run of Mikap design notes,
+section 1.10, the same 3.53 ns came from fire at ss_n40C_1v60. The corner of
+the hold figure is not recorded.
+
+The table gives the tie-off of each input that a platform does not use.
+
+==========  =================================================================
+Input       When unused
+==========  =================================================================
+verify      tied low
+zap         tied low
+width[4:0]  tied to any code, for example 10100 (20 cycles) as in the benches
+rst_n       driven low at power-up, never tied
+enable      driven by the trim platform, never tied
+==========  =================================================================
+
+4.4 Trim procedure
+------------------
+
+The table gives the steps of a trim platform that programs one fuse with
+the shaped pulse and reads it back, and the level that the fuse sees in
+each. The platform reads cal_error after every step. If cal_error is high,
+it takes enable low, and the fuse's last pulse or read does not count.
+
+====  =========  =====================================  ============================================  ================================
+Step  Phase      Platform                               vpgm at the fuse                              Fuse current
+====  =========  =====================================  ============================================  ================================
+1     Calibrate  raises enable with verify and zap low  0 V, then the 7.1 V trial tap                 none
+2     Wait       waits for ready or cal_error           7.0 V (row vpgm_average)                      none
+3     Zap        sets width, raises zap                 7.0 V up to the peak (row pulse_peak)         none, fuse not connected
+4     Fire       connects the fuse while fire is high   peak, then the plateau (row pulse_plateau)    100 uA
+5     Return     takes zap low, waits for ready         plateau up to 7.0 V (row pulse_return)        none
+6     Verify     raises verify, waits for ready, reads  near 0 V, then 5.0 V (row verify_level)       at most 20 uA once ready is high
+7     Back       takes verify low, waits for ready      5.0 V up to 7.0 V                             none
+8     Stop       takes enable low                       under 0.5 V within 5 us (row discharge_time)  none
+====  =========  =====================================  ============================================  ================================
+
+The platform connects the fuse only while fire is high, because the peak is
+charged with no fuse current and the return waits for 7.0 V without it. The
+next bit starts again at step 3, and enable low ends the session. In the
+verify entry vpgm first falls near 0 V through the discharge switch, so the
+fuse is read only once ready is high. The model's shaped-pulse word of
+section 7.5 programs 32 bits with these steps, width 20 and a read of
+1.5 us. A platform that programs at 7.0 V instead draws the fuse current
+while ready is high at level 00, as the specification's load and the model's
+first trim word of section 7.5 do.
 
 5. Electrical characteristics
 =============================
@@ -203,12 +473,20 @@ the fresh-clone ``.ci/run`` of revision 49db766.
 
 .. include:: datasheet_characteristics.rst
 
-Every row of the specification is met. The items that stand in
-signoff/pending with their reasons are the project's own:
-replica_crossings, oscillator_step_crossings, overvoltage_trip_crossings
-and overvoltage_trip_peak_crossings, which are figures at the crossings
-outside the sign-off corners, pump_core_area, against the architecture's
-budget, and ci_time, the sign-off run's time against its 30-minute aim.
+In that run every binding row of the specification is met. The two
+stretch rows are printed and gate nothing. supply_current_stretch is met,
+and ripple_stretch (at most 100 mV) is missed at tt and fast_hot and met at
+slow_cold. The items that stood in signoff/pending with their reasons are
+the project's own: replica_crossings, oscillator_step_crossings,
+overvoltage_trip_crossings and overvoltage_trip_peak_crossings, which are
+figures at the crossings outside the sign-off corners, pump_core_area,
+against the architecture's budget, and ci_time, the sign-off run's time
+against its 30-minute aim. The run's last line was nonetheless SIGNOFF FAIL,
+because signoff could not read the records that the locked logic_bench row
+named as out of reach, although the row's own figure was met.
+The fresh-clone run of 5d4d08a, with that item added to signoff/pending,
+gave the same values and ended SIGNOFF OPEN. The corners and the clock of
+the logic rows are given in section 4.3.
 
 6. Calibration
 ==============
@@ -270,11 +548,13 @@ falls at the full replica current. A code close to the replica can still
 pass on its own packet ripple, so what protects the fuse is the replica's
 margin over the fuse less the largest shortfall that a trial passes. With
 the trial tap a passing code needs a surplus instead of passing a
-shortfall, and the row replica_margin_net reads 26.0, 17.8 and 37.5 uA at tt, slow_cold and fast_hot at the three
-corners (model). At ff, 90 C with high sheet resistance, outside the
-sign-off corners, the replica draws only 103 uA, and the model keeps a net
-margin of 7.2 uA at 3.0 V and 3.9 uA at 3.6 V (runs/trial_level_crossing.txt).
-The cocotb logic bench's parts lock their lowest holding code.
+shortfall, and the row replica_margin_net reads 26.0, 17.8 and 37.5 uA at
+tt, slow_cold and fast_hot (model, the fresh-clone run of 49db766). At ff,
+90 C with high sheet resistance, outside the sign-off corners, the replica
+draws only 103 uA, and the model keeps a net margin of 7.2 uA at 3.0 V and
+3.9 uA at 3.6 V (runs/trial_level_crossing.txt, the model of 02de90e on the
+parameters of 4499602, an earlier revision). The cocotb logic bench's parts
+lock their lowest holding code.
 
 7. Model
 ========
@@ -323,7 +603,9 @@ next code up, which the fit did not use, and the fit points themselves.
 .. image:: model_vs_transistors.png
 
 The table gives the comparison that the row model_agreement judges, the
-largest difference at each corner against 250 mV (model bench). The ideal
+largest difference at each corner against 250 mV (model bench, the
+fresh-clone run of 49db766, model against the chain on the extracted pump
+core). The ideal
 column is the law with Vd = 0 and alpha = 1 at the same C and frequency.
 
 ===========  ====  ==========  ==========  ==========  ==========
@@ -348,7 +630,8 @@ droop peak at different times. The model's macro, which steps the packets
 at the gated edges, gives the ripple that the model expects.
 
 The table compares the law and the macro with the regulation bench on the
-extracted whole circuit (all at 100 uA, 50 pF).
+extracted whole circuit (all at 100 uA, 50 pF, the fresh-clone run of
+49db766).
 
 =============================  =========  =========  =========
 Ripple at 100 uA               tt         slow_cold  fast_hot
@@ -373,6 +656,8 @@ The comparator's noise is an estimate from .noise at its operating point
 3 mV under the lower trip, integrated from 1 kHz to 10 GHz at the first
 stage's output and referred to vpgm by that stage's gain. ngspice has no
 periodic noise analysis, so the clocked loop's own noise is not simulated.
+The table gives the estimate of the model bench in the fresh-clone run of
+49db766 (schematic regulator).
 
 ===============================  =========  =========  =========
 Estimate from .noise             tt         slow_cold  fast_hot
@@ -399,6 +684,9 @@ of 3 us a bit, the longest zap pulse in section II of Self-adjusting Fast
 Trim and Trim Verification Solution for Hi-sensitive Integrated Sensor
 Circuit, with the load off for 1 us between bits. A word takes 128 us.
 
+The table gives the word at each corner (model bench, the fresh-clone run
+of 49db766).
+
 =======================================  =========  =========  =========
 Trim word at the locked code (model)     tt         slow_cold  fast_hot
 =======================================  =========  =========  =========
@@ -416,7 +704,8 @@ The second record programs the word as the trim platform of section 4.1
 does: one zap a bit with width 20, 1 us at 7.0 V after the pulse returns,
 then a read at the verify level for 1.5 us with 20 uA, and back to 7.0 V.
 The table gives the lowest and highest figure of each phase over the 32
-bits (model bench, rows shaped_* at slow_cold and fast_hot).
+bits (model bench, rows shaped_* at slow_cold and fast_hot, the fresh-clone
+run of 49db766).
 
 =======================================  ====================  ====================
 Shaped-pulse word (model)                slow_cold             fast_hot
@@ -432,12 +721,12 @@ Time to program the word                 358 us                352 us
 8. Supply current
 =================
 
-The regulation bench draws 0.970 mA from vcc at tt on the extracted whole
-circuit with the 100 uA fuse load (row supply_current, at most 2.2 mA;
-stretch 1.2 mA). The table gives the current of each supply after ready,
-averaged over the specification's window, and the vcc current averaged
-over the calibration from enable to ready, when code 15 recharges run
-(regulation bench, the run of section 5.1).
+The vcc current at tt on the extracted whole circuit with the 100 uA fuse
+load is judged by row supply_current (at most 2.2 mA, stretch 1.2 mA), and
+its figure is in section 5.1. The table gives the current of each supply
+after ready, averaged over the specification's window, and the vcc current
+averaged over the calibration from enable to ready, when code 15 recharges
+run (regulation bench, the fresh-clone run of 49db766, extracted).
 
 =====================================  ==========  ==========  ==========
 Supply current (extracted)             tt          slow_cold   fast_hot
@@ -449,12 +738,17 @@ vref after ready                       0.3 nA      0.2 nA      0.4 nA
 =====================================  ==========  ==========  ==========
 
 The vlogic and vref pins draw only leakage, because the level shifters and
-the reached latch are static and vref drives a gate. The breakdown of the vcc
-current at tt below is an estimate, from block benches of the run of
-d3b298e and the pump law, because the macro has one vcc pin.
+the reached latch are static and vref drives a gate.
+
+The breakdown of the vcc current at tt below comes from an earlier
+revision, before the five-tap divider, the level-10 overvoltage tap and the
+modes, and was not repeated since. It was written at d3b298e from the block
+benches of the fresh-clone run of 3c7168f and the pump law, and its total
+is that run's supply_current, 0.972 mA, which the fresh-clone run of
+d3b298e gave again. It is an estimate, because the macro has one vcc pin.
 
 ==========================================  ==========  =====================================
-Part at tt                                  Current     Source
+Part at tt, run of 3c7168f                  Current     Source
 ==========================================  ==========  =====================================
 Pump, (N+1)(100 uA + 14.4 uA) from vin      0.572 mA    pump law, divider current of the model bench
 Comparator                                  0.112 mA    comparator bench
@@ -464,8 +758,8 @@ Plate parasitics, drivers and the rest      0.192 mA    remainder of the total
 Total                                       0.972 mA    regulation bench, extracted
 ==========================================  ==========  =====================================
 
-With enable low the supply draws 0.033 uA at 3.3 V and 90 C on the fast
-corner (row off_current, at most 2 uA).
+With enable low the supply current at 3.3 V and 90 C on the fast corner is
+judged by row off_current (at most 2 uA, section 5.1).
 
 9. Area
 =======
@@ -511,3 +805,13 @@ The figures above rest on simulation, with the limits below.
   sheet resistance (7.48 V at level 00 and 8.32 V at level 10), and the
   replica leaves its window at the crossings of sheet resistance against
   temperature, both outside the sign-off corners (signoff/pending).
+- Only a 10 MHz clock, 50 pF on vpgm, vref at exactly 1.2 V through
+  200 Ohm and fuse loads of 0, 20 and 100 uA were simulated. Loads above
+  100 uA are covered by the logic bench against the model and by one
+  whole-circuit run at tt with 300 uA after ready, and a short on vpgm was
+  not simulated (section 4.2).
+- A missing supply was simulated for vref alone on the whole circuit, at
+  0 V and open on an earlier revision, and for vlogic on the level shifter
+  alone (section 3.1). vcc missing with vlogic present was not simulated.
+- The breakdown of the vcc current and the vref runs come from earlier
+  revisions (sections 3.1 and 8).
