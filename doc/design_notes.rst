@@ -1321,6 +1321,12 @@ slow_cold, a pull-down of the output gate), and those are left out of the
 root sum and counted. The divider's res_high_po units do
 show their thermal noise in this run.
 
+The table comes from an earlier revision, with the single-tap divider and
+the first overvoltage string that dee7211 replaced. Its rms figures were
+written at 2634a3d and its count of switches at 6f68dd3, from model bench
+runs on the model branch. The fresh-clone run of 49db766 gave the figures
+in the Mikap datasheet, section 7.4.
+
 ===============================  =========  =========  =========
 Estimate from .noise             tt         slow_cold  fast_hot
 ===============================  =========  =========  =========
@@ -1543,7 +1549,14 @@ figure from the start, the middle and the end of the instance list. vcc is
 held through 1 uOhm in both, so the ring and clock buffer states cannot
 move the bias. The table gives the figures of
 `python3 scripts/draw_check.py HEADER NETLIST DIR 1 2` at slow_cold
-(schematic blocks, extracted pump core).
+(schematic blocks, extracted pump core) from an earlier revision, on the
+population branch at b450af7, whose decks and draw check are those of
+61fe944, with the single-tap divider. After the five-tap divider and the
+new level shifters of dee7211 the check was run again and agreed at both
+seeds (Mikap design review, section 6), and the figures of that run were
+not recorded. The worst sample's seed check in the fresh-clone run of
+49db766 compares the divider ratio at seed 21 in the same way (Mikap
+datasheet, section 6.2).
 
 ====  =====================  ==============  ==============
 Seed  Figure                 Sample deck     Whole circuit
