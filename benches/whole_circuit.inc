@@ -29,6 +29,11 @@ rreset   reset_source  rst_n 50
 * Calibration logic
 * ------------------------------------------------------------------------------
 
+* ngspice cuts trtol from 7 to 1 for a circuit with XSPICE devices, which
+* doubles the steps of the whole analog circuit. The bridges below carry
+* real edges into the analog side, so the analog default is kept.
+.option xtrtol=7
+
 * One threshold, so no input passes through an unknown state, which Verilog
 * would take as a second posedge.
 ainputs [clk rst_n enable reached_logic verify zap]
