@@ -17,6 +17,7 @@ CORNERS = ["tt", "slow_cold", "fast_hot"]
 # drawn pump core, which is simulated from its extraction, are listed here.
 BENCH_SOURCES = {
     "model":        "model",
+    "model_fit":    "model",
     "population":   "model, transistor blocks",
     "worst_sample": "extracted, with the logic",
     "regulation":   "extracted, with the logic",

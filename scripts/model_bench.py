@@ -69,6 +69,10 @@ def block_figures(run_dir, header, netlist):
 # ------------------------------------------------------------------------------
 
 def main():
+    arguments = sys.argv[1:]
+    if arguments not in ([], ["--no-chain"]):
+        raise BenchError("usage: model_bench.py [--no-chain]")
+    with_chain = not arguments
     run_dir = os.environ.get("SIGNOFF_DIR") or os.getcwd()
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
@@ -187,8 +191,20 @@ def main():
               % (trial.code, "passed" if trial.passed else "failed", shortfall * 1e6,
                  trial.window_vpgm_max_v, trial.look_vpgm_max_v))
 
-    # transistor chain at the calibrated code and the next one up; the two
-    # decks are independent, so they run side by side, one ngspice each
+    if with_chain:
+        compare_chain(work, header, netlist, vcc, params, code, kit_cells)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    emit("cpu_s", time.process_time() + children.ru_utime + children.ru_stime)
+    emit("wall_s", time.time() - started)
+
+
+# ------------------------------------------------------------------------------
+# Transistor chain
+# ------------------------------------------------------------------------------
+# At the calibrated code and the next one up. The two decks are independent,
+# so they run side by side, one ngspice each.
+
+def compare_chain(work, header, netlist, vcc, params, code, kit_cells):
     extra = [os.path.join(ROOT, "cells", "oscillator.spice")] + kit_cells
     codes = [code, code + 1] if code < 15 else [14, 15]
     predictions = [mm.unregulated_vpgm(params, chain_code, FUSE_LOAD) for chain_code in codes]
@@ -209,9 +225,6 @@ def main():
         emit("code%d_chain_mhz" % chain_code, chain["frequency_hz"], 1e-6)
     emit("unregulated_error_mv", max(errors), 1e3)
     emit("chain_error_mv", max(chain["error_v"] for chain in chains), 1e3)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    emit("cpu_s", time.process_time() + children.ru_utime + children.ru_stime)
-    emit("wall_s", time.time() - started)
 
 
 if __name__ == "__main__":
