@@ -72,8 +72,10 @@ cal_error                                       output     calibration failed, p
 ==============================================  =========  ==============================================
 
 pump_en, replica_en, fire and ready are the registered values ANDed with
-the enable pin, so all four fall with enable even when the clock has
-stopped.
+the enable pin and with the synchronised enable, so all four fall with
+enable even when the clock has stopped, and an enable that falls and
+returns between two clock edges, or with the clock stopped, does not bring
+them back: they return only with the new pass that its rise starts.
 
 Every vlogic input of the macro enters a level shifter whose output
 switches at an input of 0.83 V at tt, 0.72 V at slow_cold (vlogic 1.62 V)
@@ -145,7 +147,12 @@ three corners (row ready_time, section 5.1).
 
 With ready high at level 00, mikap_cal accepts two requests. Each keeps the
 locked code and moves only the divider tap, and every wait for reached has
-the 40-cycle timeout that raises cal_error and drops pump_en.
+the 40-cycle timeout that raises cal_error and drops pump_en. A verify that
+is already high when the lock ends goes straight to the verify entry, so
+ready rises first at the verify level. While ready is high, at 7.0 V or in
+verify, the reached latch is cleared after every crossing and must see the
+next one within 40 cycles: an overload or a shorted fuse that holds vpgm
+under the trip drops ready, raises cal_error and drops pump_en.
 
 - Verify. On a high verify, ready falls and pump_en is dropped for 10
   cycles, so the discharge switch empties vpgm, because vpgm must come down
@@ -161,7 +168,9 @@ the 40-cycle timeout that raises cal_error and drops pump_en.
   while the fuse draws its current, and vpgm falls through 7.0 V to the
   6.75 V plateau, which the loop holds. When fire falls, level 00 is
   selected and ready rises after a fresh crossing of 7.0 V. A zap during
-  verify or before ready, and a second zap while fire is high, are ignored.
+  verify or before ready, and a second zap while fire is high, are ignored:
+  a zap counts only if the pin is low at the clock edge that raises ready,
+  or later, and then rises.
 
 The figure shows one calibration and both modes on the extracted whole
 circuit at tt (regulation bench, the fresh-clone ``.ci/run`` of revision 49db766): enable at 1 us, the fuse's

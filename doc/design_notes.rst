@@ -234,6 +234,111 @@ replica_en to 5 ns, and the routed logic meets it with 3.53 ns of slack,
 fire being the slowest at 1.47 ns (`signoff sim signoff/mikap.toml logic_flow
 --corner tt`, ss_n40C_1v60).
 
+1.11 Ready at 7.0 V with verify already requested
+-------------------------------------------------
+
+The review of the modes as built (finding N1) raised verify during the
+calibration and held it. LOCK moved to DONE with ready set and never looked
+at verify, so DONE left for the verify entry one edge later: ready was high
+for one 100 ns cycle at level 00 with vpgm near 7.0 V while 5.0 V was asked
+for, and a platform that reads on ready would read the fuse at 7.0 V. The
+fix makes LOCK read verify as the other completions already did: with
+verify high it goes straight to VERIFY_DISCHARGE, with reached_clear held and
+the replica off, and to DONE with ready otherwise. The cocotb case
+verify_from_enable raises verify with enable and holds it. Against the old
+logic it counted five failed checks: ready rose at level 00 at 654.912 us
+of the run and fell one cycle later, so the first ready came with vpgm at
+6.97 V and no discharge before it. With the fix ready rises first at the verify level, 12.08 us after
+enable (the nominal part's 9.8 us plus the discharge and the entry), after
+a discharge to 0.356 V, at an average of 5.045 V.
+
+1.12 Outputs brought back by a short enable low
+-----------------------------------------------
+
+pump_en, replica_en, fire and ready were their registers ANDed with the
+enable pin (notes 1.3 and 1.10). The registers clear only at the next edge,
+so an enable that fell and rose again between two edges brought all four
+back with the pin until that edge, and with the clock stopped for as long as
+it stayed stopped: a fuse then draws its pulse from a vpgm that the
+discharge switch has already pulled down (finding N2). The fix gates the
+four outputs with enable_sync as well as the pin. The pin clears
+enable_sync at once, and enable_sync rises again only at the second edge
+after the pin returns, one edge after the sequencer has seen it low and
+gone to IDLE, so the outputs come back only with the new pass, pump_en at
+the third edge after the return. The cocotb case enable_pulse drops enable
+for 50 ns during fire, 20 to 70 ns after an edge with the clock running,
+then 20 ns after the clock stopped in its low phase, and restarts the clock
+10 us later. Against the old logic it counted eleven failed checks: fire
+and pump_en were back 5 ns after the pin returned (pump_en 5 ns after the
+return instead of 200 to 300 ns), and with the clock stopped fire stayed
+high for the 10 us. With the fix all four stay low, pump_en returns 247 ns
+after the pin with the clock running and at the third edge after the
+restart with it stopped, and each new pass calibrates with no fire from the
+zap that is still held.
+
+The model's Sequencer now has enable_low(), which clears both synchroniser
+flops as the pin does, and outputs(), which applies both gates. The bench
+calls enable_low() for an enable that fell between two edges, so the model
+still follows the RTL edge for edge.
+
+The pin still reaches the outputs through one AND gate, so the 5 ns bound of
+note 1.6 is unchanged. The stock flow (`python3 scripts/logic_flow.py`)
+closed with 3.410 ns of setup slack, set by enable to fire at 1.590 ns
+(and3_1 after the input buffer, ss_n40C_1v60), against 3.53 ns before,
+0.100 ns of hold slack, no routing, DRC or antenna violation and 399 cells.
+The clear of enable_sync passes a flip-flop's reset arc, which OpenSTA does
+not time by default; it needs only to finish within the pulse, since the pin
+itself holds the outputs low while it is low.
+
+1.13 Zap before ready counted
+-----------------------------
+
+zap_rise was formed from the synchroniser before DONE was entered, so a zap
+that rose up to two cycles before ready was still seen as a rise in DONE and
+a full pulse followed, while the datasheet says that a zap before ready is
+ignored (finding N3). The fix holds the zap history, zap_sync and zap_last,
+high outside DONE, so a rise counts only when the pin was sampled low at or
+after the edge that raises ready and high after it. Holding zap_last alone,
+as the review proposed, would still have counted a zap that rose in the last
+cycle before ready, since its synchronised rise comes after ready. The
+cocotb case zap_before_ready repeats a reference pass (ready 9.776 us after
+enable) with zap rising 70 and 170 ns before ready and held, then 30 ns
+after it. Against the old logic both early zaps gave a pulse (three failed
+checks with the model's); with the fix neither does, ready stays at 7.0 V,
+and the zap 30 ns after ready gives one pulse.
+
+1.14 Ready held through an overload after ready
+-----------------------------------------------
+
+DONE and VERIFY_DONE looked only at verify and zap, never at reached, and
+had no timeout. When the fuse draws more than the locked code supplies
+(an overload, a shorted fuse), vpgm collapses while ready stays high and
+cal_error low, and the platform programs from a low vpgm with no flag
+(finding N5). The fix re-arms the latch in both states: after every
+crossing seen two cycles after a clear, reached_clear is held for two
+cycles and released, and when no crossing comes within the 40-cycle
+timeout from the clear, the state goes to FAILED, so ready falls, cal_error
+rises and pump_en drops together, as on every cal_error. The clear acts on
+the latch alone: cells/clock_buffers.spice gates the pump clock with above,
+over and en only, and cells/level_down.spice takes above on the gates of its
+set NOR, so a held clear resets reached and nothing else. In regulation the
+comparator crosses at every limit cycle of a few hundred ns, so the latch
+is re-armed every few cycles.
+
+The cocotb case overload_after_ready holds the fuse's 100 uA for 10 us
+(the latch re-armed, ready held, vpgm never under 6.8 V), then raises the
+load to 300 uA, and does the same at the verify level after a new enable
+(20 to 300 uA). Against the old logic ready never fell (eight failed
+checks with the model's, and no re-arm). With the fix ready falls 4.40 us
+after the step at 7.0 V and 4.50 us after it in verify, each at the edge
+where cal_error rises, with pump_en low after it.
+
+VERIFY_EXIT and PULSE_RETURN repeated one body and are now one state,
+RETURN, in the RTL and in the model, which follows the RTL edge for edge.
+The Icarus sequence test needed no change of expectation: the
+re-arm keeps ready and vpgm in every case (102 checks pass).
+
+
 2. Pump core
 ============
 

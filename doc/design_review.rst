@@ -503,3 +503,75 @@ units with its five taps, and each tap lies on a capacitor-held node or one
 or two units from one. Width codes under 10 count as 10. The bench's pulse
 uses width 20. The three new level shifters and pin drivers come after the
 matched blocks, and the draw check was run again with both seeds equal.
+
+7. Review of the modes as built
+===============================
+
+The landed modes were read again (logic, regulator cells, whole-circuit
+bench and mode rows, and the waveforms of the fresh-clone run at tt). The
+table keeps what that review found and how each finding is covered.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - N1
+     - verify raised during calibration and held. LOCK set ready and DONE
+       left for the verify entry one cycle later, so ready was high for
+       100 ns at level 00 with vpgm near 7.0 V while 5.0 V was asked for.
+     - serious
+     - LOCK goes straight to VERIFY_DISCHARGE, with reached_clear held, when
+       verify is requested, and to DONE with ready otherwise (design notes
+       1.11).
+     - cocotb case verify_from_enable (figure
+       logic_bench.verify_from_enable_failures): ready never rises at level
+       00 while verify is high.
+   * - N2
+     - enable low for less than a clock cycle, or with the clock stopped.
+       pump_en and fire came back with the pin, because their registers
+       clear only at the next edge; with the clock stopped the fuse drew
+       from a discharged vpgm.
+     - minor
+     - pump_en, replica_en, fire and ready are gated by enable_sync as well
+       as the pin: it falls at once with the pin and rises only two edges
+       after the pin returns, after the sequencer has gone to IDLE. The pin
+       still holds the 5 ns bound (design notes 1.12).
+     - cocotb case enable_pulse (figure logic_bench.enable_pulse_failures):
+       a 50 ns enable low pulse during fire with the clock running and with
+       it stopped; logic_flow with the four outputs under the 5 ns bound.
+   * - N3
+     - zap rising one or two cycles before ready was still seen as a rise
+       in DONE and fired a full pulse.
+     - minor
+     - Only a rise seen in DONE counts: the zap history (zap_sync and
+       zap_last) is held high outside DONE, so the pin must be sampled low
+       at or after the edge that raises ready (design notes 1.13).
+     - cocotb case zap_before_ready (figure
+       logic_bench.zap_before_ready_failures): zap 70 and 170 ns before
+       ready gives no pulse, zap 30 ns after ready gives one.
+   * - N4
+     - CI's cost: the fresh-clone run of f607892 took 19,413 s of CPU on 8
+       cores, and a 2-core machine would exceed CI's 7,200 s of wall time.
+     - serious
+     - CI within 10,000 s of CPU, every row, corner, sample count, seed and
+       fault kept. Not met by this repair.
+     - .ci/run prints its CPU time.
+   * - N5
+     - An overload or a shorted fuse after ready. DONE and VERIFY_DONE never
+       looked at reached again, so ready stayed high while vpgm collapsed,
+       and the platform programmed from a low vpgm with no flag.
+     - serious
+     - reached is re-armed in DONE and VERIFY_DONE (a clear held for two
+       cycles after every crossing; the clear does not touch the clock
+       gate, which follows above), and when no crossing comes within the
+       40-cycle timeout ready falls, cal_error rises and pump_en drops
+       (design notes 1.14).
+     - cocotb case overload_after_ready (figure
+       logic_bench.overload_after_ready_failures): 300 uA after ready at
+       7.0 V and in verify; recorded whole-circuit run at tt,
+       runs/overload_after_ready.txt.

@@ -315,12 +315,13 @@ class Macro:
 # ------------------------------------------------------------------------------
 # Sequencer
 # ------------------------------------------------------------------------------
-# Cycle model of rtl/mikap_cal.sv at each rising clock edge. ready and fire
-# are the registers; the RTL also gates them, like pump_en, by the enable pin.
+# Cycle model of rtl/mikap_cal.sv at each rising clock edge, edge for edge.
+# ready, fire, pump_run and replica_run are the registers; the RTL drives the
+# outputs as their AND with the enable pin and with enable_sync (outputs()).
 
 (IDLE, PRECHECK, PRECHARGE, RECHARGE, HOLD, LOOK, LOCK_RECHARGE, LOCK, DONE, FAILED,
- VERIFY_DISCHARGE, VERIFY_ENTRY, VERIFY_DONE, VERIFY_EXIT,
- PULSE_PEAK, PULSE_FIRE, PULSE_RETURN) = range(17)
+ VERIFY_DISCHARGE, VERIFY_ENTRY, VERIFY_DONE, RETURN,
+ PULSE_PEAK, PULSE_FIRE) = range(16)
 
 
 class Sequencer:
@@ -333,8 +334,8 @@ class Sequencer:
         self.verify_meta = False
         self.verify_sync = False
         self.zap_meta = False
-        self.zap_sync = False
-        self.zap_last = False
+        self.zap_sync = True
+        self.zap_last = True
         self.state = IDLE
         self.count = 0
         self.bit_index = 3
@@ -364,6 +365,31 @@ class Sequencer:
         self.reached_clear = True
         self.ready = False
 
+    def enable_low(self):
+        """The enable pin fell between two edges: it clears both flops of its
+        synchroniser at once, whatever it does before the next edge."""
+        self.enable_meta = False
+        self.enable_sync = False
+
+    def enabled(self, pin=True):
+        """The gate of pump_en, replica_en, fire and ready: the pin and enable_sync."""
+        return bool(pin) and self.enable_sync
+
+    def outputs(self, pin=True):
+        """The RTL's outputs after an edge, with the enable pin at pin."""
+        gate = self.enabled(pin)
+        return {
+            "code":          self.code,
+            "level":         self.level,
+            "trial":         int(self.trial),
+            "pump_en":       int(self.pump_run and gate),
+            "replica_en":    int(self.replica_run and gate),
+            "reached_clear": int(self.reached_clear),
+            "fire":          int(self.fire and gate),
+            "ready":         int(self.ready and gate),
+            "cal_error":     int(self.cal_error),
+        }
+
     def clock(self, enable, reached, verify=False, zap=False, width=FIRE_MIN_CYCLES):
         """One rising edge, with the inputs as they were before it. A low
         enable has already cleared its synchroniser, as the pin does in the RTL."""
@@ -371,6 +397,7 @@ class Sequencer:
         reached_sync = self.reached_sync
         verify_sync = self.verify_sync
         zap_rise = self.zap_sync and not self.zap_last
+        zap_held = self.state != DONE
         count = self.count
 
         self.enable_sync = self.enable_meta if enable else False
@@ -379,8 +406,8 @@ class Sequencer:
         self.reached_meta = bool(reached)
         self.verify_sync = self.verify_meta
         self.verify_meta = bool(verify)
-        self.zap_last = self.zap_sync
-        self.zap_sync = self.zap_meta
+        self.zap_last = self.zap_sync or zap_held
+        self.zap_sync = self.zap_meta or zap_held
         self.zap_meta = bool(zap)
         self.count = (count + 1) & 63
 
@@ -473,11 +500,18 @@ class Sequencer:
 
         elif state == LOCK:
             if count >= LOCK_CYCLES - 1:
-                self.state = DONE
                 self.replica_run = False
-                self.ready = True
+                self.count = 0
+                if verify_sync:
+                    self.state = VERIFY_DISCHARGE
+                    self.reached_clear = True
+                else:
+                    self.state = DONE
+                    self.ready = True
 
         elif state == DONE:
+            if released:
+                self.reached_clear = False
             if verify_sync:
                 self.state = VERIFY_DISCHARGE
                 self.ready = False
@@ -487,6 +521,11 @@ class Sequencer:
                 self.ready = False
                 self.reached_clear = True
                 self.fire_cycles = max(int(width) & 31, FIRE_MIN_CYCLES)
+            elif settled and reached_sync:
+                self.reached_clear = True
+                self.count = 0
+            elif timed_out:
+                self.state = FAILED
 
         elif state == VERIFY_DISCHARGE:
             if self.pump_run:
@@ -505,20 +544,28 @@ class Sequencer:
                 if verify_sync:
                     self.state = VERIFY_DONE
                     self.ready = True
+                    self.count = 0
                 else:
-                    self.state = VERIFY_EXIT
+                    self.state = RETURN
                     self.reached_clear = True
             elif timed_out:
                 self.state = FAILED
 
         elif state == VERIFY_DONE:
+            if released:
+                self.reached_clear = False
             if not verify_sync:
-                self.state = VERIFY_EXIT
+                self.state = RETURN
                 self.ready = False
                 self.reached_clear = True
+            elif settled and reached_sync:
+                self.reached_clear = True
+                self.count = 0
+            elif timed_out:
+                self.state = FAILED
 
-        elif state in (VERIFY_EXIT, PULSE_RETURN):
-            if state == VERIFY_EXIT and self.level != LEVEL_REGULATE:
+        elif state == RETURN:
+            if self.level != LEVEL_REGULATE:
                 self.level = LEVEL_REGULATE
                 self.count = 0
             else:
@@ -531,6 +578,7 @@ class Sequencer:
                     else:
                         self.state = DONE
                         self.ready = True
+                        self.count = 0
                 elif timed_out:
                     self.state = FAILED
 
@@ -553,7 +601,7 @@ class Sequencer:
                 self.fire = True
                 self.count = 0
             elif count >= self.fire_cycles - 1:
-                self.state = PULSE_RETURN
+                self.state = RETURN
                 self.level = LEVEL_REGULATE
                 self.fire = False
                 self.count = 0

@@ -60,40 +60,11 @@ module mikap_cal #(
     // -------------------------------------------------------------------------
     // Input synchronisers
     // -------------------------------------------------------------------------
-
-    logic reached_meta, reached_sync;
-    logic verify_meta, verify_sync;
-    logic zap_meta, zap_sync, zap_last;
-
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            reached_meta <= 1'b0;
-            reached_sync <= 1'b0;
-            verify_meta  <= 1'b0;
-            verify_sync  <= 1'b0;
-            zap_meta     <= 1'b0;
-            zap_sync     <= 1'b0;
-            zap_last     <= 1'b0;
-        end else begin
-            reached_meta <= reached;
-            reached_sync <= reached_meta;
-            verify_meta  <= verify;
-            verify_sync  <= verify_meta;
-            zap_meta     <= zap;
-            zap_sync     <= zap_meta;
-            zap_last     <= zap_sync;
-        end
-    end
-
-    wire zap_rise = zap_sync & ~zap_last;
-
-    // -------------------------------------------------------------------------
-    // Sequencer
-    // -------------------------------------------------------------------------
-    // A change of tap or of pump_en is made only while reached_clear has been
-    // high since the edge before it, and the clear is held for CLEAR_SETTLE
-    // cycles after it, so neither a crossing from before the change nor the
-    // comparator's answer to the old tap can pass as a fresh crossing.
+    // zap counts only as a rise seen while the sequencer regulates at 7.0 V
+    // (DONE): outside DONE the zap history (zap_sync and zap_last) is held
+    // high, so a rise counts only when the pin was sampled low at or after the
+    // edge that raised ready and high after it. A zap that rose before ready,
+    // during verify or during a pulse is ignored until it falls and rises again.
 
     typedef enum logic [4:0] {
         IDLE,
@@ -109,13 +80,55 @@ module mikap_cal #(
         VERIFY_DISCHARGE,
         VERIFY_ENTRY,
         VERIFY_DONE,
-        VERIFY_EXIT,
+        RETURN,
         PULSE_PEAK,
-        PULSE_FIRE,
-        PULSE_RETURN
+        PULSE_FIRE
     } state_t;
 
-    state_t     state;
+    state_t state;
+
+    logic reached_meta, reached_sync;
+    logic verify_meta, verify_sync;
+    logic zap_meta, zap_sync, zap_last;
+    wire  zap_held = (state != DONE);
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            reached_meta <= 1'b0;
+            reached_sync <= 1'b0;
+            verify_meta  <= 1'b0;
+            verify_sync  <= 1'b0;
+            zap_meta     <= 1'b0;
+            zap_sync     <= 1'b1;
+            zap_last     <= 1'b1;
+        end else begin
+            reached_meta <= reached;
+            reached_sync <= reached_meta;
+            verify_meta  <= verify;
+            verify_sync  <= verify_meta;
+            zap_meta     <= zap;
+            zap_sync     <= zap_meta | zap_held;
+            zap_last     <= zap_sync | zap_held;
+        end
+    end
+
+    wire zap_rise = zap_sync & ~zap_last;
+
+    // -------------------------------------------------------------------------
+    // Sequencer
+    // -------------------------------------------------------------------------
+    // A change of tap or of pump_en is made only while reached_clear has been
+    // high since the edge before it, and the clear is held for CLEAR_SETTLE
+    // cycles after it, so neither a crossing from before the change nor the
+    // comparator's answer to the old tap can pass as a fresh crossing.
+    //
+    // While ready is high (DONE and VERIFY_DONE) the latch is re-armed after
+    // every crossing: a clear held for CLEAR_SETTLE cycles, then a wait of up
+    // to RECHARGE_TIMEOUT cycles from the clear for the next crossing. The
+    // clear acts on the latch alone; the pump clock is gated by above. A level
+    // that the locked code no longer reaches (an overload, a shorted fuse)
+    // ends in FAILED, so ready falls, cal_error rises and pump_en drops.
+
     logic [5:0] count;
     logic [1:0] bit_index;
     logic [3:0] result;
@@ -256,16 +269,26 @@ module mikap_cal #(
                         end
                     end
 
+                    // A verify request that is already high goes straight to
+                    // the verify entry, so ready never rises at 7.0 V for it
                     LOCK: begin
                         if (count >= 6'(LOCK_CYCLES - 1)) begin
-                            state       <= DONE;
                             replica_run <= 1'b0;
-                            ready_run   <= 1'b1;
+                            count       <= '0;
+                            if (verify_sync) begin
+                                state         <= VERIFY_DISCHARGE;
+                                reached_clear <= 1'b1;
+                            end else begin
+                                state     <= DONE;
+                                ready_run <= 1'b1;
+                            end
                         end
                     end
 
-                    // Regulating at 7.0 V with the locked code
+                    // Regulating at 7.0 V with the locked code, the latch
+                    // re-armed after every crossing
                     DONE: begin
+                        if (released) reached_clear <= 1'b0;
                         if (verify_sync) begin
                             state         <= VERIFY_DISCHARGE;
                             ready_run     <= 1'b0;
@@ -275,6 +298,11 @@ module mikap_cal #(
                             ready_run     <= 1'b0;
                             reached_clear <= 1'b1;
                             fire_cycles   <= width_used;
+                        end else if (settled && reached_sync) begin
+                            reached_clear <= 1'b1;
+                            count         <= '0;
+                        end else if (timed_out) begin
+                            state <= FAILED;
                         end
                     end
 
@@ -302,8 +330,9 @@ module mikap_cal #(
                             if (verify_sync) begin
                                 state     <= VERIFY_DONE;
                                 ready_run <= 1'b1;
+                                count     <= '0;
                             end else begin
-                                state         <= VERIFY_EXIT;
+                                state         <= RETURN;
                                 reached_clear <= 1'b1;
                             end
                         end else if (timed_out) begin
@@ -311,16 +340,28 @@ module mikap_cal #(
                         end
                     end
 
+                    // Regulating at 5.0 V, the latch re-armed as in DONE
                     VERIFY_DONE: begin
+                        if (released) reached_clear <= 1'b0;
                         if (!verify_sync) begin
-                            state         <= VERIFY_EXIT;
+                            state         <= RETURN;
                             ready_run     <= 1'b0;
                             reached_clear <= 1'b1;
+                        end else if (settled && reached_sync) begin
+                            reached_clear <= 1'b1;
+                            count         <= '0;
+                        end else if (timed_out) begin
+                            state <= FAILED;
                         end
                     end
 
-                    // Up to the 7.0 V tap with the pump running
-                    VERIFY_EXIT: begin
+                    // -----------------------------------------------------------------
+                    // Return to 7.0 V, from verify or from the plateau
+                    // -----------------------------------------------------------------
+
+                    // Up to the 7.0 V tap with the pump running. The pulse
+                    // arrives with the tap already at 7.0 V.
+                    RETURN: begin
                         if (level != LEVEL_REGULATE) begin
                             level <= LEVEL_REGULATE;
                             count <= '0;
@@ -333,6 +374,7 @@ module mikap_cal #(
                                 end else begin
                                     state     <= DONE;
                                     ready_run <= 1'b1;
+                                    count     <= '0;
                                 end
                             end else if (timed_out) begin
                                 state <= FAILED;
@@ -368,25 +410,10 @@ module mikap_cal #(
                             fire_run <= 1'b1;
                             count    <= '0;
                         end else if (count >= 6'(fire_cycles) - 6'd1) begin
-                            state    <= PULSE_RETURN;
+                            state    <= RETURN;
                             level    <= LEVEL_REGULATE;
                             fire_run <= 1'b0;
                             count    <= '0;
-                        end
-                    end
-
-                    PULSE_RETURN: begin
-                        if (released) reached_clear <= 1'b0;
-                        if (settled && reached_sync) begin
-                            if (verify_sync) begin
-                                state         <= VERIFY_DISCHARGE;
-                                reached_clear <= 1'b1;
-                            end else begin
-                                state     <= DONE;
-                                ready_run <= 1'b1;
-                            end
-                        end else if (timed_out) begin
-                            state <= FAILED;
                         end
                     end
 
@@ -410,14 +437,20 @@ module mikap_cal #(
     end
 
     // -------------------------------------------------------------------------
-    // Outputs gated by the enable pin
+    // Outputs gated by the enable pin and the synchronised enable
     // -------------------------------------------------------------------------
     // The pump, the replica, the fuse and ready all stop when enable falls,
-    // even with the bench clock stopped.
+    // even with the bench clock stopped. The pin clears enable_sync at once,
+    // and enable_sync rises again only at the second edge after the pin has
+    // returned, one edge after the sequencer has been sent to IDLE, so an
+    // enable that falls and returns between two edges, or with the clock
+    // stopped, does not bring the outputs back.
 
-    assign pump_en    = pump_run & enable;
-    assign replica_en = replica_run & enable;
-    assign fire       = fire_run & enable;
-    assign ready      = ready_run & enable;
+    wire enabled = enable & enable_sync;
+
+    assign pump_en    = pump_run & enabled;
+    assign replica_en = replica_run & enabled;
+    assign fire       = fire_run & enabled;
+    assign ready      = ready_run & enabled;
 
 endmodule

@@ -303,6 +303,119 @@ class ShapedWord(unittest.TestCase):
 
 
 # ------------------------------------------------------------------------------
+# Sequencer modes (review of the modes as built, N1 to N5)
+# ------------------------------------------------------------------------------
+
+class Platform:
+    """The sequencer clocked against the macro, the trim platform drawing
+    fuse_a while ready is high at level 00 and read_a in verify."""
+
+    def __init__(self, params, fuse_a=100e-6, read_a=20e-6, steps=20):
+        self.macro = mm.Macro(params)
+        self.sequencer = mm.Sequencer()
+        self.fuse_a = fuse_a
+        self.read_a = read_a
+        self.steps = steps
+        self.cycles = 0
+        self.history = []
+
+    def cycle(self, enable=True, verify=False, zap=False):
+        sequencer = self.sequencer
+        sequencer.clock(enable, self.macro.reached, verify, zap)
+        self.cycles += 1
+        self.history.append((self.cycles, sequencer.state, sequencer.ready, sequencer.level,
+                             sequencer.fire, sequencer.cal_error))
+        load = 0.0
+        if sequencer.fire:
+            load = self.fuse_a
+        elif sequencer.ready:
+            load = self.read_a if sequencer.level == mm.LEVEL_VERIFY else self.fuse_a
+        for _ in range(self.steps):
+            self.macro.advance(mm.CLOCK_PERIOD / self.steps, sequencer.code, sequencer.pump_run,
+                               sequencer.replica_run, sequencer.reached_clear, load,
+                               sequencer.level, sequencer.trial)
+
+    def run_until(self, condition, limit=400, **inputs):
+        for _ in range(limit):
+            if condition():
+                return True
+            self.cycle(**inputs)
+        return condition()
+
+
+class SequencerModes(unittest.TestCase):
+
+    def calibrated(self, **inputs):
+        platform = Platform(slow_part())
+        self.assertTrue(platform.run_until(lambda: platform.sequencer.ready, **inputs))
+        return platform
+
+    def test_verify_from_enable_never_readies_at_7v(self):
+        platform = Platform(slow_part())
+        self.assertTrue(platform.run_until(lambda: platform.sequencer.ready, verify=True))
+        self.assertEqual(platform.sequencer.level, mm.LEVEL_VERIFY)
+        self.assertEqual([entry for entry in platform.history if entry[2] and entry[3] != mm.LEVEL_VERIFY], [])
+
+    def test_zap_before_ready_is_ignored(self):
+        for lead in (1, 2):
+            platform = Platform(slow_part())
+            reference = Platform(slow_part())
+            self.assertTrue(reference.run_until(lambda: reference.sequencer.ready))
+            ready_cycle = reference.cycles
+            while platform.cycles < ready_cycle - lead:
+                platform.cycle()
+            for _ in range(40):
+                platform.cycle(zap=True)
+            self.assertTrue(platform.sequencer.ready)
+            self.assertFalse(any(entry[4] for entry in platform.history), f"zap {lead} cycles before ready")
+            # a fresh rise then gives a pulse
+            platform.cycle()
+            self.assertTrue(platform.run_until(lambda: platform.sequencer.fire, limit=60, zap=True))
+
+    def test_rearm_keeps_ready_in_regulation(self):
+        platform = self.calibrated()
+        clears = 0
+        for _ in range(200):
+            before = platform.sequencer.reached_clear
+            platform.cycle()
+            clears += platform.sequencer.reached_clear and not before
+        self.assertTrue(platform.sequencer.ready)
+        self.assertFalse(platform.sequencer.cal_error)
+        self.assertGreater(clears, 10)
+
+    def test_overload_after_ready_raises_cal_error(self):
+        for verify in (False, True):
+            platform = self.calibrated()
+            if verify:
+                self.assertTrue(platform.run_until(
+                    lambda: platform.sequencer.ready and platform.sequencer.level == mm.LEVEL_VERIFY,
+                    verify=True))
+            platform.fuse_a = platform.read_a = 300e-6
+            start = platform.cycles
+            self.assertTrue(platform.run_until(lambda: platform.sequencer.cal_error, limit=60, verify=verify))
+            self.assertLessEqual(platform.cycles - start, 50)
+            self.assertFalse(platform.sequencer.ready)
+            self.assertFalse(platform.sequencer.pump_run)
+
+    def test_enable_low_between_edges_gates_the_outputs(self):
+        platform = self.calibrated()
+        sequencer = platform.sequencer
+        self.assertEqual(sequencer.outputs()["ready"], 1)
+        sequencer.enable_low()
+        outputs = sequencer.outputs(pin=True)
+        self.assertEqual([outputs[name] for name in ("pump_en", "replica_en", "fire", "ready")], [0, 0, 0, 0])
+        platform.cycle()
+        self.assertEqual(sequencer.state, mm.IDLE)
+        self.assertFalse(sequencer.enable_sync)
+        platform.cycle()
+        self.assertTrue(sequencer.enable_sync)
+        self.assertEqual(sequencer.outputs()["pump_en"], 0)
+        platform.cycle()
+        self.assertEqual(sequencer.state, mm.PRECHECK)
+        self.assertEqual(sequencer.outputs()["pump_en"], 1)
+
+
+# ------------------------------------------------------------------------------
 # Pump fit
 # ------------------------------------------------------------------------------
 

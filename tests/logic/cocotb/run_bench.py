@@ -19,7 +19,8 @@ CASES = ["nominal_part", "fast_part", "slow_part", "pulses_20ns", "comparator_st
          "clock_stopped", "code_short_of_replica",
          "verify_nominal", "verify_fast", "verify_slow", "pulse_nominal", "pulse_fast",
          "pulse_slow", "fire_clock_stopped", "ready_clock_stopped", "verify_latch_set", "pulse_return",
-         "verify_exit_above", "verify_fall_in_entry", "zap_ignored", "second_zap", "width_zero"]
+         "verify_exit_above", "verify_fall_in_entry", "zap_ignored", "second_zap", "width_zero",
+         "verify_from_enable", "enable_pulse", "zap_before_ready", "overload_after_ready"]
 
 
 def fail(message):

@@ -194,6 +194,10 @@ class Bench:
         self.tap_faults = 0
         self.model_edges = 0
         self.model_mismatches = 0
+        self.fuse_load_a = FUSE_LOAD_A
+        self.read_load_a = READ_LOAD_A
+        self.enable_fall_ns = None
+        self.ready_levels = []
 
     def now_s(self):
         return cocotb.utils.get_sim_time(unit="ns") * 1e-9
@@ -238,9 +242,9 @@ class Bench:
                 trial = 0
 
             if values["fire"]:
-                self.load_a = FUSE_LOAD_A
+                self.load_a = self.fuse_load_a
             elif values["ready"]:
-                self.load_a = READ_LOAD_A if tap_level == mm.LEVEL_VERIFY else FUSE_LOAD_A
+                self.load_a = self.read_load_a if tap_level == mm.LEVEL_VERIFY else self.fuse_load_a
             else:
                 self.load_a = 0.0
             self.macro.advance(STEP_NS * 1e-9, values["code"], values["pump_en"],
@@ -254,10 +258,11 @@ class Bench:
             if tap_level != self.levels["level"]:
                 self.level_changes.append((now, self.levels["level"], tap_level, self.macro.above))
             self.follow_clear(now, values)
-            for name in ("ready", "fire", "cal_error"):
+            for name in ("ready", "fire", "cal_error", "pump_en", "replica_en", "reached_clear"):
                 if values[name] != self.levels[name]:
                     self.events.append((name, values[name], now, values["code"]))
             if values["ready"] and not self.levels["ready"]:
+                self.ready_levels.append((now, tap_level))
                 self.check_ready_rise(now, tap_level, values)
             self.levels = values
 
@@ -318,36 +323,36 @@ class Bench:
         while True:
             await Edge(self.dut.enable)
             self.enable_change_ns = cocotb.utils.get_sim_time(unit="ns")
+            if self.dut.enable.value == 0:
+                self.enable_fall_ns = self.enable_change_ns
 
     @staticmethod
     def model_outputs(model, pin):
-        return {
-            "state":         model.state,
-            "code":          model.code,
-            "level":         model.level,
-            "trial":         int(model.trial),
-            "pump_en":       int(model.pump_run and pin),
-            "replica_en":    int(model.replica_run and pin),
-            "reached_clear": int(model.reached_clear),
-            "fire":          int(model.fire and pin),
-            "ready":         int(model.ready and pin),
-            "cal_error":     int(model.cal_error),
-        }
+        outputs = model.outputs(pin)
+        outputs["state"] = model.state
+        return outputs
 
     async def follow_model(self):
         """The model's sequencer takes the inputs that the RTL's first
-        synchroniser flops sampled at each edge. An enable that falls in the
-        same time step as an edge may come before or after it in Icarus, so
-        both orders are clocked and the one that the RTL took is kept."""
+        synchroniser flops sampled at each edge. An enable that fell between
+        the last edge and this one has cleared the enable synchroniser at
+        once, even if it is back high. An enable that falls in the same time
+        step as an edge may come before or after it in Icarus, so both orders
+        are clocked and the one that the RTL took is kept."""
         dut = self.dut
         model = mm.Sequencer()
+        last_edge_ns = None
         while True:
             await RisingEdge(dut.clk)
             await ReadOnly()
+            now_ns = cocotb.utils.get_sim_time(unit="ns")
+            previous_edge_ns, last_edge_ns = last_edge_ns, now_ns
             if dut.rst_n.value != 1:
                 model = mm.Sequencer()
                 continue
-            now_ns = cocotb.utils.get_sim_time(unit="ns")
+            fall = self.enable_fall_ns
+            if fall is not None and previous_edge_ns is not None and previous_edge_ns < fall < now_ns:
+                model.enable_low()
             sampled = [level(dut.enable_meta), level(dut.reached_meta), level(dut.verify_meta),
                        level(dut.zap_meta), level(dut.width)]
             if None in sampled:
@@ -1022,4 +1027,231 @@ async def width_zero(dut):
     """Width code 0 counts as 10 cycles."""
     checks, bench = await calibrated_bench(dut, "width_zero")
     await bench.pulse(label="width 0", width=0, shape=False)
+    bench.finish()
+
+
+# ------------------------------------------------------------------------------
+# Mode repairs of the review of the modes as built (N1, N2, N3, N5)
+# ------------------------------------------------------------------------------
+
+GATED_OUTPUTS  = ("fire", "ready", "pump_en", "replica_en")
+ENABLE_LOW_NS  = 50
+OVERLOAD_A     = 300e-6
+REGULATE_S     = 10e-6
+OVERLOAD_LIMIT = 5e-6        # 40-cycle timeout, two cycles of clear, synchroniser and FAILED
+
+
+def edge_times(bench, name, rising, after_s):
+    return [time for time, rise in waveform.edges(bench.events, name) if rise == rising and time >= after_s]
+
+
+@cocotb.test()
+async def verify_from_enable(dut):
+    """N1: verify is raised with enable and held through the calibration. The
+    lock goes straight to the verify entry, so ready never rises at level 00
+    while verify is high, and rises first at the verify level."""
+    checks = Checks(dut, "verify_from_enable")
+    params = load_part("nominal")
+    bench = Bench(dut, mm.Macro(params), checks)
+    await bench.start()
+    await bench.edge_offset(30)
+    start = bench.now_s()
+    dut.verify.value = 1
+    dut.enable.value = 1
+    rise = await bench.wait_output("ready", 1, READY_LIMIT_S + VERIFY_TIME_S)
+    checks.expect(rise is not None and rise - start <= READY_LIMIT_S + VERIFY_TIME_S,
+                  f"ready within 20 us of enable ({None if rise is None else round((rise - start) * 1e6, 3)} us)")
+    while rise is not None and bench.levels["ready"] and bench.now_s() - rise < HOLD_S:
+        await Timer(STEP_NS, unit="ns")
+    at_7v = [round(time * 1e6, 3) for time, tap in bench.ready_levels if tap != mm.LEVEL_VERIFY]
+    checks.expect(at_7v == [], f"ready never rose at level 00 while verify was high (rises at {at_7v} us)")
+    checks.expect(bench.levels["ready"] == 1 and bench.levels["level"] == mm.LEVEL_VERIFY,
+                  "ready held at the verify level")
+    if rise is not None:
+        low = waveform.minimum(bench.trace, rise - 3e-6, rise)
+        checks.expect(low < DISCHARGED_V, f"vpgm discharged under 0.5 V before ready ({low:.3f} V)")
+        mean = waveform.average(bench.trace, rise, rise + HOLD_S)
+        checks.within(mean, VERIFY_LEVEL_V, "average vpgm at the verify level")
+        await bench.verify_leave()
+    checks.expect(bench.levels["cal_error"] == 0, "no cal_error")
+    bench.finish()
+
+
+async def enable_low_pulse(bench, checks, label):
+    """Drops enable for 50 ns and checks the gated outputs 5 ns after the fall
+    and 5 ns after the return. Returns the time of the return."""
+    dut = bench.dut
+    dut.enable.value = 0
+    await Timer(5, unit="ns")
+    for name in GATED_OUTPUTS:
+        checks.expect(level(getattr(dut, name)) == 0, f"{label}: {name} low 5 ns after enable falls")
+    await Timer(ENABLE_LOW_NS - 5, unit="ns")
+    dut.enable.value = 1
+    back = bench.now_s()
+    await Timer(5, unit="ns")
+    for name in GATED_OUTPUTS:
+        checks.expect(level(getattr(dut, name)) == 0, f"{label}: {name} still low 5 ns after enable returns")
+    return back
+
+
+@cocotb.test()
+async def enable_pulse(dut):
+    """N2: enable falls for 50 ns during fire, between two clock edges with
+    the clock running, then with the clock stopped. fire, ready, pump_en and
+    replica_en fall with the pin and do not come back with it; the pin's
+    return starts a new pass, whose pump_en rises at the third edge after it."""
+    checks, bench = await calibrated_bench(dut, "enable_pulse")
+
+    # Clock running: the pulse lies 20 to 70 ns after an edge
+    dut.zap.value = 1
+    fire = await bench.wait_output("fire", 1, 6e-6)
+    checks.expect(fire is not None, "running: fire rises")
+    await Timer(500, unit="ns")
+    await bench.edge_offset(20)
+    checks.expect(level(dut.fire) == 1 and level(dut.pump_en) == 1, "running: fire and pump_en high before the pulse")
+    fall = bench.now_s()
+    back = await enable_low_pulse(bench, checks, "running")
+    pump = await bench.wait_output("pump_en", 1, 1e-6)
+    delay = None if pump is None else pump - back
+    checks.expect(delay is not None and 2 * CLOCK_NS * 1e-9 <= delay <= 3 * CLOCK_NS * 1e-9,
+                  f"running: pump_en back only with the new pass, 200 to 300 ns after enable returns "
+                  f"({None if delay is None else round(delay * 1e9)} ns)")
+    ready = await bench.wait_output("ready", 1, READY_LIMIT_S)
+    checks.expect(ready is not None and ready - back <= READY_LIMIT_S and bench.levels["cal_error"] == 0,
+                  "running: the new pass calibrates")
+    checks.expect(bench.fire_pulses(fall) == [], "running: no fire after the pulse, zap still high")
+    dut.zap.value = 0
+    await Timer(1000, unit="ns")
+
+    # Clock stopped in its low phase 0.5 us into fire, the pulse 20 ns later
+    dut.zap.value = 1
+    fire = await bench.wait_output("fire", 1, 6e-6)
+    checks.expect(fire is not None, "stopped: fire rises")
+    await Timer(500, unit="ns")
+    await bench.edge_offset(60)
+    checks.expect(level(dut.fire) == 1 and level(dut.pump_en) == 1, "stopped: fire and pump_en high before the stop")
+    bench.clock.stop()
+    dut.clk.value = 0
+    await Timer(20, unit="ns")
+    fall = bench.now_s()
+    await enable_low_pulse(bench, checks, "stopped")
+    await Timer(10000, unit="ns")
+    checks.expect(all(level(getattr(dut, name)) == 0 for name in GATED_OUTPUTS),
+                  "stopped: fire, ready, pump_en and replica_en still low 10 us later")
+    checks.expect(bench.fire_pulses(fall) == [] and bench.load_a == 0.0, "stopped: no fire and no fuse current")
+
+    # The clock restarts on the bench's own phase: a new pass, with no fire
+    await Timer((-int(cocotb.utils.get_sim_time(unit="ns"))) % CLOCK_NS, unit="ns")
+    restart = bench.now_s()
+    bench.clock.start(start_high=True)
+    pump = await bench.wait_output("pump_en", 1, 1e-6)
+    delay = None if pump is None else pump - restart
+    checks.expect(delay is not None and 2 * CLOCK_NS * 1e-9 <= delay <= 3 * CLOCK_NS * 1e-9,
+                  f"stopped: pump_en back with the new pass at the third edge after the restart "
+                  f"({None if delay is None else round(delay * 1e9)} ns)")
+    ready = await bench.wait_output("ready", 1, READY_LIMIT_S)
+    checks.expect(ready is not None and bench.levels["cal_error"] == 0, "stopped: the new pass calibrates")
+    checks.expect(bench.fire_pulses(fall) == [], "stopped: no fire after the pulse, zap still high")
+    dut.zap.value = 0
+    bench.finish()
+
+
+@cocotb.test()
+async def zap_before_ready(dut):
+    """N3: zap rises 70 ns (within the last cycle) and 170 ns (within the
+    cycle before) ahead of ready and stays high: no pulse. A zap 30 ns after
+    ready gives one. Each pass repeats a reference pass, so ready comes at
+    the same time after enable."""
+    checks = Checks(dut, "zap_before_ready")
+    params = load_part("nominal")
+    bench = Bench(dut, mm.Macro(params), checks)
+    await bench.start()
+    reference = await bench.calibrate(offset_ns=30, label="reference")
+    check_lock(checks, params, reference)
+    await bench.disable()
+    if reference["ready_s"] is None:
+        bench.finish()
+        return
+    ready_ns = int(round(reference["ready_s"] * 1e9))
+
+    async def zap_at(delay_ns):
+        await Timer(delay_ns, unit="ns")
+        dut.zap.value = 1
+
+    for lead_ns in (70, 170, -30):
+        label = f"zap {lead_ns} ns before ready" if lead_ns > 0 else f"zap {-lead_ns} ns after ready"
+        bench.macro = mm.Macro(params)
+        now = int(cocotb.utils.get_sim_time(unit="ns"))
+        enable_ns = now + (-now) % CLOCK_NS + 30
+        zapper = cocotb.start_soon(zap_at(enable_ns - now + ready_ns - lead_ns))
+        run = await bench.calibrate(offset_ns=30, label=label)
+        await zapper
+        checks.expect(run["ready_s"] is not None and abs(run["ready_s"] - reference["ready_s"]) <= STEP_NS * 1e-9,
+                      f"{label}: ready at the reference time ({run['ready_s']}, {reference['ready_s']})")
+        pulses = bench.fire_pulses(run["enable_s"])
+        if lead_ns > 0:
+            checks.expect(pulses == [], f"{label}: no fire ({len(pulses)} pulses)")
+            checks.expect(bench.levels["ready"] == 1 and bench.levels["level"] == mm.LEVEL_REGULATE,
+                          f"{label}: ready held at 7.0 V")
+        else:
+            await bench.wait_output("ready", 1, 2 * PULSE_RETURN_S)
+            pulses = bench.fire_pulses(run["enable_s"])
+            checks.expect(len(pulses) == 1, f"{label}: one fire pulse ({len(pulses)})")
+        dut.zap.value = 0
+        await Timer(500, unit="ns")
+        checks.expect(bench.levels["cal_error"] == 0, f"{label}: no cal_error")
+        await bench.disable()
+    bench.finish()
+
+
+async def overload(bench, checks, label, attribute):
+    """Raises the platform's load to 300 uA and checks that ready falls with
+    cal_error and pump_en drops, within the timeout."""
+    step = bench.now_s()
+    setattr(bench, attribute, OVERLOAD_A)
+    fall = await bench.wait_output("ready", 0, 2 * OVERLOAD_LIMIT)
+    delay = None if fall is None else fall - step
+    checks.expect(delay is not None and delay <= OVERLOAD_LIMIT,
+                  f"{label}: ready falls within 5 us of the step "
+                  f"({None if delay is None else round(delay * 1e6, 3)} us)")
+    error, _ = bench.first_event("cal_error", 1, step)
+    checks.expect(error is not None and fall is not None and abs(error - fall) <= 2.5 * STEP_NS * 1e-9,
+                  f"{label}: cal_error rises as ready falls ({error}, {fall})")
+    await Timer(1000, unit="ns")
+    checks.expect(bench.levels["pump_en"] == 0 and bench.levels["replica_en"] == 0
+                  and bench.levels["fire"] == 0 and bench.levels["ready"] == 0
+                  and bench.levels["cal_error"] == 1, f"{label}: pump_en low, ready low, cal_error high")
+    if fall is not None:
+        trip = upper_trip(bench.macro.params, bench.levels["level"])
+        crossed = [time for time, value in bench.trace if step <= time <= fall and value >= trip]
+        last = crossed[-1] if crossed else step
+        bench.dut._log.info("%s: load step at %.3f us, last crossing %.3f us, ready falls %.3f us, "
+                            "vpgm %.3f V", label, step * 1e6, last * 1e6, fall * 1e6,
+                            waveform.value_at(bench.trace, fall))
+    setattr(bench, attribute, FUSE_LOAD_A if attribute == "fuse_load_a" else READ_LOAD_A)
+
+
+@cocotb.test()
+async def overload_after_ready(dut):
+    """N5: 10 us at the fuse's 100 uA with the latch re-armed after every
+    crossing and ready held, then the fuse load raised to 300 uA: ready
+    falls, cal_error rises and pump_en drops. The same at the verify level
+    after a new enable, from 20 to 300 uA."""
+    checks, bench = await calibrated_bench(dut, "overload_after_ready")
+    start = bench.now_s()
+    await Timer(int(REGULATE_S * 1e9), unit="ns")
+    rearms = len(edge_times(bench, "reached_clear", True, start))
+    checks.expect(rearms >= 10, f"latch re-armed in regulation ({rearms} clears in 10 us)")
+    checks.expect(edge_times(bench, "ready", False, start) == [] and bench.levels["cal_error"] == 0,
+                  "ready held and no cal_error over 10 us at the fuse load")
+    low = waveform.minimum(bench.trace, start, bench.now_s())
+    checks.expect(low >= VPGM_MIN_V, f"vpgm at least 6.8 V over 10 us at the fuse load ({low:.3f} V)")
+    await overload(bench, checks, "7.0 V", "fuse_load_a")
+
+    await bench.disable()
+    bench.macro = mm.Macro(bench.macro.params)
+    run = await bench.calibrate(offset_ns=30, label="second enable")
+    checks.expect(run["ready_s"] is not None and not run["cal_error"], "second enable calibrates")
+    if await bench.verify_enter(hold_s=1e-6) is not None:
+        await overload(bench, checks, "verify", "read_load_a")
     bench.finish()
