@@ -8,7 +8,9 @@ Mikap overload after ready
 * no verify, the fuse's 100 uA while ready is high at level 00 as in
 * benches/whole_circuit.inc, and from 12 us another 200 uA on the same
 * condition, so the fuse draws 300 uA while ready stays high. Ready comes
-* at about 10.8 us at tt. The run ends at 16 us. Run by
+* at about 10.8 us at tt. The run ends at 17 us, 5 us after the step,
+* because the 40-cycle timeout runs from the last clear before the collapse
+* (a first run that ended at 16 us stopped just short of it). Run by
 * runs/overload_after_ready.sh, which takes the corner header and the cells
 * of a regulation run that signoff wrote; the record is
 * runs/overload_after_ready.txt.
@@ -44,7 +46,7 @@ boverload vpgm 0 i = 200u * v(overload_on) * logic_high(v(ready))
 set num_threads=1
 save vpgm vlogic ready cal_error enable pump_en reached_clear reached fire level0 level1 code0 code1 code2 code3
 save v(xmikap.above) v(xmikap.over)
-tran 0.5n 16u 0 0.5n
+tran 0.5n 17u 0 0.5n
 
 * waveforms for the record, in the run folder
 wrdata overload_waves.txt v(vpgm) v(ready) v(cal_error) v(pump_en) v(reached_clear) v(reached) v(xmikap.above)
@@ -78,10 +80,10 @@ let ripple_mv = (vpgm_max_v - vpgm_min_v) * 1000
 
 * After the step
 meas tran vpgm_at_ready_fall_v find v(vpgm) at=$&t_ready_fall
-meas tran vpgm_end_v find v(vpgm) at=16u
-meas tran ready_end_v find v(ready) at=16u
-meas tran cal_error_end_v find v(cal_error) at=16u
-meas tran pump_en_end_v find v(pump_en) at=16u
+meas tran vpgm_end_v find v(vpgm) at=17u
+meas tran ready_end_v find v(ready) at=17u
+meas tran cal_error_end_v find v(cal_error) at=17u
+meas tran pump_en_end_v find v(pump_en) at=17u
 meas tran code0_v find v(code0) at=12u
 meas tran code1_v find v(code1) at=12u
 meas tran code2_v find v(code2) at=12u
