@@ -457,8 +457,11 @@ vlogic after ready                     0.8 nA      0.1 nA      1.9 nA
 vref after ready                       0.3 nA      0.2 nA      0.4 nA
 =====================================  ==========  ==========  ==========
 
-The vlogic and vref pins draw only leakage, because the level shifters and
-the reached latch are static and vref drives a gate. The breakdown of the vcc
+The vref pin draws only leakage, because vref drives a gate. The level
+shifters and the reached latch are static, but the latch is cleared after
+every crossing while ready is high (section 4.1), so after ready vlogic
+carries its switching charge: 0.178 uA at tt in the regulation run of the
+repaired logic, which the table above, from an earlier run, does not show. The breakdown of the vcc
 current at tt below is an estimate, from block benches of the run of
 d3b298e and the pump law, because the macro has one vcc pin.
 

@@ -333,6 +333,21 @@ checks with the model's, and no re-arm). With the fix ready falls 4.40 us
 after the step at 7.0 V and 4.50 us after it in verify, each at the edge
 where cal_error rises, with pump_en low after it.
 
+On the whole circuit at tt (runs/overload_after_ready.sp, record in
+runs/overload_after_ready.txt, extracted pump core, the logic in d_cosim)
+the latch was re-armed every 500 ns at 100 uA after ready at 10.82 us.
+With the load raised to 300 uA at 12 us, vpgm fell to 5.62 V by 12.5 us
+and 1.74 V by 16 us; the last clear rose at 12.123 us, and at 16.323 us
+ready fell and cal_error rose at one edge, and pump_en fell 0.2 ns later,
+4.32 us after the step. The regulation bench at tt with the same logic
+(`signoff sim signoff/mikap.toml regulation --corner tt`) gave vpgm_avg_v
+6.9786, ripple_mv 102.3, pulse 8.271, 6.775, 0.580 and 0.500, and verify
+5.039 V, 92.4 mV, 2.82 and 1.32 us, each within 0.1 mV or 1 ns of the run
+of 49db766 in the datasheet, so the re-arm leaves the loop and the modes
+as they were. The vlogic pin's current after ready rose from 0.0008 to
+0.178 uA, the charge of the latch's reached node, which now switches at
+every re-arm.
+
 VERIFY_EXIT and PULSE_RETURN repeated one body and are now one state,
 RETURN, in the RTL and in the model, which follows the RTL edge for edge.
 The Icarus sequence test needed no change of expectation: the
