@@ -72,12 +72,13 @@ ready                               output     vpgm is regulated at the requeste
 cal_error                           output     a wait for reached timed out or the precheck failed, and pump_en is low until enable falls
 ==================================  =========  ============================================================================================
 
-pump_en, replica_en, fire and ready fall with the enable pin through gates
-that need no clock edge. pump_en, fire and ready are also gated by the
-synchronised enable, so they stay low after a short enable low pulse until
-the sequencer has passed through IDLE (section 4.1). ready, fire and
-cal_error otherwise change after a rising edge of clk, so a trim platform on
-another clock must synchronise them.
+pump_en, replica_en, fire and ready are the registered values ANDed with
+the enable pin and with the synchronised enable, so all four fall with
+enable even when the clock has stopped, and an enable that falls and
+returns between two clock edges, or with the clock stopped, does not bring
+them back. They return only with the new pass that its rise starts
+(section 4.1). ready, fire and cal_error otherwise change after a rising
+edge of clk, so a trim platform on another clock must synchronise them.
 
 Every vlogic input of the macro enters a level shifter whose output
 switches at an input of 0.83 V at tt, 0.72 V at slow_cold (vlogic 1.62 V)
@@ -255,7 +256,12 @@ corners (row ready_time, section 5.1).
 
 With ready high at level 00, mikap_cal accepts two requests. Each keeps the
 locked code and moves only the divider tap, and every wait for reached has
-the 40-cycle timeout that raises cal_error and drops pump_en.
+the 40-cycle timeout that raises cal_error and drops pump_en. A verify that
+is already high when the lock ends goes straight to the verify entry, so
+ready rises first at the verify level. While ready is high, at 7.0 V or in
+verify, the reached latch is cleared after every crossing and must see the
+next one within 40 cycles: an overload or a shorted fuse that holds vpgm
+under the trip drops ready, raises cal_error and drops pump_en.
 
 - Verify. On a high verify, ready falls and pump_en is dropped for 10
   cycles, so the discharge switch empties vpgm, because vpgm must come down
@@ -272,20 +278,19 @@ the 40-cycle timeout that raises cal_error and drops pump_en.
   rises to 8.25 V. Level 11 is then selected, fire is high for width cycles
   while the fuse draws its current, and vpgm falls through 7.0 V to the
   6.75 V plateau, which the loop holds. When fire falls, level 00 is
-  selected and ready rises after a fresh crossing of 7.0 V. A zap rise
-  counts only when it reaches the sequencer while it regulates at 7.0 V
-  with ready high, so a zap that rises before ready, even up to two cycles
+  selected and ready rises after a fresh crossing of 7.0 V. A zap counts
+  only if the pin is low at the clock edge that raises ready, or later, and
+  then rises, so a zap that rises before ready, even up to two cycles
   before it, is ignored, and the platform must take zap low and raise it
   again. A zap during verify and a second zap while fire is high are
   ignored too.
 - Enable low. Enable low ends any mode at once. pump_en, replica_en, fire
   and ready fall with the pin within 5 ns, with the clock running or
-  stopped. pump_en, fire and ready are also gated by the synchronised
-  enable, which the pin clears at once and which rises again two edges
-  after enable returns, once the sequencer has passed through IDLE. An
-  enable low pulse shorter than a clock cycle, or one with the clock
-  stopped, therefore keeps them low, and the next pass is a new
-  calibration.
+  stopped. All four are also gated by the synchronised enable, which the
+  pin clears at once and which rises again two edges after enable returns,
+  once the sequencer has passed through IDLE. An enable low pulse shorter
+  than a clock cycle, or one with the clock stopped, therefore keeps them
+  low, and the next pass is a new calibration.
 
 The figure shows one calibration and both modes on the extracted whole
 circuit at tt (regulation bench, the fresh-clone ``.ci/run`` of revision
@@ -737,8 +742,12 @@ vlogic after ready                     0.8 nA      0.1 nA      1.9 nA
 vref after ready                       0.3 nA      0.2 nA      0.4 nA
 =====================================  ==========  ==========  ==========
 
-The vlogic and vref pins draw only leakage, because the level shifters and
-the reached latch are static and vref drives a gate.
+The vref pin draws only leakage, because vref drives a gate. The level
+shifters and the reached latch are static, but the latch is cleared after
+every crossing while ready is high (section 4.1), so after ready vlogic
+carries its switching charge, 0.178 uA at tt in a regulation run of the
+repaired logic, which the table above, from the run of 49db766, does not
+show.
 
 The breakdown of the vcc current at tt below comes from an earlier
 revision, before the five-tap divider, the level-10 overvoltage tap and the
