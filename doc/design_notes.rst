@@ -2135,3 +2135,111 @@ population and oscillator samples, which took 18 to 28 s and about 35 to
 60 s each in earlier runs, took up to 35 s and 122 s of wall time each
 here. At 21,000 to 26,000 s of CPU a 2-core machine would need 3 to 3.6
 hours, past CI's 120 minutes, so ci_time stands in signoff/pending.
+
+8.7 Whole-circuit decks at ngspice's reduced trtol
+--------------------------------------------------
+
+ngspice cuts the transient's truncation-error tolerance, trtol, from 7 to 1
+in any circuit that holds an XSPICE device, and says so in every
+whole-circuit log ("Reducing trtol to 1 for xspice 'A' devices"). The
+bridges and the d_cosim instance of mikap_cal made every whole-circuit deck
+such a circuit, so the analog macro ran with seven times the local
+truncation accuracy of the block benches, which have no XSPICE device. The
+first 6 us of the regulation deck at tt took 145 s, with 19,410 accepted
+and 4,221 rejected time points, 4.2 Newton iterations a point, and 64% of
+the time in device loading (ngspice's rusage). benches/whole_circuit.inc
+now sets `.option xtrtol=7`, ngspice's own override, so the whole circuit
+runs at the same trtol as every block bench. The bridges drive the analog
+side through their 0.3 ns edges and switch at half of vlogic, so no logic
+event depends on the tighter step.
+
+The table compares `signoff sim signoff/mikap.toml BENCH --corner C` before
+(f607892) and after, one run at a time while other work shared the machine.
+CPU is user and system time from `/usr/bin/time -v`. The regulation runs
+after include the end of section 8.9, which at tt stops within 1 ns of the
+old end.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 18 18 34
+
+   * - Run
+     - CPU before
+     - CPU after
+     - Figures that moved
+   * - regulation, tt
+     - 1,404 s
+     - 649 s
+     - ivcc_ma 0.9703 to 0.9756 mA, ripple 102.4 to 101.8 mV, pulse_peak 8.271 to 8.275 V; the rest within 2 mV and 3 ns
+   * - regulation, slow_cold
+     - 1,962 s (section 8.6)
+     - 753 s
+     - well_min_v -0.160 to -0.291 V (below), ripple 95.9 to 96.3 mV
+   * - regulation, fast_hot
+     - 1,520 s (section 8.6)
+     - 578 s
+     - pulse_peak 8.275 to 8.261 V, ripple 140.7 to 141.7 mV
+   * - divider_open, tt
+     - 458 s
+     - 205 s
+     - vpgm_peak 8.316 to 8.327 V, diode_max 4.25 to 4.39 V
+   * - disable, tt and tt at 3.3 V
+     - 229 s
+     - 153 s
+     - t_discharge 0.921 to 0.923 us, diode_max 3.88 to 3.92 V
+
+The locked code, ready_time and every mode time stayed the same at each
+corner. The supply current is an average of a current made of sub-ns spikes
+at the pump edges, so it follows the step at those edges, and it moved by
+0.5%.
+
+A maximum step of 2 ns with the same option was tried at tt and refused: it
+locked code 12 in place of 4, with 364 mV of ripple, so the maximum step of
+0.5 ns stays. A trtol of 3 was tried at slow_cold and took 1,087 s against
+730 s at 7 on the same deck (both with the logic of section 1.14).
+
+The one figure that moved by much is regulation_well_min at slow_cold. It
+is the dip of node b4 under ground when plate_b4 falls at 1.74 us, during
+the code-15 precharge, before the b3 to b4 diode has taken over, and its
+depth follows the time step through that 0.3 ns edge. Short runs of the same
+deck to 2.5 us gave these minima:
+
+=================  ========================  ========================
+trtol              largest step 0.5 ns       largest step 0.1 ns
+=================  ========================  ========================
+1 (before)         -0.160 V                  -0.162 V
+2                  -0.137 V
+3                  -0.127 V
+7 (now)            -0.291 V                  -0.112 V
+=================  ========================  ========================
+
+A largest step of 20 ps stopped at 1.22 us with "timestep too small" at
+both settings. The dip lasts about 0.2 ns, and the finer runs put it at
+-0.11 to -0.16 V, so -0.29 V overstates it. The row (at least -0.3 V) is
+still met, with 9 mV to spare on a figure of the step rather than of the
+circuit, so a change to the pump's drivers or start-up needs this row read
+again.
+
+8.8 Model rows apart from the chain
+-----------------------------------
+
+The model bench at tt took 256 s of CPU, of which 230 s went to its two
+chain decks (the oscillator, clock buffers and pump at one code for 6 us,
+side by side), and the planted replica fault reran the whole bench at
+every corner to fail model_vpgm_min. The rows on the model alone (its
+calibrated vpgm, noise, trim words, shaped word and replica margin) now
+read bench model_fit, which runs scripts/model_bench.py with --no-chain:
+the same characterisation decks, fit and records, without the chain. The
+bench model keeps model_agreement and model_chain_error. model_fit took
+38 s of CPU at tt, with every figure the same as the model bench's, and the
+replica fault now reruns 40 s a corner in place of about 250 s.
+
+8.9 Regulation run end
+----------------------
+
+The regulation run ended at a fixed 31.2 us, and at tt ready returned from
+verify 0.48 us before that, so an exit slower by half a microsecond at
+another corner would have failed its measure. The run now stops 0.5 us after
+ready returns from verify, found by ngspice breakpoints on verify's fall and
+on ready, and at 34 us at the latest. At tt it stops at 31.21 us, as
+before.
