@@ -2240,6 +2240,6 @@ replica fault now reruns 40 s a corner in place of about 250 s.
 The regulation run ended at a fixed 31.2 us, and at tt ready returned from
 verify 0.48 us before that, so an exit slower by half a microsecond at
 another corner would have failed its measure. The run now stops 0.5 us after
-ready returns from verify, found by ngspice breakpoints on verify's fall and
-on ready, and at 34 us at the latest. At tt it stops at 31.21 us, as
-before.
+ready returns from verify, at 34 us at the latest. ngspice stops at 29.4 us,
+as verify falls, then where ready falls and where it rises again, and
+resumes each time. At tt it ends at 31.21 us, as before.
