@@ -2,6 +2,7 @@
 # block_bench.py : sample deck of the matched blocks
 # ==============================================================================
 
+import math
 import os
 import re
 import subprocess
@@ -297,6 +298,35 @@ echo "regulator deck: done"
 """
 
 
+def oscillator_environment(order):
+    """Sources, instances and wire loads of the decks that run the ring: the
+    regulator idle, the oscillator running and the clock gate held shut."""
+    return f"""* ------------------------------------------------------------------------------
+* Regulator idle, oscillator running, clock gate held shut
+* ------------------------------------------------------------------------------
+
+ren_reg     en_reg    0  1k
+venb_reg    enb_reg_source  0  {{vdd}}
+renb_reg    enb_reg_source  enb_reg  1k
+rvpgm       vpgm      0  10k
+vgate       gate_source  0  {{vdd}}
+rgate       gate_source  gate_above  500
+rgate_over  gate_over    0  500
+{TAP_SELECT}
+{instance_block(order)}
+
+* ------------------------------------------------------------------------------
+* Wire loads of the macro
+* ------------------------------------------------------------------------------
+
+cw_en       en        0  20f
+cw_enb      enb       0  20f
+cw_osc      osc       0  5f
+cw_clk_a    clk_a     0  10f
+cw_clk_b    clk_b     0  10f
+"""
+
+
 def oscillator_deck(header, netlist, vlogic, root=ROOT, codes=CODES, steps=STEPS_PER_WINDOW):
     order = deck_instances("oscillator", root)
     runs = [f"set period_guess = {FIRST_PERIOD_S:.6g}"]
@@ -345,30 +375,7 @@ end
 destroy all""")
 
     return deck_head("Mikap population oscillator deck", header, netlist, root) + f"""
-* ------------------------------------------------------------------------------
-* Regulator idle, oscillator running, clock gate held shut
-* ------------------------------------------------------------------------------
-
-ren_reg     en_reg    0  1k
-venb_reg    enb_reg_source  0  {{vdd}}
-renb_reg    enb_reg_source  enb_reg  1k
-rvpgm       vpgm      0  10k
-vgate       gate_source  0  {{vdd}}
-rgate       gate_source  gate_above  500
-rgate_over  gate_over    0  500
-{TAP_SELECT}
-{instance_block(order)}
-
-* ------------------------------------------------------------------------------
-* Wire loads of the macro
-* ------------------------------------------------------------------------------
-
-cw_en       en        0  20f
-cw_enb      enb       0  20f
-cw_osc      osc       0  5f
-cw_clk_a    clk_a     0  10f
-cw_clk_b    clk_b     0  10f
-
+{oscillator_environment(order)}
 * Every code run starts from its own operating point, with the bias settled
 * and the ring kicked off its balance by this initial condition.
 .ic v(xoscillator.xring.ring1)=0
@@ -385,10 +392,216 @@ echo "oscillator deck: done"
 """
 
 
+# ------------------------------------------------------------------------------
+# Oscillator estimate deck
+# ------------------------------------------------------------------------------
+# The population times the ring at five codes only, and reads the current of
+# the bias string at every code from that code's operating point. Each other
+# code's frequency is interpolated between the timed codes around it, in
+# ln f against ln I of the string current (estimated_frequencies below; design
+# notes, section 3.7). A timed code starts from its own operating point with the
+# ring held in one state of its running cycle (RING_KICK), so its first full
+# period, from the first to the second rising edge of osc, is already
+# settled. The window holds two periods of the guess, which is the last timed
+# period slowed by 14% a code, and the largest step is a hundredth of it.
+
+TIMED_CODES          = (0, 3, 7, 11, 15)
+TIMED_FIRST_PERIOD_S = 1 / 75e6
+TIMED_WINDOW         = 2.0
+TIMED_STEPS          = 100
+STRING_CURRENT       = "@m.xoscillator.xbias.xmenable.msky130_fd_pr__pfet_g5v0d10v5[id]"
+
+# Four ring nodes at the rails and ring2 halfway through the fall that ring1
+# drives: the first rising edge of osc, which follows ring4, comes 0.7 to 0.8
+# periods in, and the period after it reads within 0.05% of the settled one.
+RING_KICK = """.ic v(xoscillator.xring.ring1)={vdd}
+.ic v(xoscillator.xring.ring2)={vdd/2}
+.ic v(xoscillator.xring.ring3)=0
+.ic v(xoscillator.xring.ring4)={vdd}
+.ic v(xoscillator.xring.ring5)=0"""
+
+
+def timed_run(code, guess, steps=TIMED_STEPS, window_periods=TIMED_WINDOW):
+    """Control lines that time the first full period of one code from its
+    operating point, the code's pins already set. guess is an expression for
+    the expected period; a window with fewer than two rising edges runs once
+    more, twice as long, before the code reads -1."""
+    return f"""let guess_v = {guess}
+let window_v = {window_periods} * guess_v
+let tmax_v = guess_v / {steps}
+set window = "$&window_v"
+set tmax = "$&tmax_v"
+set found = 0
+foreach attempt 1 2
+  if $found eq 0
+    tran $tmax $window 0 $tmax
+    let vhalf = v(vcc)[0]/2
+    let t_first = -1
+    let t_second = -1
+    meas tran t_first when v(osc)=vhalf rise=1
+    meas tran t_second when v(osc)=vhalf rise=2
+    if (t_first gt 0) & (t_second gt t_first)
+      let f_value = 1/(t_second - t_first)
+      let period = t_second - t_first
+      let ref_v = v(xoscillator.ref)[0]
+      let string_all = {STRING_CURRENT}
+      let string_a = abs(string_all[0])
+      set period_guess = "$&period"
+      set found = 1
+      echo "ref_code{code}_v = $&ref_v"
+      echo "string_code{code}_a = $&string_a"
+      echo "frequency_code{code}_hz = $&f_value"
+    else
+      let window_v = 2 * $window
+      set window = "$&window_v"
+    end
+  end
+end
+if $found eq 0
+  echo "frequency_code{code}_hz = -1"
+end
+destroy all"""
+
+
+def oscillator_estimate_deck(header, netlist, vlogic, root=ROOT, timed=TIMED_CODES):
+    order = deck_instances("oscillator", root)
+    runs = [f"set period_guess = {TIMED_FIRST_PERIOD_S:.6g}"]
+    previous = 15
+    for code in reversed(CODES):
+        levels = code_levels(code, vlogic)
+        alters = "\n".join(f"alter vcode{bit} dc = {levels[bit]:.6g}" for bit in range(4))
+        if code in timed:
+            stretch = PERIOD_STEP ** (previous - code)
+            previous = code
+            runs.append(f"""
+* code {code}, timed
+{alters}
+{timed_run(code, f"{stretch:.6g} * $period_guess")}""")
+        else:
+            runs.append(f"""
+* code {code}, operating point only
+{alters}
+tran 1p 1p 0 1p
+let ref_v = v(xoscillator.ref)[0]
+let string_all = {STRING_CURRENT}
+let string_a = abs(string_all[0])
+echo "ref_code{code}_v = $&ref_v"
+echo "string_code{code}_a = $&string_a"
+destroy all""")
+
+    return deck_head("Mikap population oscillator estimate deck", header, netlist, root) + f"""
+{oscillator_environment(order)}
+* Every run starts from its own operating point, with the bias settled and
+* the ring held in one state of its running cycle.
+{RING_KICK}
+
+* Each run would print its operating point.
+.option noinit
+
+.control
+set num_threads=1
+save osc vcc xoscillator.ref {STRING_CURRENT}
+alter vpump_en dc = {vlogic:.6g}
+{"".join(runs)}
+echo "oscillator estimate deck: done"
+.endc
+
+.end
+"""
+
+
+def estimated_frequencies(timed, currents):
+    """Frequency of every code from the timed ones (code: Hz) and the string
+    current of every code. A timed code keeps its own. Each other code lies
+    on the parabola in (ln I, ln f) through the timed code below it, the
+    timed code above it and the next timed code on one side, averaged in
+    ln f over the two sides where both have one."""
+    codes = sorted(timed)
+    if (len(currents) != len(CODES) or len(codes) < 3
+            or codes[0] != CODES[0] or codes[-1] != CODES[-1]):
+        raise ValueError("the estimate needs a current at every code and at least three "
+                         "timed codes, codes 0 and 15 among them")
+    for value in list(timed.values()) + list(currents):
+        if not (value is not None and math.isfinite(value) and value > 0):
+            raise ValueError(f"an oscillator figure is not a positive number: {value}")
+    if any(later <= earlier for earlier, later in zip(currents, currents[1:])):
+        raise ValueError("the string current does not rise with the code: " + str(currents))
+
+    def parabola(points, code):
+        x = math.log(currents[code])
+        total = 0.0
+        for j in points:
+            term = math.log(timed[j])
+            for k in points:
+                if k != j:
+                    term *= (x - math.log(currents[k])) / (math.log(currents[j])
+                                                           - math.log(currents[k]))
+            total += term
+        return total
+
+    frequencies = []
+    for code in CODES:
+        if code in timed:
+            frequencies.append(timed[code])
+            continue
+        low = max(index for index, c in enumerate(codes) if c < code)
+        sides = [codes[index:index + 3] for index in (low - 1, low)
+                 if index >= 0 and index + 3 <= len(codes)]
+        frequencies.append(math.exp(sum(parabola(points, code) for points in sides)
+                                    / len(sides)))
+    return frequencies
+
+
+# ------------------------------------------------------------------------------
+# First-pass deck of the worst-sample screening
+# ------------------------------------------------------------------------------
+# The operating point deck's first operating point (divider and replica),
+# then the ring timed at one code in the same circuit, which saves a deck.
+
+FIRST_PASS_CODE          = 7
+FIRST_PASS_PERIOD_S      = 1 / 33e6
+FIRST_PASS_STEPS         = 34
+
+
 def operating_point_deck(header, netlist, vlogic, root=ROOT, supply_ohm=0.5):
     order = deck_instances("operating_point", root)
     return deck_head("Mikap population operating point deck", header, netlist, root,
-                     supply_ohm) + f"""
+                     supply_ohm) + operating_point_body(order, vlogic) + f"""{chr(10).join(f"alter vcode{bit} dc = {vlogic:.6g}" for bit in range(4))}
+op
+let ref_v = v(xoscillator.ref)
+echo "ref_code15_v = $&ref_v"
+print v(xoscillator.ref)
+echo "operating point deck: done"
+.endc
+
+.end
+"""
+
+
+def first_pass_deck(header, netlist, vlogic, root=ROOT, supply_ohm=0.5):
+    """The operating point deck's first operating point, then the ring timed
+    at FIRST_PASS_CODE in the same circuit, with the replica still on."""
+    order = deck_instances("operating_point", root)
+    levels = code_levels(FIRST_PASS_CODE, vlogic)
+    alters = "\n".join(f"alter vcode{bit} dc = {levels[bit]:.6g}" for bit in range(4))
+    timing = timed_run(FIRST_PASS_CODE, f"{FIRST_PASS_PERIOD_S:.6g}", steps=FIRST_PASS_STEPS)
+    return (deck_head("Mikap population first pass deck", header, netlist, root, supply_ohm)
+            .replace(".option rshunt=1e12", f".option rshunt=1e12\n\n{RING_KICK}\n.option noinit")
+            + operating_point_body(order, vlogic) + f"""save osc vcc xoscillator.ref {STRING_CURRENT}
+{alters}
+{timing}
+echo "first pass deck: done"
+.endc
+
+.end
+""")
+
+
+def operating_point_body(order, vlogic):
+    """Every block, the replica on at 7.0 V, and the control lines up to the
+    operating point that reads the divider and the replica; pump_en is set
+    high after it."""
+    return f"""
 * ------------------------------------------------------------------------------
 * Every block, the replica on at 7.0 V and the pump idle
 * ------------------------------------------------------------------------------
@@ -429,15 +642,6 @@ echo "replica_gateb_v = $&replica_gateb_v"
 echo "replica_current_a = $&replica_a"
 echo "fb_at_7v_v = $&fb_v"
 alter vpump_en dc = {vlogic:.6g}
-{chr(10).join(f"alter vcode{bit} dc = {vlogic:.6g}" for bit in range(4))}
-op
-let ref_v = v(xoscillator.ref)
-echo "ref_code15_v = $&ref_v"
-print v(xoscillator.ref)
-echo "operating point deck: done"
-.endc
-
-.end
 """
 
 
@@ -498,7 +702,11 @@ print v(xmikap.xoscillator.ref)
 
 
 DECKS = {"regulator": regulator_deck, "oscillator": oscillator_deck,
-         "operating_point": operating_point_deck}
+         "operating_point": operating_point_deck,
+         "oscillator_estimate": oscillator_estimate_deck, "first_pass": first_pass_deck}
+
+# The decks that run when no kinds are named, as the model bench runs them.
+DEFAULT_KINDS = ("regulator", "oscillator", "operating_point")
 
 
 # ------------------------------------------------------------------------------
@@ -517,12 +725,29 @@ DECK_SCALARS = {
                         "divider_current_a"],
     "oscillator":      [],
     "operating_point": ["replica_current_a", "divider_ratio"],
+    "oscillator_estimate": [],
+    "first_pass":      ["replica_current_a", "divider_ratio"],
 }
 
 
-def parse_printout(text, kinds=None, codes=CODES):
-    """Figures of the sample decks of kinds, with the frequencies of codes.
-    Raises on a missing or garbled figure."""
+def timed_codes(kinds, codes=CODES, timed=TIMED_CODES):
+    """Codes whose ring the decks of kinds time in transient."""
+    if "oscillator" in kinds and "oscillator_estimate" in kinds:
+        raise ValueError("the oscillator and oscillator estimate decks do not run together")
+    found = set()
+    if "oscillator" in kinds:
+        found |= set(codes)
+    if "oscillator_estimate" in kinds:
+        found |= set(timed)
+    if "first_pass" in kinds:
+        found.add(FIRST_PASS_CODE)
+    return sorted(found)
+
+
+def parse_printout(text, kinds=None, codes=CODES, timed=TIMED_CODES):
+    """Figures of the sample decks of kinds, with the frequencies of codes
+    (oscillator deck) or of timed (oscillator estimate deck), the estimate
+    deck's other codes interpolated. Raises on a missing or garbled figure."""
     values = {}
     for line in text.splitlines():
         line = line.strip()
@@ -533,9 +758,8 @@ def parse_printout(text, kinds=None, codes=CODES):
             raise ValueError(f"garbled figure: {line}")
     if "sample deck: a trip or latency event was not found" in text:
         raise ValueError("a trip or latency event was not found")
-    kinds = list(DECKS) if kinds is None else list(kinds)
-    if "oscillator" not in kinds:
-        codes = []
+    kinds = list(DEFAULT_KINDS) if kinds is None else list(kinds)
+    codes = timed_codes(kinds, codes, timed)
     for kind in kinds:
         if f"{kind.replace('_', ' ')} deck: done" not in text:
             raise ValueError(f"the {kind} deck did not reach its end")
@@ -544,6 +768,9 @@ def parse_printout(text, kinds=None, codes=CODES):
     missing = [name for name in scalars if name not in values]
     missing += [f"frequency_code{code}_hz" for code in codes
                 if f"frequency_code{code}_hz" not in values]
+    if "oscillator_estimate" in kinds:
+        missing += [f"string_code{code}_a" for code in CODES
+                    if f"string_code{code}_a" not in values]
     if missing:
         raise ValueError(f"figures missing: {', '.join(missing)}")
 
@@ -556,6 +783,12 @@ def parse_printout(text, kinds=None, codes=CODES):
     if measured and min(measured) <= 0:
         raise ValueError("an oscillator code did not run: " +
                          str(figures["frequency_hz"]))
+    if "oscillator_estimate" in kinds:
+        figures["string_current_a"] = [values[f"string_code{code}_a"] for code in CODES]
+        figures["frequency_hz"] = estimated_frequencies(
+            {code: figures["frequency_hz"][code] for code in codes},
+            figures["string_current_a"])
+    figures["timed_codes"] = codes
     if "regulator" in kinds and not figures["trip_upper_v"] > figures["trip_lower_v"] > 0:
         raise ValueError("trip points out of order")
     for name in ["latency_rise_s", "latency_fall_s", "divider_current_a",
@@ -607,9 +840,10 @@ def write_spiceinit(folder):
 
 
 def characterise(folder, header=None, netlist=None, root=ROOT, kinds=None, codes=CODES,
-                 tag="", steps=STEPS_PER_WINDOW):
-    """Runs the sample decks of kinds (all by default) in folder, the
-    oscillator at codes with steps a window, and returns their figures."""
+                 tag="", steps=STEPS_PER_WINDOW, timed=TIMED_CODES):
+    """Runs the sample decks of kinds (DEFAULT_KINDS unless named) in folder,
+    the oscillator at codes with steps a window or the oscillator estimate
+    timed at timed, and returns their figures."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     header = header or os.environ.get("SIGNOFF_HEADER")
@@ -621,12 +855,14 @@ def characterise(folder, header=None, netlist=None, root=ROOT, kinds=None, codes
 
     printouts = []
     timing = {}
-    kinds = list(DECKS) if kinds is None else list(kinds)
+    kinds = list(DEFAULT_KINDS) if kinds is None else list(kinds)
     for kind in kinds:
         writer = DECKS[kind]
         deck = folder / f"{kind}{tag}.sp"
         if kind == "oscillator":
             deck.write_text(writer(header, netlist, vlogic, root, codes, steps))
+        elif kind == "oscillator_estimate":
+            deck.write_text(writer(header, netlist, vlogic, root, timed))
         else:
             deck.write_text(writer(header, netlist, vlogic, root))
         start = time.monotonic()
@@ -635,7 +871,7 @@ def characterise(folder, header=None, netlist=None, root=ROOT, kinds=None, codes
         timing[f"{kind}_wall_s"] = time.monotonic() - start
         printouts.append(text)
 
-    figures = parse_printout("\n".join(printouts), kinds, codes)
+    figures = parse_printout("\n".join(printouts), kinds, codes, timed)
     figures.update(timing)
     figures["cpu_s"] = sum(value for name, value in timing.items() if name.endswith("cpu_s"))
     return figures

@@ -47,56 +47,11 @@ def netlist_with_buffer(folder, netlist):
 # One sample
 # ------------------------------------------------------------------------------
 
-class MissingFrequency(LookupError):
-    def __init__(self, code):
-        super().__init__(f"code {code} is not measured")
-        self.code = code
-
-
-class MeasuredFrequencies(list):
-    """Frequencies by code, None where the oscillator deck has not run yet."""
-
-    def __getitem__(self, code):
-        value = super().__getitem__(code)
-        if value is None:
-            raise MissingFrequency(code)
-        return value
-
-
-# The calibration starts at code 0 (precheck) and 15 (precharge), and its
-# first two trials test 7 and then 3 or 11. A later trial at code c is
-# followed by c - 1 or c + 1, which the same deck measures.
-FIRST_CODES = (0, 3, 7, 11, 15)
-
-
-def next_codes(code, measured):
-    return sorted({value for value in (code - 1, code, code + 1)
-                   if 0 <= value <= 15 and list.__getitem__(measured, value) is None})
-
-
-def calibrate_measuring(folder, header, netlist, params, blocks):
-    """The model's calibration, with each oscillator code measured on
-    transistors when the sequence first needs it."""
-    frequencies = MeasuredFrequencies(blocks["frequency_hz"])
-    params.frequency_hz = frequencies
-    cpu = 0.0
-    batch = 0
-    while True:
-        try:
-            return mikap_model.calibrate(params, load_a=FUSE_LOAD_A,
-                                         find_lowest_holding=False), cpu
-        except MissingFrequency as missing:
-            codes = next_codes(missing.code, frequencies)
-            batch += 1
-            if batch > 4 or not codes:
-                raise RuntimeError(f"the calibration still lacks code {missing.code}")
-            more = block_bench.characterise(folder, header, netlist, ROOT, kinds=["oscillator"],
-                                            codes=codes, tag=f"_batch{batch}")
-            cpu += more["cpu_s"]
-            for code in codes:
-                frequencies[code] = more["frequency_hz"][code]
-                blocks["frequency_hz"][code] = more["frequency_hz"][code]
-                blocks["ref_v"][code] = more["ref_v"][code]
+# The oscillator is timed in transient at block_bench.TIMED_CODES (0, 3, 7, 11
+# and 15: the precheck, the precharge and the first two trials), and every
+# other code is estimated from the bias string's current at its operating
+# point (design notes, section 3.7).
+SAMPLE_KINDS = ["regulator", "oscillator_estimate", "operating_point"]
 
 
 def with_oscillator(known, oscillator):
@@ -105,6 +60,7 @@ def with_oscillator(known, oscillator):
     it does when the three decks run together."""
     blocks = dict(known)
     blocks["frequency_hz"] = list(oscillator["frequency_hz"])
+    blocks["timed_codes"] = list(oscillator["timed_codes"])
     blocks["ref_v"] = [known["ref_v"][code] if known["ref_v"][code] is not None else value
                        for code, value in enumerate(oscillator["ref_v"])]
     blocks["cpu_s"] = known["cpu_s"] + oscillator["cpu_s"]
@@ -112,10 +68,10 @@ def with_oscillator(known, oscillator):
 
 
 def screen_sample(folder, header, netlist, vcc, known=None):
-    """Block decks and pump characterisation, then the calibration, with the
-    oscillator measured only at the codes that the calibration visits. With
-    known (the figures of this sample's regulator and operating point decks),
-    only the oscillator deck runs."""
+    """Block decks and pump characterisation, then the calibration. With
+    known (the figures of this sample's regulator and operating point decks,
+    or of the screening's first pass), only the oscillator estimate deck
+    runs."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     started = time.monotonic()
@@ -124,21 +80,18 @@ def screen_sample(folder, header, netlist, vcc, known=None):
     netlist_buffer = netlist_with_buffer(folder, netlist)
     if known is None:
         blocks = block_bench.characterise(folder / "blocks", header, netlist_buffer, ROOT,
-                                          codes=FIRST_CODES)
+                                          kinds=SAMPLE_KINDS)
     else:
         oscillator = block_bench.characterise(folder / "blocks", header, netlist_buffer, ROOT,
-                                              kinds=["oscillator"], codes=FIRST_CODES)
+                                              kinds=["oscillator_estimate"])
         blocks = with_oscillator(known, oscillator)
     pump = pump_bench.characterise(str(folder / "pump"), header, netlist, str(ROOT), vcc)
 
     # The calibration takes no noise figure, and the noise deck's own draws
     # would not match this sample's trips, so no noise run is made.
-    placeholder = dict(blocks, frequency_hz=[value or 1.0 for value in blocks["frequency_hz"]])
-    params = mikap_model.Parameters.from_figures(vcc, pump, placeholder, None)
-    result, more_cpu = calibrate_measuring(folder / "blocks", header, netlist_buffer,
-                                           params, blocks)
-    blocks["cpu_s"] += more_cpu
-    blocks["codes_measured"] = sum(value is not None for value in blocks["frequency_hz"])
+    params = mikap_model.Parameters.from_figures(vcc, pump, blocks, None)
+    result = mikap_model.calibrate(params, load_a=FUSE_LOAD_A, find_lowest_holding=False)
+    blocks["codes_measured"] = len(blocks["timed_codes"])
 
     cpu_after = os.times()
     cpu = sum(getattr(cpu_after, name) - getattr(cpu_before, name)

@@ -30,10 +30,11 @@ REGULATION_S = 2e-6
 ENABLE_S = 1e-6
 
 # The first pass times the oscillator at one code in the middle of the codes
-# that slow_cold parts lock (4 to 9), with a third of the population's steps,
-# and scales the nominal frequencies of every code by its ratio.
-FIRST_PASS_CODE = 7
-FIRST_PASS_STEPS = 100
+# that slow_cold parts lock (4 to 9), in its operating point deck
+# (block_bench.first_pass_deck), and scales the nominal frequencies of every
+# code by its ratio.
+FIRST_PASS_CODE = block_bench.FIRST_PASS_CODE
+FIRST_PASS_KINDS = ["regulator", "first_pass"]
 
 # The seed check holds vpgm at 7.0 V through 1 mOhm, because the discharge
 # switch is on while pump_en is low, and the operating point deck holds the
@@ -82,19 +83,18 @@ def screen(arguments):
 
 
 def first_pass_sample(arguments):
-    """First pass: the sample's regulator and operating point decks, which
-    the second pass keeps, and its oscillator at one code."""
+    """First pass: the sample's regulator deck and the operating point deck's
+    first operating point, which the second pass keeps, and its oscillator at
+    one code."""
     folder, header, netlist, seed = arguments
     work = Path(folder) / f"seed{seed}"
     work.mkdir(parents=True, exist_ok=True)
     header_seed = seeded_header(work, header, seed)
     known = block_bench.characterise(work / "blocks", header_seed, netlist, ROOT,
-                                     kinds=["regulator", "operating_point"])
-    oscillator = block_bench.characterise(work / "first", header_seed, netlist, ROOT,
-                                          kinds=["oscillator"], codes=[FIRST_PASS_CODE],
-                                          steps=FIRST_PASS_STEPS)
-    known["first_pass_hz"] = oscillator["frequency_hz"][FIRST_PASS_CODE]
-    known["cpu_s"] += oscillator["cpu_s"]
+                                     kinds=FIRST_PASS_KINDS)
+    known["first_pass_hz"] = known["frequency_hz"][FIRST_PASS_CODE]
+    # The second pass takes the ring's figures from its own oscillator deck.
+    known["ref_v"] = [None] * len(known["ref_v"])
     return seed, known
 
 
@@ -292,10 +292,10 @@ def main():
     nominal_folder.mkdir(parents=True, exist_ok=True)
     netlist_buffer = population.netlist_with_buffer(nominal_folder, netlist)
     nominal_blocks = block_bench.characterise(nominal_folder / "blocks", header,
-                                              netlist_buffer, ROOT)
+                                              netlist_buffer, ROOT,
+                                              kinds=population.SAMPLE_KINDS)
     nominal_first = block_bench.characterise(nominal_folder / "first", header, netlist_buffer,
-                                             ROOT, kinds=["oscillator"], codes=[FIRST_PASS_CODE],
-                                             steps=FIRST_PASS_STEPS)
+                                             ROOT, kinds=["first_pass"])
     nominal_first_hz = nominal_first["frequency_hz"][FIRST_PASS_CODE]
     nominal_pump = pump_bench.characterise(str(nominal_folder / "pump"), header, netlist,
                                            str(ROOT), vcc)

@@ -2,6 +2,7 @@
 # test_block_bench.py : sample deck printout, instance order, worst pick
 # ==============================================================================
 
+import math
 import os
 import shutil
 import sys
@@ -112,6 +113,141 @@ class Printout(unittest.TestCase):
         text = printout() + "\nsample deck: a trip or latency event was not found"
         with self.assertRaises(ValueError):
             block_bench.parse_printout(text)
+
+
+# ------------------------------------------------------------------------------
+# Oscillator estimate
+# ------------------------------------------------------------------------------
+# String currents that rise by 12% a code, and a ring whose frequency goes as
+# the current to the power 1.1 from 13 MHz at code 0.
+
+CURRENTS = [1.3e-6 * 1.12 ** code for code in range(16)]
+POWER_LAW = [13e6 * (current / CURRENTS[0]) ** 1.1 for current in CURRENTS]
+
+
+def estimate_printout(skip=None, replace=None, timed=block_bench.TIMED_CODES):
+    lines = ["Circuit: Mikap population oscillator estimate deck"]
+    for code in reversed(range(16)):
+        lines.append(f"ref_code{code}_v = {0.96 + 0.01 * code:.6g}")
+        lines.append(f"string_code{code}_a = {CURRENTS[code]:.6g}")
+        if code in timed:
+            lines.append(f"frequency_code{code}_hz = {POWER_LAW[code]:.6g}")
+    lines.append("oscillator estimate deck: done")
+    if skip:
+        lines = [line for line in lines if not line.startswith(skip + " ")]
+    if replace:
+        lines = [replace[1] if line.startswith(replace[0] + " ") else line for line in lines]
+    return "\n".join(lines)
+
+
+class OscillatorEstimate(unittest.TestCase):
+
+    def test_power_law_between_timed_codes(self):
+        timed = {code: POWER_LAW[code] for code in (0, 3, 7, 11, 15)}
+        estimate = block_bench.estimated_frequencies(timed, CURRENTS)
+        for code in range(16):
+            self.assertAlmostEqual(estimate[code] / POWER_LAW[code], 1.0, delta=1e-9)
+
+    def test_curved_law_between_timed_codes(self):
+        # ln f a parabola in ln I: both sides' parabolas are that parabola
+        def law(current):
+            x = math.log(current / CURRENTS[0])
+            return 13e6 * math.exp(1.1 * x - 0.04 * x * x)
+        timed = {code: law(CURRENTS[code]) for code in (0, 3, 7, 11, 15)}
+        estimate = block_bench.estimated_frequencies(timed, CURRENTS)
+        for code in range(16):
+            self.assertAlmostEqual(estimate[code] / law(CURRENTS[code]), 1.0, delta=1e-9)
+        self.assertLess(law(CURRENTS[13]) / POWER_LAW[13], 0.95)
+
+    def test_sides_averaged(self):
+        # code 7 timed 10% fast moves code 9 by the mean of the two parabolas
+        # through (3, 7, 11) and (7, 11, 15) at code 9, by hand
+        timed = {code: POWER_LAW[code] for code in (0, 3, 7, 11, 15)}
+        timed[7] *= 1.1
+        estimate = block_bench.estimated_frequencies(timed, CURRENTS)
+        x = [math.log(CURRENTS[code]) for code in (3, 7, 9, 11, 15)]
+        left = (x[2] - x[0]) * (x[2] - x[3]) / ((x[1] - x[0]) * (x[1] - x[3]))
+        right = (x[2] - x[3]) * (x[2] - x[4]) / ((x[1] - x[3]) * (x[1] - x[4]))
+        expected = POWER_LAW[9] * 1.1 ** ((left + right) / 2)
+        self.assertAlmostEqual(estimate[9] / expected, 1.0, delta=1e-9)
+        self.assertEqual(estimate[7], timed[7])
+        # code 14 has only the parabola through (7, 11, 15)
+        x14 = math.log(CURRENTS[14])
+        top = (x14 - x[3]) * (x14 - x[4]) / ((x[1] - x[3]) * (x[1] - x[4]))
+        self.assertAlmostEqual(estimate[14] / (POWER_LAW[14] * 1.1 ** top), 1.0, delta=1e-9)
+
+    def test_bad_input_raises(self):
+        timed = {code: POWER_LAW[code] for code in (0, 3, 7, 11, 15)}
+        falling = list(CURRENTS)
+        falling[5], falling[6] = falling[6], falling[5]
+        cases = [
+            ({code: value for code, value in timed.items() if code != 15}, CURRENTS),
+            (timed, CURRENTS[:15]),
+            (timed, falling),
+            ({**timed, 7: -1.0}, CURRENTS),
+            (timed, CURRENTS[:4] + [None] + CURRENTS[5:]),
+        ]
+        for index, (timed_case, currents) in enumerate(cases):
+            with self.subTest(case=index):
+                with self.assertRaises(ValueError):
+                    block_bench.estimated_frequencies(timed_case, currents)
+
+    def test_printout_gives_every_code(self):
+        figures = block_bench.parse_printout(estimate_printout(), kinds=["oscillator_estimate"])
+        self.assertEqual(figures["timed_codes"], [0, 3, 7, 11, 15])
+        self.assertEqual(figures["string_current_a"][4], float(f"{CURRENTS[4]:.6g}"))
+        for code in range(16):
+            self.assertAlmostEqual(figures["frequency_hz"][code] / POWER_LAW[code], 1.0,
+                                   delta=1e-5)
+
+    def test_missing_or_garbled_printout_raises(self):
+        for text in [estimate_printout(skip="string_code5_a"),
+                     estimate_printout(skip="frequency_code11_hz"),
+                     estimate_printout(skip="oscillator estimate deck:"),
+                     estimate_printout(replace=("string_code9_a", "string_code9_a = 3.1e-0x")),
+                     estimate_printout(replace=("frequency_code3_hz",
+                                                "frequency_code3_hz = -1"))]:
+            with self.subTest(text=text[-60:]):
+                with self.assertRaises(ValueError):
+                    block_bench.parse_printout(text, kinds=["oscillator_estimate"])
+
+    def test_estimate_and_sweep_do_not_mix(self):
+        with self.assertRaises(ValueError):
+            block_bench.parse_printout(printout() + "\n" + estimate_printout(),
+                                       kinds=["oscillator", "oscillator_estimate"])
+
+    def test_first_pass_printout(self):
+        text = "\n".join([
+            "replica_current_a = 0.000112394",
+            "divider_ratio = 1.716304173e-01",
+            "replica_ratio = 8.771167424e-03",
+            "ref_code7_v = 1.02",
+            "string_code7_a = 3.01e-06",
+            "frequency_code7_hz = 3.27592e+07",
+            "first pass deck: done"])
+        figures = block_bench.parse_printout(text, kinds=["first_pass"])
+        self.assertEqual(figures["frequency_hz"][7], 3.27592e7)
+        self.assertEqual([code for code, value in enumerate(figures["frequency_hz"])
+                          if value is not None], [7])
+        self.assertEqual(figures["divider_ratio"], 0.1716304173)
+        with self.assertRaises(ValueError):
+            block_bench.parse_printout(text.replace("frequency_code7_hz = 3.27592e+07", ""),
+                                       kinds=["first_pass"])
+
+
+# ------------------------------------------------------------------------------
+# Oscillator bench
+# ------------------------------------------------------------------------------
+
+class OscillatorBench(unittest.TestCase):
+
+    def test_instance_order_keeps_the_seeds(self):
+        # mismatch draws follow the order of the instances, so the bench's
+        # seeds keep their draws only while this order stands
+        text = (ROOT / "benches" / "oscillator.sp").read_text()
+        names = [name for name, _ in block_bench.instances(block_bench.spice_lines(text))]
+        self.assertEqual(names, ["xdrive0", "xdrive1", "xdrive2", "xdrive3", "xdriveen",
+                                 "xoscillator", "xclock"])
 
 
 # ------------------------------------------------------------------------------

@@ -21,24 +21,10 @@ from test_block_bench import printout
 
 
 # ------------------------------------------------------------------------------
-# Codes measured on demand
+# Codes timed by the decks
 # ------------------------------------------------------------------------------
 
 class MeasuredCodes(unittest.TestCase):
-
-    def test_unmeasured_code_raises(self):
-        frequencies = population.MeasuredFrequencies([None] * 15 + [90e6])
-        self.assertEqual(frequencies[15], 90e6)
-        with self.assertRaises(population.MissingFrequency) as raised:
-            frequencies[4]
-        self.assertEqual(raised.exception.code, 4)
-
-    def test_next_codes_are_the_neighbours_not_yet_run(self):
-        measured = population.MeasuredFrequencies([1.0 if code in (0, 3, 7, 11, 15) else None
-                                                   for code in range(16)])
-        self.assertEqual(population.next_codes(5, measured), [4, 5, 6])
-        self.assertEqual(population.next_codes(1, measured), [1, 2])
-        self.assertEqual(population.next_codes(14, measured), [13, 14])
 
     def test_parser_keeps_only_the_codes_run(self):
         text = printout()
