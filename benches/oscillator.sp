@@ -105,7 +105,7 @@ let vlogic_v = @vvlogic[dc]
 * above rising to the last clock edge of the run. vsupply is vcc at the
 * operating point.
 
-tran 20p 105n 0 0.25n
+tran 20p 95n 0 0.25n
 let vsupply = v(vcc)[0]
 let vhalf = vsupply/2
 let vlow  = 0.1*vsupply
@@ -153,8 +153,8 @@ meas tran t_above when v(above)=vhalf rise=1
 let t_stop = t_above
 let t_edge_a = -1
 let t_edge_b = -1
-meas tran t_edge_a when v(clk_a)=vhalf cross=last from=25n to=105n
-meas tran t_edge_b when v(clk_b)=vhalf cross=last from=25n to=105n
+meas tran t_edge_a when v(clk_a)=vhalf cross=last from=25n to=95n
+meas tran t_edge_b when v(clk_b)=vhalf cross=last from=25n to=95n
 if t_edge_a gt t_stop
   let t_stop = t_edge_a
 end
@@ -202,9 +202,10 @@ destroy all
 * ------------------------------------------------------------------------------
 * above is held high from here on. Each code runs from its own operating
 * point, and its first full period is timed, from the first to the second
-* rising edge of osc. The window is two periods of the code above, slowed by
-* 16%, and a window that holds fewer than two rising edges runs once more,
-* twice as long, before the code reads -1. The largest step is 0.25 ns, as
+* rising edge of osc, the second 1.7 to 1.8 periods in. The window is 1.9
+* periods of the code above slowed by 16%, 2.2 periods of that code, and a
+* window that holds fewer than two rising edges runs once more, twice as
+* long, before the code reads -1. The largest step is 0.25 ns, as
 * in the sweep of every code at once that this bench ran before, or a 100th
 * of the expected period where that is longer (codes 0 to 7), where the
 * period reads within about 0.15% of a run with a 600th.
@@ -222,7 +223,7 @@ foreach code 14 13 12 11 10 9 8 7 6 5 4 3 2 1 0
   alter vcode2 dc = $&level2
   alter vcode3 dc = $&level3
   let guess = 1.16*period
-  let window = 2*guess
+  let window = 1.9*guess
   let tmax = guess/100
   if tmax lt 0.25n
     let tmax = 0.25n
