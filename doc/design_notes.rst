@@ -602,6 +602,238 @@ exactly the five cycles of the clear, the synchroniser and the edge,
 because vpgm at the plateau is only 0.25 V under the 7.0 V trip and the
 locked code lifts it in well under a cycle.
 
+3.6 Oscillator bench from an operating point at each code
+---------------------------------------------------------
+
+The code sweep of section 3.3 took 45.0 s of CPU a sample (1,350 s for the
+30 samples of `signoff sim signoff/mikap.toml oscillator --corner
+slow_cold`, on 8 cores shared with other work): 17,300 time points of at
+most 0.25 ns over 4.05 us, most of them spent waiting for the bias to settle
+after each change of code. Each code now runs from its own operating point,
+so the bias is settled from the start, and the ring is held by .ic at that
+operating point in one state of its running cycle. Four ring nodes at the
+rails and one halfway through its transition give a first full period that
+is already settled, and the position of the half-way node sets how soon it
+comes. At seed 1, slow_cold, with 600 steps a period, against the fourth
+period:
+
+=============================  ================  =================================
+Initial condition              Second rise of    First full period (codes 15, 7, 0)
+                               osc, in periods
+=============================  ================  =================================
+ring1 at 0 (population deck)   1.9 to 2.0        -0.28%, -0.17%, -0.06%
+ring5 half way down            1.9 to 2.0        -0.02%, 0.00%, 0.00%
+ring2 half way down            1.7 to 1.8        -0.05%, -0.02%, -0.01%
+ring4 half way down            1.5 to 1.6        -0.09%, -0.07%, -0.06%
+ring1 half way down            1.3 to 1.4        -0.23%, -0.23%, -0.21%
+=============================  ================  =================================
+
+The bench takes ring2 half way down and times each code from the first to the
+second rising edge of osc. The window is 1.9 periods of the code above
+slowed by 16%, and a window without two rising edges runs once more, twice
+as long. The largest step stays 0.25 ns where the figures depend on it: at
+code 15 that is 45 steps a period, and the period reads 0.4% long against
+600 steps a period, before and after. Where a hundredth of the expected
+period is longer (codes 0 to 7) the step is that hundredth; at 100 steps a
+period the first full period reads within 0.15% of 600 steps at codes 0, 3,
+7, 11 and 15, and at 60 steps it read up to 0.8% long at code 0.
+
+The first run is code 15 with the clock buffers running and above rising at
+75 ns. It times f(15), averages the supply currents over three periods from
+the second rising edge of osc, reads the clock edges after that edge, and
+the gate latency from above rising to the last clock edge of the run. The
+last run starts at code 0 and drops pump_en at 20 ns; the off current is read
+0.5 to 0.6 us after the fall at a largest step of 2 ns, since nothing moves
+after the fall. At seed 1 the off current read 45.62, 45.47, 45.55 and 44.91
+nA at 0.25, 1, 2 and 5 ns, and 45.39 nA with 300 ns of code 0 before the
+fall at 0.25 ns, so the figure carries about 1% of step and history. With
+.option noinit the runs do not print their operating points. The bench's instance order, and with it every seed's draws, is that of the
+sweep; tests/model/test_block_bench.py holds it.
+
+The same 30 samples now take 385 s of CPU (12.9 s a sample); one sample
+alone takes 11.3 to 11.5 s. The table gives the 30 samples at slow_cold
+before (on 0ee90e8) and after, seeds 1 to 30, and the
+largest move of one sample.
+
+=====================  ====================  ================  =================  ==========
+Figure                 Before                After             Move of a sample   Over 0.3%
+=====================  ====================  ================  =================  ==========
+f(0) MHz               11.23 to 16.94        11.25 to 16.96    -0.05 to +0.60%    5 of 30
+f(1) MHz               12.85 to 19.07        12.89 to 19.13    +0.10 to +0.89%    17
+f(2), f(4) to f(11)                                            -0.30 to +0.25%    0
+f(3) MHz               16.89 to 24.31        16.95 to 24.34    +0.10 to +0.75%    17
+f(12) to f(14)                                                 -0.40 to +0.24%    9
+f(15) MHz              81.53 to 96.41        81.81 to 96.78    -0.36 to +0.49%    10
+step_max_pct           13.14 to 15.32        12.97 to 14.73    -5.9 to -1.2%      30
+step_min_pct           10.51 to 12.51        11.20 to 12.96    -2.4 to +6.9%      26
+monotonic              30 of 30              30 of 30
+span                   5.691 to 7.261        5.706 to 7.272    -0.51 to +0.36%    5
+ivcc_ua                32.74 to 37.92        33.00 to 38.16    -1.4 to +3.6%      29
+iclk_ua                150.3 to 181.3        155.6 to 184.6    +0.1 to +3.5%      29
+ioff_na                45.01 to 45.76        44.93 to 45.77    -1.4 to +0.9%      17
+ring_held              30 of 30              30 of 30
+t_gate_ns              0 to 2.01             0 to 1.87
+clk_rise_ns            0.381 to 0.421, -1    0.381 to 0.422    -11 to +9%         28
+                       at sample 8
+clk_fall_ns            0.306 to 0.356        0.306 to 0.355    -11 to +15%        28
+=====================  ====================  ================  =================  ==========
+
+The frequencies moved mostly where the sweep timed a period that was still
+settling, as section 8.5 found (0.75% at code 1 and 2.2% at code 3 between
+its last two periods). At seed 1, against the settled period (600 steps a
+period, fourth period from the operating point):
+
+=====  ==============  ================  ================
+Code   Settled (MHz)   Sweep before      After
+=====  ==============  ================  ================
+0      13.5217         13.4673 (-0.40%)  13.5023 (-0.14%)
+3      19.8543         19.7332 (-0.61%)  19.8392 (-0.08%)
+7      33.2059         33.1455 (-0.18%)  33.1977 (-0.02%)
+11     54.9405         54.8878 (-0.10%)  54.8862 (-0.10%)
+15     88.1050         87.7755 (-0.37%)  87.7071 (-0.45%)
+=====  ==============  ================  ================
+
+After a change from code 1 to code 0 the sweep's periods at seed 1 ran 75.25,
+74.25, 74.03, 73.97 and 73.96 ns, and it timed the second (74.25 ns); the
+operating point start gives 73.955 ns from its first full period. Codes 12
+to 15 keep the 0.25 ns step, where one period jitters by about 0.3% from
+step to step in either bench. The steps are ratios of two codes and move with
+them. The supply currents were read 0.25 us after start-up, while the code-15
+period was still 1.3% long (11.55 against 11.40 ns at seed 1), and consecutive
+three-period windows differ by up to 1%. A clock edge of 0.4 ns is resolved
+by two or three steps of 0.25 ns: successive rises in one run read 0.384 to
+0.419 ns, and sample 8 found no rise at all in the sweep. The gate latency
+depends on where in the ring's period above rises. The intermediate
+measures (t_early, t_late, t_first, t_last, t_above, t_edge_a, t_edge_b,
+t_begin, t_end) now hold times of the new runs. The rows and their names are
+unchanged. At tt and fast_hot, seeds 1 to 3, the frequencies moved by -0.24
+to +0.72% (codes 1 and 3 again the largest), ivcc_ua by -1.1 to +2.1%,
+iclk_ua by -0.3 to +1.1% and ioff_na by -1.2 to +1.4%.
+
+3.7 Population's oscillator from five codes and the string current
+------------------------------------------------------------------
+
+The population sample timed the ring at codes 0, 3, 7, 11 and 15 and then at
+the codes that the calibration visited, 8 in all, in two oscillator decks
+(sections 7.1 and 7.9), about 13 s of a sample's 21 to 27 s. A model that
+took one transient for the sample's ring and the operating point for every
+code was tried first on 30 seeds at slow_cold, against the per-code
+transients of the old deck. It fails, because the sample's own ring changes
+the shape of f against the code: across the 30 samples the ratio f(c)/f(7)
+spreads by 3.1% at code 0, 1.4% at codes 4 and 10 and 3.5% at code 15, and the
+bias string's current, which the operating point gives, explains none of it
+(f/I spreads as much). The spread is the starve devices' threshold mismatch,
+whose share of the current, gm/I times the offset, changes along the codes.
+
+=====================================================  ==============  ===========
+One or two transients, the rest from operating points  Largest error   Codes 3-11
+=====================================================  ==============  ===========
+f = k I, k from code 7                                 14.4%           8.5%
+f = k I^1.07, one power for all 30 samples             8.4%            4.8%
+f = k / sum of 1/I of the ten starve devices           9.5%            5.7%
+f = k I^b, k and b from codes 3 and 11                 2.3%            0.39%
+=====================================================  ==============  ===========
+
+The starve devices' currents came from operating points with every ring node
+held high, then low, through 1 mOhm to a source; they cut the spread of the
+shape to 0.5 to 0.9% at the end codes, still too much for one transient.
+
+The population now times codes 0, 3, 7, 11 and 15 in transient, with the
+bench's start of section 3.6 (ring2 half way down, first full period, a window of
+two guessed periods and a hundredth of the guess as the largest step), and
+reads the string current (the enable switch of osc_bias) at the operating
+point of every code. Each other code lies on the parabola in ln f against
+ln I through the timed code below it, the one above it and the next timed
+code on one side, averaged over the two sides where both exist
+(block_bench.oscillator_estimate_deck and estimated_frequencies). The
+calibration therefore runs no second oscillator deck. runs/population_estimate.py
+compares the estimate with every code timed the same way and with the old
+deck, for seeds 1 to 30 at slow_cold (runs/population_estimate.txt):
+
+=====================================  =============================
+Figure, 30 seeds, 16 codes             Largest
+=====================================  =============================
+Estimate against per-code transients   0.172% (code 13), rms 0.03 to
+                                       0.13% at the estimated codes
+Timed codes, against the same code     0.139%
+timed in a run of every code
+Per-code transients against the old    0.336% (code 15)
+deck (second to third rising edge)
+=====================================  =============================
+
+The estimate's error is of the size of the transient's own: the same code
+timed with another window moves by up to 0.14%. A first estimate with a
+power law between the two timed codes around each code erred by up to
+0.35% at codes 12 to 14. The estimate deck takes 6.2 to 8.4 s of CPU (mean
+6.8 s) against 19.9 to 25.4 s for every code in the old deck.
+
+`signoff sim signoff/mikap.toml population --corner slow_cold --samples 10`,
+seeds 1 to 10, before and after (under the same load of other work):
+
+====  ===================  ==========  =============  ============  ===========
+Seed  vpgm_min_v           Code        f_code15_mhz   f_code0_mhz   cpu_s
+====  ===================  ==========  =============  ============  ===========
+1     6.95608 / 6.95608    8 / 8       +0.15%         +0.06%        26.8 / 16.2
+2     6.93453 / 6.93441    8 / 8       +0.14%         +0.04%        26.4 / 15.9
+3     6.91003 / 6.91021    7 / 7       +0.15%         -0.03%        27.3 / 15.9
+4     6.92383 / 6.93301    7 / 7       +0.34%         +0.13%        28.2 / 16.3
+5     6.95614 / 6.95684    7 / 7       +0.19%         +0.00%        26.9 / 15.7
+6     6.94626 / 6.94526    8 / 8       +0.16%         -0.05%        25.4 / 15.3
+7     6.89825 / 6.89794    8 / 8       +0.07%         -0.06%        27.7 / 16.3
+8     6.93176 / 6.93203    7 / 7       +0.19%         +0.17%        26.4 / 15.6
+9     6.92853 / 6.92780    7 / 7       +0.21%         -0.02%        28.6 / 14.8
+10    6.94460 / 6.92719    7 / 8       +0.12%         -0.04%        25.1 / 14.0
+====  ===================  ==========  =============  ============  ===========
+
+The trips, latencies, replica and divider currents are the same figures as
+before. Two samples moved by more than 1 mV, both on knife edges that any
+change of 0.1% in the frequencies moves. Seed 10's trial at code 7 sits on a knife edge: with the new
+frequencies it fails, with f(7) 0.5% higher or lower it passes, and with the
+old deck's f(0) and f(15) (0.04% above and 0.12% below the new) and any one
+of its other codes it passes, so it locks code 8 at 6.927 V instead of code 7
+at 6.945 V. Seed 4 locks code 7 either way, but its lowest vpgm reads 6.924 V with f(7) 0.05% away from the new value and
+6.933 V at it, because the window of the model's lowest vpgm catches the
+packets at another phase. The block decks take 10.1 to 12.3 s of a sample against
+19.6 to 23.8 s, and a sample 14.0 to 16.3 s against 25.1 to 28.6 s. The rest is
+not the ring's: the regulator deck (about 2.2 s), the operating point deck
+(2.2 s) and the pump fit (about 4.5 s, model/pump_bench.py), so the sample
+cannot come near 5 s by the oscillator alone. The printed codes_measured is
+now 5, the codes timed.
+
+3.8 Worst sample's first pass in the operating point deck
+---------------------------------------------------------
+
+Both open cuts of section 8.5 are taken. The first pass runs the regulator
+deck and block_bench.first_pass_deck: the operating point deck's first
+operating point (divider and replica, the figures that the seed check and
+the second pass keep) and then, in the same circuit, the ring at code 7 from
+its operating point with the start of section 3.6, a window of two periods
+of 30 ns and 34 steps a guessed period. It prints the same divider and
+replica ratios as the operating point deck, to every digit at seed 1
+(0.17122166021 and 0.0087284793797). The separate oscillator deck, its window
+sized from 60 MHz at code 15, and the second operating point are gone. The
+nominal run uses the population's decks. The second pass runs the estimate
+deck of section 3.7 in place of the two oscillator decks.
+
+The screening of seeds 1 to 12 (WORST_SAMPLE_SEEDS=12, 4 workers, stopped
+before the seed check, one after the other on this machine):
+
+===========================  ==================  ==================
+Figure                       Before              After
+===========================  ==================  ==================
+First pass, CPU a seed       7.1 s               4.2 s
+Second pass, CPU a seed      16.6 s              10.6 s
+Screening, CPU in all        251 s               152 s
+Shortlist                    7, 3, 4, 9, 8, 2,   7, 3, 9, 8, 5, 4,
+                             10, 6               2, 10
+Lowest                       seed 7, 6.8983 V    seed 7, 6.8971 V
+===========================  ==================  ==================
+
+For 200 seeds that is about 830 s of first pass, 85 s of second pass and
+17 s of nominal run, about 930 s against about 1,600 s, not the 300 s aimed
+at: each seed still runs two decks, the regulator deck (about 2 s) and the
+whole instance list (about 1.5 s of parsing alone).
+
 4. Regulator
 ============
 
