@@ -808,7 +808,9 @@ deck and block_bench.first_pass_deck: the operating point deck's first
 operating point (divider and replica, the figures that the seed check and
 the second pass keep) and then, in the same circuit, the ring at code 7 from
 its operating point with the start of section 3.6, a window of two periods
-of 30 ns and 34 steps a guessed period. It prints the same divider and
+of 33 ns (30 MHz, so the second rising edge falls inside it down to about
+27 MHz, where slow_cold samples run 29 to 40 MHz) and 34 steps a guessed
+period. It prints the same divider and
 replica ratios as the operating point deck, to every digit at seed 1
 (0.17122166021 and 0.0087284793797). The separate oscillator deck, its window
 sized from 60 MHz at code 15, and the second operating point are gone. The
@@ -821,13 +823,19 @@ before the seed check, one after the other on this machine):
 ===========================  ==================  ==================
 Figure                       Before              After
 ===========================  ==================  ==================
-First pass, CPU a seed       7.1 s               4.2 s
-Second pass, CPU a seed      16.6 s              10.6 s
-Screening, CPU in all        251 s               152 s
-Shortlist                    7, 3, 4, 9, 8, 2,   7, 3, 9, 8, 5, 4,
-                             10, 6               2, 10
-Lowest                       seed 7, 6.8983 V    seed 7, 6.8971 V
+First pass, CPU a seed       7.1 s               4.1 s
+Second pass, CPU a seed      16.6 s              10.3 s
+Screening, CPU in all        251 s               149 s
+Shortlist                    7, 3, 4, 9, 8, 2,   7, 4, 9, 8, 3, 2,
+                             10, 6               10, 1
+Lowest                       seed 7, 6.8983 V    seed 7, 6.8979 V
 ===========================  ==================  ==================
+
+The first pass's figure moves by up to 24 mV with the numerics of its one
+timed code: with a guess of 33 MHz in place of 30 MHz (a step of 0.89 in
+place of 0.98 ns) seed 3 ranked second instead of fifth. Its figure rests on
+the nominal shape of f against the code, which section 3.7 finds 1.4 to 3.5%
+off for a sample, so it only ranks; the second pass recomputes the shortlist.
 
 For 200 seeds that is about 830 s of first pass, 85 s of second pass and
 17 s of nominal run, about 930 s against about 1,600 s, not the 300 s aimed

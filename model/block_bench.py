@@ -557,9 +557,13 @@ def estimated_frequencies(timed, currents):
 # ------------------------------------------------------------------------------
 # The operating point deck's first operating point (divider and replica),
 # then the ring timed at one code in the same circuit, which saves a deck.
+# The guess of 30 MHz puts the second rising edge inside the window down to
+# about 27 MHz at code 7 (slow_cold samples run 29 to 40 MHz there), and 34
+# steps a guessed period suffice for a ranking: the first pass compares the
+# sample with the nominal part timed the same way.
 
 FIRST_PASS_CODE          = 7
-FIRST_PASS_PERIOD_S      = 1 / 33e6
+FIRST_PASS_PERIOD_S      = 1 / 30e6
 FIRST_PASS_STEPS         = 34
 
 
