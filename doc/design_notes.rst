@@ -650,7 +650,7 @@ fall at 0.25 ns, so the figure carries about 1% of step and history. With
 .option noinit the runs do not print their operating points. The bench's instance order, and with it every seed's draws, is that of the
 sweep; tests/model/test_block_bench.py holds it.
 
-The same 30 samples now take 385 s of CPU (12.9 s a sample); one sample
+The same 30 samples now take 383 s of CPU (12.8 s a sample); one sample
 alone takes 11.3 to 11.5 s. The table gives the 30 samples at slow_cold
 before (on 0ee90e8) and after, seeds 1 to 30, and the
 largest move of one sample.
