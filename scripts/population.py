@@ -55,9 +55,10 @@ SAMPLE_KINDS = ["regulator", "oscillator_estimate", "operating_point"]
 
 
 def with_oscillator(known, oscillator):
-    """Figures of the regulator and operating point decks run before, with
-    the oscillator deck's. The operating point deck's ref at code 15 wins, as
-    it does when the three decks run together."""
+    """Figures of the decks run before (the screening's first pass), with
+    the oscillator estimate deck's. A ref that the earlier figures hold wins,
+    as the operating point deck's ref at code 15 does when the decks of a
+    sample run together."""
     blocks = dict(known)
     blocks["frequency_hz"] = list(oscillator["frequency_hz"])
     blocks["timed_codes"] = list(oscillator["timed_codes"])
