@@ -837,6 +837,16 @@ place of 0.98 ns) seed 3 ranked second instead of fifth. Its figure rests on
 the nominal shape of f against the code, which section 3.7 finds 1.4 to 3.5%
 off for a sample, so it only ranks; the second pass recomputes the shortlist.
 
+`signoff sim signoff/mikap.toml worst_sample --corner slow_cold` with
+WORST_SAMPLE_SEEDS=12 then ran the whole circuit at seed 7 (extracted pump
+core, schematic blocks, mikap_cal in d_cosim). Its seed check read the
+divider ratio 0.1715926656 in both decks and the replica ratio 0.008716021228
+screened against 0.008715981518, and on transistors seed 7 locked code 8, as
+the model did, with ready at 10.12 us and vpgm from 6.9069 to 7.0038 V
+against 6.8979 V from the model. The oscillator bias at code 8 averaged
+1.02658 V in the whole circuit against 1.0266 V at the estimate deck's
+operating point for that code.
+
 For 200 seeds that is about 830 s of first pass, 85 s of second pass and
 17 s of nominal run, about 930 s against about 1,600 s, not the 300 s aimed
 at: each seed still runs two decks, the regulator deck (about 2 s) and the
