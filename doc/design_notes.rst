@@ -2395,9 +2395,10 @@ whole-circuit log ("Reducing trtol to 1 for xspice 'A' devices"). The
 bridges and the d_cosim instance of mikap_cal made every whole-circuit deck
 such a circuit, so the analog macro ran with seven times the local
 truncation accuracy of the block benches, which have no XSPICE device. The
-first 6 us of the regulation deck at tt took 145 s, with 19,410 accepted
-and 4,221 rejected time points, 4.2 Newton iterations a point, and 64% of
-the time in device loading (ngspice's rusage). benches/whole_circuit.inc
+first 6 us of the regulation deck at tt took 261 s, with 40,801 accepted
+and 13,596 rejected time points and 65% of the time in device loading
+(ngspice's rusage). With trtol at 7 the same 6 us took 131 s, with 19,410
+accepted and 4,221 rejected time points. benches/whole_circuit.inc
 now sets `.option xtrtol=7`, ngspice's own override, so the whole circuit
 runs at the same trtol as every block bench. The bridges drive the analog
 side through their 0.3 ns edges and switch at half of vlogic, so no logic
