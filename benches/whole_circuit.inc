@@ -34,6 +34,10 @@ rreset   reset_source  rst_n 50
 * real edges into the analog side, so the analog default is kept.
 .option xtrtol=7
 
+* KLU factors the macro's 3,600 equations faster than Sparse 1.3, on the
+* same time points
+.option klu
+
 * One threshold, so no input passes through an unknown state, which Verilog
 * would take as a second posedge.
 ainputs [clk rst_n enable reached_logic verify zap]

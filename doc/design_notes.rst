@@ -2494,3 +2494,44 @@ another corner would have failed its measure. The run now stops 0.5 us after
 ready returns from verify, at 34 us at the latest. ngspice stops at 29.4 us,
 as verify falls, then where ready falls and where it rises again, and
 resumes each time. At tt it ends at 31.21 us, as before.
+
+8.10 Sparse solver of the whole-circuit decks
+---------------------------------------------
+
+With trtol at 7, a third of the whole circuit's time still went to
+factoring and solving its 3,642 equations with Sparse 1.3. KLU, set by
+`.option klu` in benches/whole_circuit.inc, factors the same matrix faster
+and took the first 6 us of the regulation deck at tt through 19,404
+accepted and 4,217 rejected time points, against 19,410 and 4,221, in
+103 s against 131 s. The operating point, which failed with KLU in the
+oscillator bench's deck (section 8.3), converged in every whole-circuit
+deck tried.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 18 18 34
+
+   * - Run, logic of section 1.14
+     - CPU, Sparse 1.3
+     - CPU, KLU
+     - Figures that moved
+   * - regulation, slow_cold
+     - 730 s
+     - 621 s
+     - ripple 96.5 to 96.7 mV, pulse_peak 8.250 to 8.256 V; code, ready_time and well_min the same
+   * - regulation, fast_hot
+     - 578 s (logic before section 1.11)
+     - 487 s
+     - ripple 141.7 to 143.1 mV
+   * - divider_open, tt
+     - 205 s
+     - 168 s
+     - vpgm_peak 8.327 to 8.328 V, diode_max 4.39 to 4.40 V
+   * - disable, tt and tt at 3.3 V
+     - 153 s
+     - 135 s
+     - diode_max 3.92 to 3.88 V, t_discharge 0.9226 to 0.9224 us
+
+The model bench's chain decks (no XSPICE device) took 92 s with KLU
+against 103 s at code 4 and tt, with the window averages within 0.4 mV, and
+were left on Sparse 1.3 for so small a gain.
