@@ -22,39 +22,31 @@ venableb enbsrc  0       0
 renableb enbsrc  enb     1k
 
 * ------------------------------------------------------------------------------
-* Divider tap select
+* Divider tap select and vpgm
 * ------------------------------------------------------------------------------
+* One operating point a tap, with vpgm at that tap's nominal trip, so the
+* string carries the same voltage across each unit as in regulation. The
+* control block moves the selects and the tap's units from ground.
 
-* Level 00 up to 10 us, then 01, 10, 11 and 00 with trial, 8 us each
-vlevel1  l1src   0       pwl(0 0 18u 0 18.002u {vdd} 34u {vdd} 34.002u 0)
+.param sel0     = 0
+.param sel1     = 0
+.param seltrial = 0
+.param units    = 66
+
+vlevel1  l1src   0       {sel1*vdd}
 rlevel1  l1src   level1  1k
-vlevel1b l1bsrc  0       pwl(0 {vdd} 18u {vdd} 18.002u 0 34u 0 34.002u {vdd})
+vlevel1b l1bsrc  0       {(1-sel1)*vdd}
 rlevel1b l1bsrc  level1b 1k
-vlevel0  l0src   0       pwl(0 0 10u 0 10.002u {vdd} 18u {vdd} 18.002u 0
-+                            26u 0 26.002u {vdd} 34u {vdd} 34.002u 0)
+vlevel0  l0src   0       {sel0*vdd}
 rlevel0  l0src   level0  1k
-vlevel0b l0bsrc  0       pwl(0 {vdd} 10u {vdd} 10.002u 0 18u 0 18.002u {vdd}
-+                            26u {vdd} 26.002u 0 34u 0 34.002u {vdd})
+vlevel0b l0bsrc  0       {(1-sel0)*vdd}
 rlevel0b l0bsrc  level0b 1k
-vtrial   trsrc   0       pwl(0 0 34u 0 34.002u {vdd})
+vtrial   trsrc   0       {seltrial*vdd}
 rtrial   trsrc   trial   1k
-vtrialb  trbsrc  0       pwl(0 {vdd} 34u {vdd} 34.002u 0)
+vtrialb  trbsrc  0       {(1-seltrial)*vdd}
 rtrialb  trbsrc  trialb  1k
 
-* ------------------------------------------------------------------------------
-* vpgm
-* ------------------------------------------------------------------------------
-
-* Ramped to the nominal trip of each tap and held there, so the string
-* settles with the same voltage across each unit as in regulation.
-.param vcenter  = {vref*385/66}
-.param lverify  = {vref*385/92}
-.param lpeak    = {vref*385/56}
-.param lplateau = {vref*385/68}
-.param ltrial   = {vref*385/65}
-vvpgm    vpsrc   0       pwl(0 0 1u {vcenter} 10u {vcenter} 10.5u {lverify}
-+                            18u {lverify} 18.5u {lpeak} 26u {lpeak} 26.5u {lplateau}
-+                            34u {lplateau} 34.5u {ltrial})
+vvpgm    vpsrc   0       {vref*385/units}
 rvpgm    vpsrc   vpgm    100
 
 * ------------------------------------------------------------------------------
@@ -70,27 +62,79 @@ cover      over    0     5f
 
 .control
 set num_threads=1
-save v(vpgm) v(xregulator.fb) v(vref)
-tran 10n 42u
+
+* ------------------------------------------------------------------------------
+* One operating point a tap
+* ------------------------------------------------------------------------------
+* The tap's level is the vpgm at which that tap equals vref, vref/ratio.
+
+op
+let vref_now = v(vref)
+let vpgm_now = v(vpgm)
+let fb_now   = v(xregulator.fb)
+set vref_v = "$&vref_now"
+set vpgm_v = "$&vpgm_now"
+set fb_v   = "$&fb_now"
+
+alterparam sel0 = 1
+alterparam units = 92
+reset
+op
+let vpgm_now = v(vpgm)
+let fb_now   = v(xregulator.fb)
+set vpgm_verify = "$&vpgm_now"
+set fb_verify   = "$&fb_now"
+
+alterparam sel0 = 0
+alterparam sel1 = 1
+alterparam units = 56
+reset
+op
+let vpgm_now = v(vpgm)
+let fb_now   = v(xregulator.fb)
+set vpgm_peak = "$&vpgm_now"
+set fb_peak   = "$&fb_now"
+
+alterparam sel0 = 1
+alterparam units = 68
+reset
+op
+let vpgm_now = v(vpgm)
+let fb_now   = v(xregulator.fb)
+set vpgm_plateau = "$&vpgm_now"
+set fb_plateau   = "$&fb_now"
+
+alterparam sel0 = 0
+alterparam sel1 = 0
+alterparam seltrial = 1
+alterparam units = 65
+reset
+op
+let vpgm_now = v(vpgm)
+let fb_now   = v(xregulator.fb)
+set vpgm_trial = "$&vpgm_now"
+set fb_trial   = "$&fb_now"
 
 * ------------------------------------------------------------------------------
 * Ratio and its vpgm error
 * ------------------------------------------------------------------------------
 * vpgm_error_mv is the shift of the regulated vpgm that the ratio alone makes,
-* vref/ratio against the nominal 385/66 vref. Each tap's level is the vpgm at
-* which that tap equals vref, vref/ratio, over the last 2 us of its window.
+* vref/ratio against the nominal 385/66 vref.
 
-meas tran vpgm_v avg v(vpgm)           from=8u to=10u
-meas tran fb_v   avg v(xregulator.fb)  from=8u to=10u
-meas tran vref_v avg v(vref)           from=8u to=10u
-meas tran vpgm_verify  avg v(vpgm)          from=16u to=18u
-meas tran fb_verify    avg v(xregulator.fb) from=16u to=18u
-meas tran vpgm_peak    avg v(vpgm)          from=24u to=26u
-meas tran fb_peak      avg v(xregulator.fb) from=24u to=26u
-meas tran vpgm_plateau avg v(vpgm)          from=32u to=34u
-meas tran fb_plateau   avg v(xregulator.fb) from=32u to=34u
-meas tran vpgm_trial   avg v(vpgm)          from=40u to=42u
-meas tran fb_trial     avg v(xregulator.fb) from=40u to=42u
+* Each operating point is a plot of its own, so the figures were kept as
+* variables.
+let vref_v = $vref_v
+let vpgm_v = $vpgm_v
+let fb_v   = $fb_v
+let vpgm_verify = $vpgm_verify
+let fb_verify = $fb_verify
+let vpgm_peak = $vpgm_peak
+let fb_peak = $fb_peak
+let vpgm_plateau = $vpgm_plateau
+let fb_plateau = $fb_plateau
+let vpgm_trial = $vpgm_trial
+let fb_trial = $fb_trial
+
 let settled = (vpgm_v gt 6) & (fb_v gt 0.5) & (vpgm_verify gt 4) & (fb_verify gt 0.5)
 let settled = settled & (vpgm_peak gt 7) & (fb_peak gt 0.5)
 let settled = settled & (vpgm_plateau gt 6) & (fb_plateau gt 0.5)
@@ -111,7 +155,7 @@ if settled
   echo "level_plateau_v = $&level_plateau_v"
   echo "level_trial_v = $&level_trial_v"
 else
-  echo "divider bench: vpgm or fb did not settle"
+  echo "divider bench: vpgm or fb did not reach its tap"
 end
 .endc
 

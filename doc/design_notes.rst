@@ -972,6 +972,18 @@ For 200 seeds that is about 830 s of first pass, 85 s of second pass and
 at: each seed still runs two decks, the regulator deck (about 2 s) and the
 whole instance list (about 1.5 s of parsing alone).
 
+3.9 First pass window short of a slow sample
+--------------------------------------------
+
+The fresh-clone run of 1d1ec18 failed worst_sample at seed 80, whose ring
+runs at 25.15 MHz at code 7. The first pass's window of two periods at
+30 MHz (66.7 ns) ended before the ring's second rising edge at 69.4 ns, the
+deck ran the window again twice as long, as it is written to, but the
+failed measure had printed "Error:", which fails the run. The guess is now
+22 MHz with 46 steps a guessed period, the same step of about 1 ns, which
+covers rings down to about 19 MHz. Seed 80's first pass then read
+24.97 MHz with no error, in 2.5 s against 3.8 s with the second window.
+
 4. Regulator
 ============
 
@@ -2532,6 +2544,24 @@ deck tried.
      - 135 s
      - diode_max 3.92 to 3.88 V, t_discharge 0.9226 to 0.9224 us
 
-The model bench's chain decks (no XSPICE device) took 92 s with KLU
-against 103 s at code 4 and tt, with the window averages within 0.4 mV, and
-were left on Sparse 1.3 for so small a gain.
+The sample decks of the population, the worst sample and the model
+(model/block_bench.py) hold the whole instance list too, so they run on
+KLU as well. On the decks of seed 1 at slow_cold from the fresh-clone run of
+1d1ec18, the regulator deck took 1.90 s against 2.21 s, the oscillator
+estimate deck 5.48 s against 6.44 s and the operating point deck the same
+1.8 s. The estimate printed the same figures to every digit, and the
+regulator deck moved trip_lower by 0.08 mV and latency_fall from 9.07 to
+9.11 ns. model_fit at tt then read model_vpgm_min 6.9151 V against
+6.9162 V, the window's lowest point shifting with the trip. The model
+bench's chain decks took 92 s against 103 s at code 4 and tt, with the
+window averages within 0.4 mV.
+
+8.11 Divider bench from operating points
+----------------------------------------
+
+The divider bench ran a 42 us transient per sample to read each tap's ratio
+as a 2 us average after 8 us of settling, 3.5 s of CPU a sample. Its figures
+are DC ratios, so each tap is now one operating point, with the selects
+and vpgm moved by alterparam. The 30 samples at tt took 36 s against 105 s,
+the ratio's vpgm error sigma read 11.401 against 11.409 mV, and every tap
+level agreed within 0.03 mV, the settling that the averages still carried.

@@ -191,6 +191,9 @@ def deck_head(title, header, netlist, root, supply_ohm=0.5):
 * The stacked MIM pairs have no DC path at their middle node.
 .option rshunt=1e12
 
+* KLU factors the whole instance list faster than Sparse 1.3
+.option klu
+
 * ------------------------------------------------------------------------------
 * Supplies, reference and pin sources
 * ------------------------------------------------------------------------------
@@ -557,14 +560,16 @@ def estimated_frequencies(timed, currents):
 # ------------------------------------------------------------------------------
 # The operating point deck's first operating point (divider and replica),
 # then the ring timed at one code in the same circuit, which saves a deck.
-# The guess of 30 MHz puts the second rising edge inside the window down to
-# about 27 MHz at code 7 (slow_cold samples run 29 to 40 MHz there), and 34
-# steps a guessed period suffice for a ranking: the first pass compares the
-# sample with the nominal part timed the same way.
+# The guess of 22 MHz puts the second rising edge inside the window down to
+# about 19 MHz at code 7 (slow_cold samples run 25 to 40 MHz there), and 46
+# steps a guessed period, about 1 ns, suffice for a ranking: the first pass
+# compares the sample with the nominal part timed the same way. A window
+# that misses the edge is run again, twice as long, but its failed measure
+# prints an error, which fails the run.
 
 FIRST_PASS_CODE          = 7
-FIRST_PASS_PERIOD_S      = 1 / 30e6
-FIRST_PASS_STEPS         = 34
+FIRST_PASS_PERIOD_S      = 1 / 22e6
+FIRST_PASS_STEPS         = 46
 
 
 def operating_point_deck(header, netlist, vlogic, root=ROOT, supply_ohm=0.5):
