@@ -2565,3 +2565,119 @@ are DC ratios, so each tap is now one operating point, with the selects
 and vpgm moved by alterparam. The 30 samples at tt took 36 s against 105 s,
 the ratio's vpgm error sigma read 11.401 against 11.409 mV, and every tap
 level agreed within 0.03 mV, the settling that the averages still carried.
+
+8.12 Run time with the cheaper decks
+------------------------------------
+
+The fresh-clone `.ci/run` of 9eef8f4, with an empty HOME and on this
+machine's 8 cores, exited 0 with SIGNOFF PASS pump_core and SIGNOFF PASS
+mikap (108 of 108 items of the spec check, 3 of 3 planted faults caught).
+`make check` took 1,560 s of wall time, the whole script 26 min 3 s, and
+the script used 9,517 s of user and 260 s of system CPU, 9,776 s in all
+(bash's times at its end, and /usr/bin/time around it). The fresh-clone run
+of f607892 took 48 min 39 s and 19,413 s. The rows took 1,427 s and the
+faults 66 s.
+
+The table gives each bench's wall time summed over its runs, read from the
+times of the files in each run's folder, as for the run of f607892 (8 to
+11 runs sharing the 8 cores in both). worst_sample screens in 4 workers, so
+its CPU is given from its own printout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 22 22 24
+
+   * - Bench
+     - Runs
+     - f607892
+     - 9eef8f4
+     - Change (section)
+   * - population
+     - 200
+     - 4,235 s
+     - 2,840 s
+     - five codes timed, the rest estimated (3.7), KLU (8.10)
+   * - regulation
+     - 3
+     - 4,202 s
+     - 1,636 s
+     - trtol (8.7), KLU (8.10)
+   * - oscillator
+     - 90
+     - 4,235 s
+     - 1,387 s
+     - each code from its operating point (3.6)
+   * - divider_open
+     - 3
+     - 1,645 s
+     - 798 s
+     - trtol, KLU
+   * - worst_sample
+     - 1
+     - 603 s
+     - 781 s (CPU 1,020 s first pass, 76 s second, 327 s whole circuit)
+     - first pass in one deck (3.8, 3.9), trtol, KLU
+   * - model
+     - 3
+     - 846 s
+     - 659 s
+     - chain on KLU, records on model_fit (8.8)
+   * - model_fit
+     - 3
+     -
+     - 166 s
+     - new (8.8)
+   * - comparator
+     - 90
+     - 410 s
+     - 427 s
+     -
+   * - logic_flow
+     - 1
+     - 297 s
+     - 311 s
+     -
+   * - disable
+     - 4
+     - 454 s
+     - 282 s
+     - trtol, KLU
+   * - divider
+     - 90
+     - not listed
+     - 88 s
+     - operating points (8.11)
+   * - faults
+     - 3
+     - 294 s
+     - 66 s
+     - the replica fault reruns model_fit (8.8)
+
+The run of f607892 gave the same values line for line as that of 49db766,
+whose tables were in the datasheet, so the two generated tables were
+compared row by row. 63 rows read the same and the four new logic_bench
+rows are 0. The rows that moved, and why:
+
+- The whole-circuit rows moved with trtol and KLU (sections 8.7 and 8.10):
+  ripple 102.4, 95.9 and 140.7 mV to 100.8, 96.7 and 143.1 mV,
+  supply_current 0.9703 to 0.9757 mA, discharge_time by 1 ns, pulse_peak
+  by up to 11 mV, verify_level by up to 2 mV, the stress maxima by up to
+  0.2 V (divider_open_diode_stress 4.369 to 4.568 V at fast_hot) and
+  regulation_well_min at slow_cold from -0.160 to -0.291 V. The locked
+  code, ready_time and verify_time did not move.
+- population_vpgm 6.866 V (seed 21) to 6.867 V (seed 173), from the
+  oscillator estimate and KLU (section 3.7): seeds 21 and 173 lie within
+  0.1 mV of each other. worst_sample chose seed 173, the population's
+  lowest, and read 6.883 V on transistors, as before for seed 21.
+- model_agreement 52.2 to 55.3 mV at fast_hot and model_chain_error 0.53 to
+  2.06 mV there, from KLU in the model's block decks and chain (8.10).
+- The oscillator rows, from the operating point start (3.6):
+  oscillator_step_min at slow_cold 10.51 to 11.20% and
+  oscillator_f15_slow_cold 81.53 to 81.81 MHz.
+- logic_setup_slack 3.53 to 3.41 ns and logic_hold_slack 0.093 to 0.100 ns,
+  from the repaired logic (sections 1.11 to 1.14).
+- The divider rows moved by at most 0.01 mV of vpgm error and 1 mV of tap
+  level (8.11).
+
+With 9,776 s of CPU a 2-core machine would need about 82 minutes for the
+same run, if it shares out as this one did. That was not run here.
