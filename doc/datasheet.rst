@@ -294,10 +294,10 @@ under the trip drops ready, raises cal_error and drops pump_en.
 
 The figure shows one calibration and both modes on the extracted whole
 circuit at tt (regulation bench, the fresh-clone ``.ci/run`` of revision
-49db766): enable at 1 us, the fuse's 100 uA from ready on, a zap at 20 us
-with width 20, and verify from 25.0 to 29.4 us with 20 uA. The figure and
-the table below come from the logic as it stood before the repairs
-described in this section and in section 4.2.
+9eef8f4, with the repaired logic): enable at 1 us, the fuse's 100 uA from
+ready on, a zap at 20 us with width 20, and verify from 25.0 to 29.4 us with
+20 uA. The table below comes from the run of 49db766, with the logic as it
+stood before the repairs described in this section and in section 4.2.
 
 .. image:: regulation_tt.png
 
@@ -474,24 +474,20 @@ the model with each mismatch sample's blocks on transistors (model,
 transistor blocks), or the logic tools. A row with samples gives the worst
 sample, or the range where the limit has two sides. A row judged at fewer
 corners than three is blank at the others. The figures come from
-the fresh-clone ``.ci/run`` of revision 49db766.
+the fresh-clone ``.ci/run`` of revision 9eef8f4.
 
 .. include:: datasheet_characteristics.rst
 
-In that run every binding row of the specification is met. The two
-stretch rows are printed and gate nothing. supply_current_stretch is met,
-and ripple_stretch (at most 100 mV) is missed at tt and fast_hot and met at
-slow_cold. The items that stood in signoff/pending with their reasons are
+In that run every binding row of the specification is met, and its last
+lines were SIGNOFF PASS pump_core and SIGNOFF PASS mikap. The two stretch
+rows are printed and gate nothing. supply_current_stretch is met, and
+ripple_stretch (at most 100 mV) is missed at tt and fast_hot and met at
+slow_cold. The items that stand in signoff/pending with their reasons are
 the project's own: replica_crossings, oscillator_step_crossings,
 overvoltage_trip_crossings and overvoltage_trip_peak_crossings, which are
-figures at the crossings outside the sign-off corners, pump_core_area,
-against the architecture's budget, and ci_time, the sign-off run's time
-against its 30-minute aim. The run's last line was nonetheless SIGNOFF FAIL,
-because signoff could not read the records that the locked logic_bench row
-named as out of reach, although the row's own figure was met.
-The fresh-clone run of 5d4d08a, with that item added to signoff/pending,
-gave the same values and ended SIGNOFF OPEN. The corners and the clock of
-the logic rows are given in section 4.3.
+figures at the crossings outside the sign-off corners, and pump_core_area,
+against the architecture's budget. The corners and the clock of the logic
+rows are given in section 4.3.
 
 6. Calibration
 ==============
@@ -503,18 +499,19 @@ Each of 200 mismatch samples (seeds 1 to 200) runs its comparator, divider,
 replica and oscillator on transistors, in the whole circuit's instance order
 so that each block gets the draws that it has in the whole circuit at the
 same seed, and the model then calibrates the sample and regulates it at
-100 uA. The histogram shows the lowest vpgm after ready of each sample
-(the fresh-clone ``.ci/run`` of revision 49db766).
+100 uA. The ring is timed in transient at codes 0, 3, 7, 11 and 15, and
+every other code is estimated from the bias string's current at its
+operating point, within 0.17% of a transient at that code on seeds 1 to 30
+(runs/population_estimate.txt). The histogram shows the lowest vpgm after
+ready of each sample (the fresh-clone ``.ci/run`` of revision 9eef8f4).
 
 .. image:: population_vpgm.png
 
 All 200 samples calibrate (population_calibrated), and the lowest vpgm
-after ready at 100 uA lies between 6.866 V (seed 21) and 6.998 V, with a
+after ready at 100 uA lies between 6.867 V (seed 173) and 7.001 V, with a
 mean of 6.940 V and a sigma of 24.7 mV (population_vpgm, at least 6.8 V).
-The samples lock code 5 (4 samples), 6 (21), 7 (109), 8 (58) and 9 (8), and
-raise ready 9.85 to 10.15 us after enable. The tapped divider draws more
-mismatch values than the earlier one, so every block after it gets other
-draws at the same seed than before, and the population is a new one.
+Seed 21 follows within 0.1 mV. The samples lock code 5 (3 samples), 6 (23),
+7 (101), 8 (67) and 9 (6), and raise ready 9.85 to 10.15 us after enable.
 
 6.2 Worst sample on transistors
 -------------------------------
@@ -524,22 +521,22 @@ each seed's comparator, divider and replica, and its oscillator at code 7,
 which scales the nominal frequencies. It runs the population's computation
 on the 8 seeds with the lowest estimate and simulates the lowest of those on
 the whole circuit with the logic in d_cosim and the extracted pump core. In
-the same run this was seed 21, which the first pass already ranked first,
-and which is also the population's lowest sample. The table compares the
+the same run this was seed 173, which the first pass ranked third, and
+which is also the population's lowest sample. The table compares the
 transistors with the model for it.
 
 =============================  ===========  ===========
-Seed 21 at slow_cold           Model        Transistors
+Seed 173 at slow_cold          Model        Transistors
 =============================  ===========  ===========
 Locked code                    7            7
-Ready after enable             10.05 us     10.12 us
-Lowest vpgm after ready        6.866 V      6.883 V
-Highest vpgm after ready       not printed  6.977 V
+Ready after enable             9.95 us      10.02 us
+Lowest vpgm after ready        6.867 V      6.883 V
+Highest vpgm after ready       not printed  6.979 V
 =============================  ===========  ===========
 
 The whole circuit read the screened sample's divider ratio to ten digits
-(0.1716402527) and its replica ratio within 5 parts in a million, so its
-draws are the sample's. The model reads the lowest vpgm 17 mV low, and the
+(0.1715517689) and its replica ratio within 5 parts in a million, so its
+draws are the sample's. The model reads the lowest vpgm 16 mV low, and the
 worst sample keeps 83 mV above the specification's 6.8 V on transistors.
 The sample's pump is the pump deck's nominal fit (section 10).
 
@@ -609,19 +606,19 @@ next code up, which the fit did not use, and the fit points themselves.
 
 The table gives the comparison that the row model_agreement judges, the
 largest difference at each corner against 250 mV (model bench, the
-fresh-clone run of 49db766, model against the chain on the extracted pump
-core). The ideal
-column is the law with Vd = 0 and alpha = 1 at the same C and frequency.
+fresh-clone run of 9eef8f4, model against the chain on the extracted pump
+core). The ideal column, from the run of 49db766, is the law with Vd = 0
+and alpha = 1 at the same C and frequency.
 
 ===========  ====  ==========  ==========  ==========  ==========
 Corner       Code  Model       Chain       Error       Ideal
 ===========  ====  ==========  ==========  ==========  ==========
-tt           4     8.925 V     8.898 V     27 mV       12.09 V
+tt           4     8.925 V     8.897 V     28 mV       12.09 V
 tt           5     9.398 V     9.364 V     34 mV       12.63 V
-slow_cold    7     8.089 V     8.075 V     14 mV       11.65 V
+slow_cold    7     8.090 V     8.075 V     16 mV       11.65 V
 slow_cold    8     8.430 V     8.410 V     20 mV       12.06 V
-fast_hot     2     10.364 V    10.327 V    37 mV       13.05 V
-fast_hot     3     10.897 V    10.845 V    52 mV       13.62 V
+fast_hot     2     10.366 V    10.327 V    39 mV       13.05 V
+fast_hot     3     10.899 V    10.844 V    55 mV       13.62 V
 ===========  ====  ==========  ==========  ==========  ==========
 
 7.3 Ripple
@@ -731,23 +728,21 @@ load is judged by row supply_current (at most 2.2 mA, stretch 1.2 mA), and
 its figure is in section 5.1. The table gives the current of each supply
 after ready, averaged over the specification's window, and the vcc current
 averaged over the calibration from enable to ready, when code 15 recharges
-run (regulation bench, the fresh-clone run of 49db766, extracted).
+run (regulation bench, the fresh-clone run of 9eef8f4, extracted).
 
 =====================================  ==========  ==========  ==========
 Supply current (extracted)             tt          slow_cold   fast_hot
 =====================================  ==========  ==========  ==========
-vcc after ready, 100 uA fuse load      0.970 mA    1.034 mA    0.997 mA
-vcc during calibration, average        1.279 mA    1.241 mA    1.385 mA
-vlogic after ready                     0.8 nA      0.1 nA      1.9 nA
-vref after ready                       0.3 nA      0.2 nA      0.4 nA
+vcc after ready, 100 uA fuse load      0.976 mA    1.039 mA    1.007 mA
+vcc during calibration, average        1.284 mA    1.245 mA    1.390 mA
+vlogic after ready                     0.184 uA    0.131 uA    0.250 uA
+vref after ready                       0.1 nA      0.1 nA      0.02 nA
 =====================================  ==========  ==========  ==========
 
 The vref pin draws only leakage, because vref drives a gate. The level
 shifters and the reached latch are static, but the latch is cleared after
 every crossing while ready is high (section 4.1), so after ready vlogic
-carries its switching charge, 0.178 uA at tt in a regulation run of the
-repaired logic, which the table above, from the run of 49db766, does not
-show.
+carries the latch's switching charge, 0.13 to 0.25 uA in the table.
 
 The breakdown of the vcc current at tt below comes from an earlier
 revision, before the five-tap divider, the level-10 overvoltage tap and the

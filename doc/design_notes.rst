@@ -1781,7 +1781,7 @@ the model's vpgm at 100 uA falls to 6.34 V, so model_vpgm_min fails there
 code 0 still holds the fuse, and the row holds.
 
 6.8 Extrapolated chain figure with no error stated
--------------------------------------------------
+--------------------------------------------------
 
 The chain's figure was extrapolated from three window averages 1.5 us apart,
 whose last two differed by 28 to 36 mV, as much as the model's 15 to 39 mV

@@ -59,37 +59,35 @@ slow_cold (ss, 3.0 V, -10 C, MIM low, res high) and fast_hot (ff, 3.6 V,
 cocotb logic bench come from the Python model.
 
 The table gives every row of the specification from the fresh-clone
-`.ci/run` of revision 49db766 (its values are in the datasheet's section 5.1,
+`.ci/run` of revision 9eef8f4 (its values are in the datasheet's section 5.1,
 generated from the same run, with every row of the project's own).
 
 | Row | Limit | tt | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
-| vpgm_average | 6.8 to 7.2 V at 100 uA | 6.979 V | 6.984 V | 6.981 V | extracted |
-| ripple | at most 200 mV | 102.4 mV | 95.9 mV | 140.7 mV | extracted |
+| vpgm_average | 6.8 to 7.2 V at 100 uA | 6.979 V | 6.984 V | 6.980 V | extracted |
+| ripple | at most 200 mV | 100.8 mV | 96.7 mV | 143.1 mV | extracted |
 | comparator_offset | sigma at most 4 mV, 30 samples | 2.80 mV | 2.95 mV | 2.80 mV | schematic |
 | population_calibrated | every one of 200 samples | | 200 of 200 | | model, transistor blocks |
-| population_vpgm | at least 6.8 V, every one of 200 samples | | 6.866 V (seed 21) | | model, transistor blocks |
-| worst_sample | at least 6.8 V | | 6.883 V (seed 21) | | extracted, with the logic |
+| population_vpgm | at least 6.8 V, every one of 200 samples | | 6.867 V (seed 173) | | model, transistor blocks |
+| worst_sample | at least 6.8 V | | 6.883 V (seed 173) | | extracted, with the logic |
 | ready_time | at most 15 us | 9.82 us | 10.12 us | 9.62 us | extracted |
-| supply_current | at most 2.2 mA at tt | 0.970 mA | | | extracted |
-| discharge_time | at most 5 us | 0.921 us | 1.021 us | 0.923 us | extracted |
+| supply_current | at most 2.2 mA at tt | 0.976 mA | | | extracted |
+| discharge_time | at most 5 us | 0.922 us | 1.020 us | 0.924 us | extracted |
 | off_current | at most 2 uA, fast_hot at 3.3 V | | | 0.033 uA | extracted |
-| model_agreement | at most 250 mV | 34.0 mV | 19.5 mV | 52.2 mV | model against the extracted chain |
-| logic_bench | no failed check | 0 of 26 cases | | | cocotb, model |
+| model_agreement | at most 250 mV | 33.8 mV | 19.6 mV | 55.3 mV | model against the extracted chain |
+| logic_bench | no failed check | 0 of 30 cases | | | cocotb, model |
 | logic_reset | no unknown output | 0 | | | Icarus |
-| logic_setup_slack | at least 0 ns, slow and fast corners | 3.530 ns | | | OpenROAD |
-| logic_hold_slack | at least 0 ns, slow and fast corners | 0.093 ns | | | OpenROAD |
+| logic_setup_slack | at least 0 ns, three Liberty corners | 3.410 ns | | | OpenROAD |
+| logic_hold_slack | at least 0 ns, three Liberty corners | 0.100 ns | | | OpenROAD |
 | logic_route_violations | none | 0 | | | OpenROAD |
-| ripple_stretch | at most 100 mV | 102.4 mV | 95.9 mV | 140.7 mV | extracted, met at slow_cold |
-| supply_current_stretch | at most 1.2 mA at tt | 0.970 mA | | | extracted |
+| ripple_stretch | at most 100 mV | 100.8 mV | 96.7 mV | 143.1 mV | extracted, met at slow_cold |
+| supply_current_stretch | at most 1.2 mA at tt | 0.976 mA | | | extracted |
 
-Every row of the specification is met. The run's last line was nonetheless
-SIGNOFF FAIL, with 103 of 104 items of the spec check passed: signoff reads
-each entry of the locked logic_bench row's out_of_reach as the path of a
-record file, and the three entries are sentences, so the check errors on a
-row whose figure is met. That item now stands in signoff/pending with a
-reason that starts with "tool:", and the fresh-clone run of 5d4d08a, with
-it, ended SIGNOFF OPEN with the same values.
+Every binding row of the specification is met, and the run's last lines
+were SIGNOFF PASS pump_core and SIGNOFF PASS mikap, with 108 of 108 items
+of the spec check and 3 of 3 planted faults. The stretch row
+ripple_stretch is missed at tt and fast_hot, and stretch rows gate
+nothing.
 
 ### 2.1 Verify level and shaped pulse
 
@@ -100,12 +98,12 @@ run, on the extracted core with the logic.
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| pulse_peak, vpgm when fire rises | 8.1 to 8.4 V | 8.271 V | 8.252 V | 8.275 V |
-| pulse_plateau, last 0.5 us of fire | 6.6 to 6.9 V | 6.775 V | 6.775 V | 6.774 V |
-| pulse_glitch, above 7.0 V after fire rises | 0.4 to 1.0 us | 0.580 us | 0.576 us | 0.576 us |
+| pulse_peak, vpgm when fire rises | 8.1 to 8.4 V | 8.274 V | 8.256 V | 8.264 V |
+| pulse_plateau, last 0.5 us of fire | 6.6 to 6.9 V | 6.776 V | 6.778 V | 6.775 V |
+| pulse_glitch, above 7.0 V after fire rises | 0.4 to 1.0 us | 0.582 us | 0.578 us | 0.571 us |
 | pulse_return, fire low to ready | at most 3 us | 0.500 us | 0.500 us | 0.500 us |
-| verify_level, with 20 uA | 4.9 to 5.1 V | 5.039 V | 5.029 V | 5.049 V |
-| verify_ripple | at most 200 mV | 92.5 mV | 87.1 mV | 124.3 mV |
+| verify_level, with 20 uA | 4.9 to 5.1 V | 5.041 V | 5.029 V | 5.050 V |
+| verify_ripple | at most 200 mV | 92.5 mV | 86.4 mV | 123.8 mV |
 | verify_time, longer of entry and exit | at most 5 us | 2.82 us | 2.72 us | 2.72 us |
 | regulation_mim_stress, whole run | at most 5.0 V | 3.58 V | 3.58 V | 3.62 V |
 | overvoltage_trip_peak, level 10 (regulator bench) | 8.55 to 9.6 V | 9.04 V | 8.82 V | 9.41 V |
@@ -162,31 +160,35 @@ the axis, its 26 capacitor units in seven rows and its drivers outside.
 
 Each of the 200 mismatch samples at 3.0 V, ss, -10 C runs its comparator,
 divider, replica and oscillator on transistors in the whole circuit's
-instance order, and the model then calibrates the sample at 100 uA. Every
-sample calibrated, and the lowest vpgm after ready was 6.866 V at seed 21
-(mean 6.940 V, sigma 24.7 mV). worst_sample ranks every seed with the
-draws that move the locked code (its comparator, divider, replica and its
-oscillator at code 7), runs the population's computation on the 8 lowest,
-and simulates the worst on the whole circuit with the logic. It chose
-seed 21, the population's lowest, which locked code 7 on transistors and
-kept vpgm between 6.883 and 6.977 V at 100 uA, against 6.866 V from the
-model. The model bench's unregulated chain agrees with the model within
-19.5 to 52.2 mV, with an extrapolation error of at most 3.2 mV
-(model_chain_error).
+instance order, and the model then calibrates the sample at 100 uA. The
+ring is timed in transient at codes 0, 3, 7, 11 and 15, and every other
+code is estimated from the bias string's current at its operating point,
+which erred by at most 0.17% against a transient at every code on seeds 1
+to 30 (runs/population_estimate.txt, Mikap design notes, section 3.7).
+Every sample calibrated, and the lowest vpgm after ready was 6.867 V at
+seed 173 (mean 6.940 V, sigma 24.7 mV), with seed 21 within 0.1 mV of it.
+worst_sample ranks every seed with the draws that move the locked code (its
+comparator, divider, replica and its oscillator at code 7), runs the
+population's computation on the 8 lowest, and simulates the worst on the
+whole circuit with the logic. It chose seed 173, the population's lowest,
+which locked code 7 on transistors as in the model and kept vpgm between
+6.883 and 6.979 V at 100 uA, against 6.867 V from the model. The model
+bench's unregulated chain agrees with the model within 19.6 to 55.3 mV,
+with an extrapolation error of at most 2.2 mV (model_chain_error).
 
 ### 2.5 Sign-off run time
 
-`.ci/run` in a fresh clone of 49db766 with an empty HOME took 61 min 31 s of
-wall time and 25,950 s of CPU on this machine's 8 cores. The fresh-clone run
-of 5d4d08a, whose only change was signoff/pending, gave the same values
-line for line in 50 min 53 s and 21,436 s (its own last lines), and ended
-with SIGNOFF PASS pump_core and SIGNOFF OPEN mikap, the open item being
-logic_bench's records. Both are over the 30 minutes and 12,000 s that CI
-aims at, and ci_time stands in signoff/pending.
-Each regulation run now carries the modes to 31.2 us, and each whole-circuit
-deck costs about a third more with the five-tap divider and the longer
-overvoltage string (Mikap design notes, section 8.6). A machine with 2 cores
-would need about 3 to 3.6 hours for the same run, past CI's 120 minutes.
+`.ci/run` in a fresh clone of 9eef8f4 with an empty HOME took 26 min 3 s of
+wall time and 9,776 s of CPU (9,517 s user and 260 s system, bash's times
+at its end) on this machine's 8 cores, against 48 min 39 s and 19,413 s for
+f607892. The whole-circuit decks keep ngspice's analog trtol with the
+XSPICE bridges in and use the KLU solver, each code of the oscillator bench
+starts from its own operating point, the population times five codes, the
+model's own rows no longer rerun the transistor chain, and the divider
+bench reads operating points (Mikap design notes, sections 3.6 to 3.9 and
+8.7 to 8.12, which compare every value with the earlier run). At that CPU
+a machine with 2 cores would need about 82 minutes, within CI's
+120 minutes; that was estimated, not run.
 
 ## 3. Use
 
