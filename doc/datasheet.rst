@@ -485,9 +485,11 @@ ripple_stretch (at most 100 mV) is missed at tt and fast_hot and met at
 slow_cold. The items that stand in signoff/pending with their reasons are
 the project's own: replica_crossings, oscillator_step_crossings,
 overvoltage_trip_crossings and overvoltage_trip_peak_crossings, which are
-figures at the crossings outside the sign-off corners, and pump_core_area,
-against the architecture's budget. The corners and the clock of the logic
-rows are given in section 4.3.
+figures at the crossings outside the sign-off corners, pump_core_area,
+against the architecture's budget, and ci_time, the sign-off run's CPU
+time, which was 9,776 s in that run and 10,284 s in a second one against
+10,000 s. The corners and the clock of the logic rows are given in
+section 4.3.
 
 6. Calibration
 ==============

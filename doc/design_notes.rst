@@ -2681,3 +2681,13 @@ rows are 0. The rows that moved, and why:
 
 With 9,776 s of CPU a 2-core machine would need about 82 minutes for the
 same run, if it shares out as this one did. That was not run here.
+
+The fresh-clone run of 72c196a, whose changes against 9eef8f4 are
+documents, plots and signoff/pending, gave the same values.csv line for
+line and SIGNOFF PASS for both configurations, in 27 min 25 s and 10,284 s
+of CPU (10,017 s user and 267 s system). The same simulations thus took
+5% more CPU from one run to the next, and the 10,000 s budget is met with
+no margin over that spread, so ci_time stays in signoff/pending. The
+population, at 2,840 s, is the largest share left. Each of its decks spends
+about 1.3 s parsing the kit's models and the instance list, so joining the
+operating point and oscillator estimate decks would save about 250 s.

@@ -565,8 +565,9 @@ table keeps what that review found and how each finding is covered.
        divider bench from operating points (design notes 3.6 to 3.9 and 8.7
        to 8.12).
      - .ci/run prints its CPU time: 9,776 s and 26 min 3 s in the fresh-clone
-       run of 9eef8f4 on 8 cores. The rerun on 2 cores is left to the next
-       review.
+       run of 9eef8f4 on 8 cores, and 10,284 s and 27 min 25 s for the same
+       simulations at 72c196a, so ci_time stays in signoff/pending. The rerun
+       on 2 cores is left to the next review.
    * - N5
      - An overload or a shorted fuse after ready. DONE and VERIFY_DONE never
        looked at reached again, so ready stayed high while vpgm collapsed,

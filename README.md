@@ -188,7 +188,11 @@ model's own rows no longer rerun the transistor chain, and the divider
 bench reads operating points (Mikap design notes, sections 3.6 to 3.9 and
 8.7 to 8.12, which compare every value with the earlier run). At that CPU
 a machine with 2 cores would need about 82 minutes, within CI's
-120 minutes; that was estimated, not run.
+120 minutes; that was estimated, not run. A second fresh-clone run, of
+72c196a, whose changes against 9eef8f4 are documents, plots and the pending
+list, gave the same values line for line and SIGNOFF PASS in 27 min 25 s
+and 10,284 s of CPU, so the 10,000 s budget holds with no margin over the
+machine's run-to-run spread, and ci_time stands in signoff/pending.
 
 ## 3. Use
 
