@@ -427,8 +427,9 @@ RING_KICK = """.ic v(xoscillator.xring.ring1)={vdd}
 def timed_run(code, guess, steps=TIMED_STEPS, window_periods=TIMED_WINDOW):
     """Control lines that time the first full period of one code from its
     operating point, the code's pins already set. guess is an expression for
-    the expected period; a window with fewer than two rising edges runs once
-    more, twice as long, before the code reads -1."""
+    the expected period. A window with fewer than two rising edges runs once
+    more, twice as long, but its failed measure has already printed "Error:",
+    so run_ngspice fails the deck: the guess must cover the slowest ring."""
     return f"""let guess_v = {guess}
 let window_v = {window_periods} * guess_v
 let tmax_v = guess_v / {steps}
