@@ -139,6 +139,9 @@ Load current on vpgm   0 to 100 uA     by state (section 3.2)
 vpgm load capacitance  50 pF           the only value simulated (section 3.2)
 =====================  ==============  ====================================================
 
+The locked code holds vpgm at the vcc and temperature of its calibration,
+and the figures of this datasheet hold while both stay there (section 4.2).
+
 3.1 Power-up and supplies
 -------------------------
 
@@ -334,6 +337,14 @@ the model, and one whole-circuit run at tt with 300 uA drawn after ready
 (extracted pump core, with the logic) is recorded in
 runs/overload_after_ready.txt.
 
+The calibration locks the lowest code that holds the replica at the vcc of
+the moment, so a later fall of vcc leaves the pump weaker at that code. A
+fall of vcc from 3.6 V to 3.0 V after a calibration at fast_hot was seen to
+fail in a whole-circuit run on the extracted pump core that the project
+does not keep: vpgm stayed under the trip, cal_error rose and vpgm was
+discharged. After vcc or the temperature changes, the platform takes enable
+low and then high to calibrate again.
+
 The locked code carries at least the fuse's 100 uA plus the replica's net
 margin at 7.0 V (row replica_margin_net, model). Loads between 100 uA and
 that figure were not simulated, so no ripple or level is given for them.
@@ -435,7 +446,9 @@ enable      driven by the trim platform, never tied
 The table gives the steps of a trim platform that programs one fuse with
 the shaped pulse and reads it back, and the level that the fuse sees in
 each. The platform reads cal_error after every step. If cal_error is high,
-it takes enable low, and the fuse's last pulse or read does not count.
+it takes enable low, and the fuse's last pulse or read does not count. It
+also takes enable low and then high to calibrate again after a change of
+vcc or temperature (section 4.2).
 
 ====  =========  =====================================  ============================================  ================================
 Step  Phase      Platform                               vpgm at the fuse                              Fuse current
@@ -821,3 +834,6 @@ The figures above rest on simulation, with the limits below.
   alone (section 3.1). vcc missing with vlogic present was not simulated.
 - The breakdown of the vcc current and the vref runs come from earlier
   revisions (sections 3.1 and 8).
+- A change of vcc or temperature after calibration is not covered by the
+  figures; a fall of vcc from 3.6 V to 3.0 V at fast_hot was seen to fail
+  (section 4.2).

@@ -582,3 +582,10 @@ table keeps what that review found and how each finding is covered.
        logic_bench.overload_after_ready_failures): 300 uA after ready at
        7.0 V and in verify; recorded whole-circuit run at tt,
        runs/overload_after_ready.txt.
+   * - N6
+     - vcc falls after calibration; the locked code can then leave vpgm
+       under the trip.
+     - minor
+     - None in the circuit; datasheet sections 3, 4.2, 4.4 and 10 ask to
+       recalibrate.
+     - No bench.
