@@ -586,6 +586,6 @@ table keeps what that review found and how each finding is covered.
      - vcc falls after calibration; the locked code can then leave vpgm
        under the trip.
      - minor
-     - None in the circuit; datasheet sections 3, 4.2, 4.4 and 10 ask to
-       recalibrate.
+     - None in the circuit; the datasheet states the limit (sections 3 and
+       10) and asks for a new calibration (4.2 and 4.4).
      - No bench.
